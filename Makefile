@@ -2,6 +2,7 @@
 #
 # make            netlists of the xschem cells
 # make test       tcltest suite of the measurement scripts
+# make tran       whole-IP transient at tt, printing its figures
 # make signoff    signoff run on signoff/tia.toml (several minutes)
 
 SHELL := /bin/bash
@@ -12,7 +13,7 @@ NETLIST_DIR := build/netlist
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 TCLSH ?= tclsh
 
-.PHONY: all netlists test signoff tools clean
+.PHONY: all netlists test tran signoff tools clean
 
 all: netlists
 
@@ -32,8 +33,12 @@ $(NETLIST_DIR)/%.spice: xschem/%.sch | tools
 	  -o $(abspath $(NETLIST_DIR)) -N $*.spice $<
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "error: xschem wrote no subcircuit $* in $@" >&2; rm -f $@; exit 1; }
 
-test: | tools
+test:
+	@command -v $(TCLSH) >/dev/null || { echo "error: $(TCLSH) is not installed" >&2; exit 1; }
 	$(TCLSH) tests/all.tcl
+
+tran: netlists
+	signoff sim signoff/tia.toml tran --corner tt
 
 signoff: netlists
 	signoff run signoff/tia.toml

@@ -1,0 +1,60 @@
+anklet-tia ac: transimpedance bandwidth in each range at zero and full-scale input
+.include ../spice/tia_top.spice
+.include lib/photodiode.spice
+.include lib/adc_load.spice
+
+vsup VDD 0 {vdd}
+vsup_adc VDDA 0 {vdd}
+vrange rng 0 0
+rrange rng RANGE 1k
+vtrack track 0 {vdd}
+vreset reset 0 0
+
+xdut VDD 0 IIN OUT RANGE tia_top
+xpd IIN 0 photodiode
+iph IIN 0 dc 0 ac 1
+xadc VDDA 0 OUT track reset adc_load
+
+.control
+save v(OUT)
+op
+let vsupply = v(VDD)
+
+* range A
+alter vrange dc = 0
+alter iph dc = 0
+ac dec 40 10k 1g
+let rel = db(v(OUT)) - db(v(OUT)[0])
+meas ac f3_a_zero when rel=-3 fall=1
+alter iph dc = 40u
+ac dec 40 10k 1g
+let rel = db(v(OUT)) - db(v(OUT)[0])
+meas ac f3_a_full when rel=-3 fall=1
+
+* range B
+alter vrange dc = $&vsupply
+alter iph dc = 0
+ac dec 40 10k 1g
+let rel = db(v(OUT)) - db(v(OUT)[0])
+meas ac f3_b_zero when rel=-3 fall=1
+alter iph dc = 4u
+ac dec 40 10k 1g
+let rel = db(v(OUT)) - db(v(OUT)[0])
+meas ac f3_b_full when rel=-3 fall=1
+
+let bw_a_zero_mhz = f3_a_zero/1e6
+let bw_a_full_mhz = f3_a_full/1e6
+let bw_b_zero_mhz = f3_b_zero/1e6
+let bw_b_full_mhz = f3_b_full/1e6
+let bw_a_mhz = bw_a_zero_mhz
+if bw_a_full_mhz < bw_a_mhz
+  let bw_a_mhz = bw_a_full_mhz
+end
+let bw_b_mhz = bw_b_zero_mhz
+if bw_b_full_mhz < bw_b_mhz
+  let bw_b_mhz = bw_b_full_mhz
+end
+print bw_a_zero_mhz bw_a_full_mhz bw_b_zero_mhz bw_b_full_mhz
+print bw_a_mhz bw_b_mhz
+.endc
+.end

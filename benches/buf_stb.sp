@@ -1,0 +1,38 @@
+anklet-tia buf_stb: loop gain of the VCM follower with the whole IP as its load
+.include ../spice/tia_top.spice
+.include lib/photodiode.spice
+.include lib/adc_load.spice
+
+vsup VDD 0 {vdd}
+vsup_adc VDDA 0 {vdd}
+vrange rng 0 0
+rrange rng RANGE 1k
+vtrack track 0 {vdd}
+vreset reset 0 0
+
+* loop opened between the follower output and its inverting input
+xdut VDD 0 IIN OUT OUT vcm vcmfb RANGE tia_core
+vinj vcmfb vcm dc 0 ac 0
+iinj 0 vcm dc 0 ac 0
+xpd IIN 0 photodiode
+iph IIN 0 dc 0
+xadc VDDA 0 OUT track reset adc_load
+
+.control
+save v(vcm) v(vcmfb) i(vinj)
+set wr_singlescale
+set wr_vecnames
+alter iinj acmag = 0
+alter vinj acmag = 1
+ac dec 40 100 1g
+let tv = -v(vcm)/v(vcmfb)
+set vplot = $curplot
+alter vinj acmag = 0
+alter iinj acmag = 1
+ac dec 40 100 1g
+let i1 = -i(vinj)
+let ti = (1 - i1)/i1
+let t = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
+wrdata loop_buf.txt t
+.endc
+.end

@@ -1,0 +1,26 @@
+anklet-tia power: supply power at rest after a supply ramp
+.include ../spice/tia_top.spice
+.include lib/photodiode.spice
+.include lib/adc_load.spice
+
+vsup VDD 0 pwl(0 0 1u {vdd})
+vsup_adc VDDA 0 {vdd}
+vrange rng 0 0
+rrange rng RANGE 1k
+vtrack track 0 {vdd}
+vreset reset 0 0
+
+xdut VDD 0 IIN OUT RANGE tia_top
+xpd IIN 0 photodiode
+iph IIN 0 dc 0
+xadc VDDA 0 OUT track reset adc_load
+
+.control
+save v(VDD) i(vsup)
+tran 2n 20u 0 20n uic
+meas tran supply_a avg i(vsup) from=15u to=20u
+meas tran supply_v avg v(VDD) from=15u to=20u
+let total_mw = -supply_a*supply_v*1e3
+print total_mw
+.endc
+.end

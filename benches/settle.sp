@@ -1,0 +1,37 @@
+anklet-tia settle: range A settling of a 0.4 V output step
+.include ../spice/tia_top.spice
+.include lib/photodiode.spice
+.include lib/adc_load.spice
+
+vsup VDD 0 {vdd}
+vsup_adc VDDA 0 {vdd}
+vrange rng 0 0
+rrange rng RANGE 1k
+vtrack track 0 {vdd}
+vreset reset 0 0
+
+xdut VDD 0 IIN OUT RANGE tia_top
+xpd IIN 0 photodiode
+iph IIN 0 dc 0 pulse(0 27u 100n 1n 1n 400n 1)
+xadc VDDA 0 OUT track reset adc_load
+
+.control
+save v(OUT)
+set wr_singlescale
+set wr_vecnames
+
+* step height for 0.4 V over this corner's Z_A
+dc iph 0 40u 40u
+let step_current = 0.4*40u/(v(OUT)[1] - v(OUT)[0])
+dc iph 0 $&step_current $&step_current
+let v_low = v(OUT)[0]
+let v_high = v(OUT)[1]
+let step_v = v_high - v_low
+print step_v
+echo "rise 100.5e-9 fall 501.5e-9 low $&v_low high $&v_high" > settle_levels.txt
+
+alter @iph[pulse] = [ 0 $&step_current 100n 1n 1n 400n 1 ]
+tran 0.1n 900n 0 0.5n
+wrdata settle.txt v(OUT)
+.endc
+.end

@@ -1,0 +1,54 @@
+anklet-tia tran: whole IP from power-up, pulses and range changes, ADC clocked
+.include ../spice/tia_top.spice
+.include lib/photodiode.spice
+.include lib/adc_load.spice
+
+.options method=gear reltol=1e-4
+
+vsup VDD 0 dc {vdd} pwl(0 0 1u {vdd})
+vsup_adc VDDA 0 {vdd}
+
+* RANGE changes: A to B and back at rest, then again at range B's full scale
+vrange rng 0 dc 0 pwl(0 0 10.55u 0 10.551u {vdd} 15.35u {vdd} 15.351u 0 17.15u 0
++ 17.151u {vdd} 19.15u {vdd} 19.151u 0)
+rrange rng RANGE 1k
+
+* photocurrent, 10 uA per volt of stim; edges sit mid-way through a hold phase
+vstim stim 0 dc 0 pwl(0 0 8.15u 0 8.151u 4 8.55u 4 8.551u 0 8.95u 0 8.951u 4 9.35u 4
++ 9.351u 0 9.75u 0 9.751u 2 10.15u 2 10.151u 0 12.15u 0 12.151u 0.4
++ 12.95u 0.4 12.951u 0 13.75u 0 13.751u 0.4 14.55u 0.4 14.551u 0
++ 16.15u 0 16.151u 0.4 20.15u 0.4 20.151u 0 21.15u 0 21.151u 4 21.55u 4
++ 21.551u 0)
+gph IIN 0 stim 0 10u
+
+* ADC at 5 MHz: track for 100 ns, hold for 100 ns
+* The 2 pF is reset to VSS in the hold phase before the track phase that ends
+* at 9.3 us, on a full-scale plateau, to show the worst kick on OUT.
+vtrack track 0 pulse(0 {vdd} 0 1n 1n 99n 200n)
+vreset reset 0 pwl(0 0 9.12u 0 9.121u {vdd} 9.18u {vdd} 9.181u 0)
+
+xdut VDD 0 IIN OUT RANGE tia_top
+xpd IIN 0 photodiode
+xadc VDDA 0 OUT track reset adc_load
+
+.control
+save v(OUT) v(xadc.samp) v(stim) v(RANGE) v(track) v(IIN) v(VDD)
+set wr_singlescale
+set wr_vecnames
+
+* levels of this corner: VCM and each range's transimpedance
+op
+let vsupply = v(VDD)
+let vcm =
+dc vstim 0 4 4
+let za = (v(OUT)[1] - v(OUT)[0])/40u
+alter vrange dc = $&vsupply
+dc vstim 0 0.4 0.4
+let zb = (v(OUT)[1] - v(OUT)[0])/4u
+alter vrange dc = 0
+echo "vdd $&vsupply vcm $&vcm za $&za zb $&zb" > tran_levels.txt
+
+tran 0.5n 22.4u 0 2n uic
+wrdata tran.txt v(OUT) v(xadc.samp) v(stim) v(RANGE) v(track) v(IIN)
+.endc
+.end

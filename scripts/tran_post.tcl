@@ -1,0 +1,126 @@
+# Track error and range-change figures of the tran bench
+#
+# Every track phase that ends on a settled plateau is judged: the 2 pF must
+# hold VCM + I*Z of the range at the end of the phase. Each range change
+# reports the output's glitch against its new level, the time to come back
+# within 1% of full scale, and the largest summing-node excursion.
+
+source [file join [file dirname [info script]] measure.tcl]
+
+# photocurrent per volt of stim, and each range's full-scale current
+set amps_per_volt 10e-6
+set full_scale {a 40e-6 b 4e-6}
+
+# a plateau is judged once the input has held this long, and the range 1 us
+set hold {a 140e-9 b 540e-9}
+set range_hold 1e-6
+
+# glitch window after a change, the least judged track phases a range,
+# and the end of start-up, before which nothing is judged
+set window 0.8e-6
+set least_samples 4
+set first_judged 8e-6
+
+proc last_change_before {changes t} {
+    set found -1
+    foreach change $changes {
+        if {$change > $t} break
+        set found $change
+    }
+    return $found
+}
+
+measure::main {
+    set folder [measure::run_dir]
+    set levels [measure::read_levels [file join $folder tran_levels.txt] {vdd vcm za zb}]
+    set vdd [dict get $levels vdd]
+    set vcm [dict get $levels vcm]
+    set z [dict create a [dict get $levels za] b [dict get $levels zb]]
+
+    set table [measure::read_table [file join $folder tran.txt]]
+    set table [dict replace $table names [string tolower [dict get $table names]]]
+    set times [measure::column $table time]
+    set out [measure::column $table v(out)]
+    set sampled [measure::column $table v(xadc.samp)]
+    set stim [measure::column $table v(stim)]
+    set range [measure::column $table v(range)]
+    set track [measure::column $table v(track)]
+    set summing [measure::column $table v(iin)]
+
+    # input and range events
+    set stim_changes {}
+    set previous [lindex $stim 0]
+    foreach t $times s $stim {
+        if {abs($s - $previous) > 1e-6} {
+            lappend stim_changes $t
+        }
+        set previous $s
+    }
+    set range_changes [lsort -real [concat \
+        [measure::crossings $times $range [expr {$vdd / 2}] rise] \
+        [measure::crossings $times $range [expr {$vdd / 2}] fall]]]
+    if {[llength $range_changes] != 4} {
+        error "tran_post: [llength $range_changes] range changes found, the deck makes 4"
+    }
+
+    # track phases on settled plateaus
+    set errors {a {} b {}}
+    foreach t_end [measure::crossings $times $track [expr {$vdd / 2}] fall] {
+        set which [expr {[measure::value_at $times $range $t_end] > $vdd / 2 ? "b" : "a"}]
+        if {$t_end - [last_change_before $range_changes $t_end] < $range_hold} continue
+        if {$t_end < $first_judged} continue
+        if {$t_end - [last_change_before $stim_changes $t_end] < [dict get $hold $which]} continue
+        set current [expr {[measure::value_at $times $stim $t_end] * $amps_per_volt}]
+        set expected [expr {$vcm + $current * [dict get $z $which]}]
+        set span [expr {[dict get $full_scale $which] * [dict get $z $which]}]
+        set error [expr {abs([measure::value_at $times $sampled $t_end] - $expected) / $span * 100}]
+        dict lappend errors $which $error
+    }
+    set worst 0
+    foreach which {a b} {
+        set list [dict get $errors $which]
+        if {[llength $list] < $least_samples} {
+            error "tran_post: only [llength $list] judged track phases in range $which"
+        }
+        set largest [tcl::mathfunc::max {*}$list]
+        measure::figure track_err_${which}_pct $largest
+        measure::figure track_phases_$which [llength $list]
+        set worst [expr {max($worst, $largest)}]
+    }
+    measure::figure track_err_pct $worst
+
+    # range changes
+    set reported {}
+    foreach change $range_changes {
+        set which [expr {[measure::value_at $times $range [expr {$change + 5e-9}]] > $vdd / 2 ? "b" : "a"}]
+        set direction [expr {$which eq "b" ? "ab" : "ba"}]
+        set current [expr {[measure::value_at $times $stim $change] * $amps_per_volt}]
+        set input [expr {$current < 0.1e-6 ? "rest" : "full"}]
+        if {"$direction$input" in $reported} {
+            error "tran_post: a second change $direction at $input input at $change s"
+        }
+        lappend reported $direction$input
+        set level [expr {$vcm + $current * [dict get $z $which]}]
+        set band [expr {0.01 * [dict get $full_scale $which] * [dict get $z $which]}]
+        set glitch 0
+        set excursion 0
+        set last $change
+        foreach t $times v $out s $summing {
+            if {$t < $change - 5e-9} continue
+            if {$t > $change + $window} break
+            set glitch [expr {max($glitch, abs($v - $level))}]
+            if {$t < $change + 200e-9} {
+                set excursion [expr {max($excursion, abs($s - $vcm))}]
+            }
+            if {abs($v - $level) > $band} {
+                set last $t
+            }
+        }
+        if {abs([measure::value_at $times $out [expr {$change + $window}]] - $level) > $band} {
+            error "tran_post: OUT is not back within 1% of full scale $window s after the change at $change s"
+        }
+        measure::figure glitch_${direction}_${input}_mv [expr {$glitch * 1e3}]
+        measure::figure recover_${direction}_${input}_ns [expr {($last - $change) * 1e9}]
+        measure::figure summing_${direction}_${input}_mv [expr {$excursion * 1e3}]
+    }
+}

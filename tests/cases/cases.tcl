@@ -1,0 +1,151 @@
+# Writes the synthetic bench outputs that the measurement tests read.
+# Every case is generated into a folder given by the test, from the formulas
+# below, so each has a known answer.
+
+namespace eval cases {}
+
+proc cases::write {path header rows} {
+    set channel [open $path w]
+    puts $channel $header
+    foreach row $rows {
+        puts $channel [join [lmap value $row {format %.9e $value}] " "]
+    }
+    close $channel
+}
+
+# Two-pole loop gain A0 / ((1 + jf/f1)(1 + jf/f2)), times sign
+proc cases::two_pole_loop {path a0 f1 f2 {sign 1}} {
+    set rows {}
+    for {set i 0} {$i <= 280} {incr i} {
+        set f [expr {1e3 * 10 ** ($i / 40.0)}]
+        # (1 + j a)(1 + j b) = (1 - ab) + j (a + b)
+        set a [expr {$f / $f1}]
+        set b [expr {$f / $f2}]
+        set dr [expr {1 - $a * $b}]
+        set di [expr {$a + $b}]
+        set d2 [expr {$dr * $dr + $di * $di}]
+        lappend rows [list $f [expr {$sign * $a0 * $dr / $d2}] [expr {-$sign * $a0 * $di / $d2}]]
+    }
+    write $path " frequency t t" $rows
+}
+
+# Exact crossover and margin of the same loop, by bisection
+proc cases::two_pole_answer {a0 f1 f2} {
+    set low 1.0
+    set high 1e12
+    for {set i 0} {$i < 200} {incr i} {
+        set middle [expr {sqrt($low * $high)}]
+        set gain [expr {$a0 / sqrt((1 + ($middle / $f1) ** 2) * (1 + ($middle / $f2) ** 2))}]
+        if {$gain > 1} {set low $middle} else {set high $middle}
+    }
+    set pi [expr {acos(-1)}]
+    set pm [expr {180 - (atan($low / $f1) + atan($low / $f2)) * 180 / $pi}]
+    return [dict create fc $low pm $pm]
+}
+
+# First-order steps: up from low to high at rise, down at fall
+proc cases::settle_run {folder tau_rise tau_fall} {
+    set low 0.3
+    set high 0.7
+    set rise 100.5e-9
+    set fall 501.5e-9
+    set rows {}
+    for {set i 0} {$i <= 1800} {incr i} {
+        set t [expr {$i * 0.5e-9}]
+        if {$t < $rise} {
+            set v $low
+        } elseif {$t < $fall} {
+            set v [expr {$high - ($high - $low) * exp(-($t - $rise) / $tau_rise)}]
+        } else {
+            set start [expr {$high - ($high - $low) * exp(-($fall - $rise) / $tau_rise)}]
+            set v [expr {$low + ($start - $low) * exp(-($t - $fall) / $tau_fall)}]
+        }
+        lappend rows [list $t $v]
+    }
+    write [file join $folder settle.txt] " time v(out)" $rows
+    set channel [open [file join $folder settle_levels.txt] w]
+    puts $channel "rise $rise fall $fall low $low high $high"
+    close $channel
+}
+
+# Output approaching level from zero with tau after t90 of each ramp
+proc cases::startup_run {folder tau_fast tau_slow {slow_end_offset 0} {supply_ma 1.2}} {
+    set level 0.31
+    foreach {ramp t90 tau stop offset} [list 1us 0.9e-6 $tau_fast 30e-6 0 \
+            100us 90e-6 $tau_slow 130e-6 $slow_end_offset] {
+        set rows {}
+        for {set i 0} {$i <= 3000} {incr i} {
+            set t [expr {$i * $stop / 3000}]
+            set v [expr {$t < $t90 ? 0 : $level + $offset - ($level + $offset) * exp(-($t - $t90) / $tau)}]
+            lappend rows [list $t $v]
+        }
+        write [file join $folder startup_$ramp.txt] " time v(out)" $rows
+    }
+    set channel [open [file join $folder startup_levels.txt] w]
+    puts $channel "level $level supply_ma $supply_ma fast_t90 0.9e-6 slow_t90 90e-6"
+    close $channel
+}
+
+# Whole-IP run on the tran bench's schedule, with track errors planted
+#
+# OUT follows VCM + I*Z with a first-order lag, 10 ns in range A and 40 ns
+# in range B. The change from A to B at rest adds a 50 mV glitch decaying
+# with 20 ns on OUT and a 10 mV one on the summing node. The sampled node
+# equals OUT except at the track end given for each range, where the error
+# given (a share of full scale) is added.
+proc cases::tran_run {folder error_a end_a error_b end_b} {
+    set vdd 1.2
+    set vcm 0.3
+    set z {a 1e4 b 1e5}
+    set full {a 40e-6 b 4e-6}
+    set tau {a 10e-9 b 40e-9}
+    set stim_events {8.15 4 8.55 0 8.95 4 9.35 0 9.75 2 10.15 0 12.15 0.4 12.95 0 13.75 0.4
+        14.55 0 16.15 0.4 20.15 0 21.15 4 21.55 0}
+    set range_events {10.55 b 15.35 a 17.15 b 19.15 a}
+
+    set stim 0
+    set range a
+    set out $vcm
+    set step 2e-9
+    set rows {}
+    for {set i 0} {$i <= 11200} {incr i} {
+        set t [expr {$i * $step}]
+        foreach {at value} $stim_events {
+            if {abs($t - ($at * 1e-6 + 0.5e-9)) < $step / 2} {set stim $value}
+        }
+        foreach {at value} $range_events {
+            if {abs($t - ($at * 1e-6 + 0.5e-9)) < $step / 2} {set range $value}
+        }
+        set level [expr {$vcm + $stim * 10e-6 * [dict get $z $range]}]
+        set out [expr {$out + ($level - $out) * (1 - exp(-$step / [dict get $tau $range]))}]
+        set glitch 0
+        set summing $vcm
+        set since [expr {$t - 10.550e-6}]
+        if {$since >= 0} {
+            set glitch [expr {0.05 * exp(-$since / 20e-9)}]
+            set summing [expr {$vcm + 0.01 * exp(-$since / 20e-9)}]
+        }
+        set phase [expr {fmod($t, 200e-9)}]
+        if {$phase < 1e-9} {
+            set track [expr {$vdd * $phase / 1e-9}]
+        } elseif {$phase < 100e-9} {
+            set track $vdd
+        } elseif {$phase < 101e-9} {
+            set track [expr {$vdd * (101e-9 - $phase) / 1e-9}]
+        } else {
+            set track 0
+        }
+        set sampled [expr {$out + $glitch}]
+        foreach {which error end} [list a $error_a $end_a b $error_b $end_b] {
+            if {abs($t - $end) < 4e-9} {
+                set sampled [expr {$sampled + $error * [dict get $full $which] * [dict get $z $which]}]
+            }
+        }
+        set range_volts [expr {$range eq "b" ? $vdd : 0}]
+        lappend rows [list $t [expr {$out + $glitch}] $sampled $stim $range_volts $track $summing]
+    }
+    write [file join $folder tran.txt] " time v(out) v(xadc.samp) v(stim) v(range) v(track) v(iin)" $rows
+    set channel [open [file join $folder tran_levels.txt] w]
+    puts $channel "vdd $vdd vcm $vcm za 1e4 zb 1e5"
+    close $channel
+}

@@ -1,0 +1,241 @@
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts measure.tcl]
+source [file join $root tests cases cases.tcl]
+set casedir [file join $root tests cases]
+
+# Runs a post script on a folder, returns {exit-code output}
+proc post {script folder args} {
+    set env(SIGNOFF_DIR) $folder
+    set ::env(SIGNOFF_DIR) $folder
+    set code [catch {exec [info nameofexecutable] [file join $::root scripts $script] {*}$args 2>@1} output]
+    return [list $code $output]
+}
+
+proc figure {output name} {
+    if {![regexp -line "^$name = (\\S+)\$" $output -> value]} {
+        error "no figure $name in: $output"
+    }
+    return $value
+}
+
+proc fresh {name} {
+    set folder [makeDirectory $name]
+    file delete -force {*}[glob -nocomplain -directory $folder *]
+    return $folder
+}
+
+# loop gain
+
+test loop-two-pole {margin and crossover of a two-pole loop} -body {
+    set folder [fresh two_pole]
+    cases::two_pole_loop [file join $folder loop_x.txt] 1000 1e5 5e7
+    set answer [cases::two_pole_answer 1000 1e5 5e7]
+    lassign [post loop_post.tcl $folder pm=x] code output
+    list $code [expr {abs([figure $output pm_deg] - [dict get $answer pm]) < 0.2}] \
+        [expr {abs([figure $output fc_mhz] * 1e6 / [dict get $answer fc] - 1) < 0.01}]
+} -result {0 1 1}
+
+test loop-known-values {the two-pole answer is 38.8 deg at 62.5 MHz} -body {
+    set answer [cases::two_pole_answer 1000 1e5 5e7]
+    list [format %.1f [dict get $answer pm]] [format %.1f [expr {[dict get $answer fc] / 1e6}]]
+} -result {38.8 62.5}
+
+test loop-worst-first {the worse loop first, its margin is reported} -body {
+    set folder [fresh worst_first]
+    cases::two_pole_loop [file join $folder loop_low.txt] 1000 1e5 5e7
+    cases::two_pole_loop [file join $folder loop_high.txt] 1000 1e5 5e8
+    lassign [post loop_post.tcl $folder pm_a=low,high] code output
+    list $code [expr {[figure $output pm_a_deg] == [figure $output pm_low_deg]}] \
+        [expr {[figure $output pm_high_deg] > [figure $output pm_low_deg] + 10}] \
+        [expr {[figure $output fc_a_mhz] == [figure $output fc_low_mhz]}]
+} -result {0 1 1 1}
+
+test loop-worst-last {the worse loop last, its margin is reported} -body {
+    set folder [fresh worst_last]
+    cases::two_pole_loop [file join $folder loop_low.txt] 1000 1e5 5e7
+    cases::two_pole_loop [file join $folder loop_high.txt] 1000 1e5 5e8
+    lassign [post loop_post.tcl $folder pm_a=high,low] code output
+    list $code [expr {[figure $output pm_a_deg] == [figure $output pm_low_deg]}]
+} -result {0 1}
+
+test loop-inverted {a loop gain of the wrong sign fails} -body {
+    set folder [fresh inverted]
+    cases::two_pole_loop [file join $folder loop_x.txt] 1000 1e5 5e7 -1
+    lassign [post loop_post.tcl $folder pm=x] code output
+    list $code [string match "*not a negative feedback loop*" $output]
+} -result {1 1}
+
+test loop-low-gain {a loop gain below 1 everywhere fails} -body {
+    set folder [fresh low_gain]
+    cases::two_pole_loop [file join $folder loop_x.txt] 0.5 1e5 5e7
+    lassign [post loop_post.tcl $folder pm=x] code output
+    list $code [string match "*not above 1*" $output]
+} -result {1 1}
+
+test loop-no-crossing {a loop gain that never falls to 1 fails} -body {
+    set folder [fresh no_crossing]
+    cases::two_pole_loop [file join $folder loop_x.txt] 1e9 1e5 5e7
+    lassign [post loop_post.tcl $folder pm=x] code output
+    list $code [string match "*never falls to 1*" $output]
+} -result {1 1}
+
+test loop-missing {a missing loop file fails} -body {
+    set folder [fresh missing]
+    lassign [post loop_post.tcl $folder pm=x] code output
+    list $code [string match "*no data file*" $output]
+} -result {1 1}
+
+foreach {name file pattern} {
+    garbled loop_garbled.txt "*is not a number*"
+    short-row loop_short_row.txt "*columns*"
+    header-only loop_header_only.txt "*too few*"
+} {
+    test loop-$name "a $name loop file fails" -body {
+        set folder [fresh $name]
+        file copy [file join $casedir $file] [file join $folder loop_x.txt]
+        lassign [post loop_post.tcl $folder pm=x] code output
+        list $code [string match $pattern $output]
+    } -result {1 1}
+}
+
+test loop-no-argument {no case list fails} -body {
+    lassign [post loop_post.tcl [fresh none]] code output
+    set code
+} -result 1
+
+# settling
+
+test settle-rise-slower {first-order steps, rising slower} -body {
+    set folder [fresh settle_rise]
+    cases::settle_run $folder 10e-9 5e-9
+    lassign [post settle_post.tcl $folder] code output
+    # 1% of a first-order step is tau ln(100)
+    list $code [expr {abs([figure $output ts_rise_ns] - 46.05) < 0.3}] \
+        [expr {abs([figure $output ts_fall_ns] - 23.03) < 0.3}] \
+        [expr {[figure $output ts_a_ns] == [figure $output ts_rise_ns]}]
+} -result {0 1 1 1}
+
+test settle-fall-slower {first-order steps, falling slower} -body {
+    set folder [fresh settle_fall]
+    cases::settle_run $folder 5e-9 12e-9
+    lassign [post settle_post.tcl $folder] code output
+    list $code [expr {abs([figure $output ts_fall_ns] - 55.26) < 0.3}] \
+        [expr {[figure $output ts_a_ns] == [figure $output ts_fall_ns]}]
+} -result {0 1 1}
+
+test settle-not-settled {a step still moving at the end of its window fails} -body {
+    set folder [fresh settle_slow]
+    cases::settle_run $folder 200e-9 5e-9
+    lassign [post settle_post.tcl $folder] code output
+    list $code [string match "*outside*" $output]
+} -result {1 1}
+
+test settle-no-step {an output that never moves fails} -body {
+    set times {0 1e-9 2e-9 3e-9}
+    set values {0.5 0.5 0.5 0.5}
+    catch {measure::settle_time $times $values 0.5e-9 0.5 0.004} message
+    string match "*no step*" $message
+} -result 1
+
+test settle-missing-levels {a run folder without its levels fails} -body {
+    set folder [fresh settle_missing]
+    cases::settle_run $folder 10e-9 5e-9
+    file delete [file join $folder settle_levels.txt]
+    lindex [post settle_post.tcl $folder] 0
+} -result 1
+
+# start-up
+
+test startup-slow-ramp-worse {the slower of two ramps is reported} -body {
+    set folder [fresh startup_ok]
+    cases::startup_run $folder 1e-6 3e-6
+    lassign [post startup_post.tcl $folder] code output
+    # 0.31 exp(-t/tau) falls to 5 mV after tau ln(62)
+    list $code [expr {abs([figure $output t_ready_1us_us] - 4.127) < 0.05}] \
+        [expr {abs([figure $output t_ready_100us_us] - 12.38) < 0.1}] \
+        [expr {[figure $output t_ready_us] == [figure $output t_ready_100us_us]}]
+} -result {0 1 1 1}
+
+test startup-fast-ramp-worse {the faster ramp reported when it is the slower to rest} -body {
+    set folder [fresh startup_fast]
+    cases::startup_run $folder 3e-6 1e-6
+    lassign [post startup_post.tcl $folder] code output
+    list $code [expr {[figure $output t_ready_us] == [figure $output t_ready_1us_us]}]
+} -result {0 1}
+
+test startup-wrong-level {a ramp that rests 40 mV off the operating point fails} -body {
+    set folder [fresh startup_stuck]
+    cases::startup_run $folder 1e-6 1e-6 -0.04
+    lassign [post startup_post.tcl $folder] code output
+    list $code [string match "*more than*" $output]
+} -result {1 1}
+
+test startup-no-bias {an operating point without bias current fails} -body {
+    set folder [fresh startup_dead]
+    cases::startup_run $folder 1e-6 1e-6 0 0.001
+    lassign [post startup_post.tcl $folder] code output
+    list $code [string match "*not conducting*" $output]
+} -result {1 1}
+
+test startup-garbled-levels {a garbled levels file fails} -body {
+    set folder [fresh startup_garbled]
+    cases::startup_run $folder 1e-6 1e-6
+    set channel [open [file join $folder startup_levels.txt] w]
+    puts $channel "level 0.3x supply_ma 1 fast_t90 0.9e-6 slow_t90 90e-6"
+    close $channel
+    lassign [post startup_post.tcl $folder] code output
+    list $code [string match "*not a number*" $output]
+} -result {1 1}
+
+# whole-IP transient
+
+test tran-range-b-worse {planted track errors, range B's the larger} -body {
+    set folder [fresh tran_b]
+    cases::tran_run $folder 0.005 9.1005e-6 0.012 14.3005e-6
+    lassign [post tran_post.tcl $folder] code output
+    list $code [format %.2f [figure $output track_err_a_pct]] [format %.2f [figure $output track_err_b_pct]] \
+        [format %.2f [figure $output track_err_pct]]
+} -result {0 0.50 1.20 1.20}
+
+test tran-range-a-worse {planted track errors, range A's the larger} -body {
+    set folder [fresh tran_a]
+    cases::tran_run $folder 0.015 9.3005e-6 0.003 14.3005e-6
+    lassign [post tran_post.tcl $folder] code output
+    list $code [format %.2f [figure $output track_err_pct]] [format %.2f [figure $output track_err_b_pct]]
+} -result {0 1.50 0.30}
+
+test tran-glitch {glitch, recovery and summing-node excursion of the change at rest} -body {
+    set folder [fresh tran_glitch]
+    cases::tran_run $folder 0 0 0 0
+    lassign [post tran_post.tcl $folder] code output
+    # 50 mV decaying with 20 ns is back within 4 mV after 50.5 ns
+    list $code [format %.1f [figure $output glitch_ab_rest_mv]] \
+        [expr {abs([figure $output recover_ab_rest_ns] - 51) <= 2}] \
+        [format %.1f [figure $output summing_ab_rest_mv]] \
+        [expr {abs([figure $output recover_ab_full_ns] - 180) <= 5}]
+} -result {0 50.0 1 10.0 1}
+
+test tran-unsettled-track {a track phase inside its hold time is not judged} -body {
+    set folder [fresh tran_hold]
+    # range B edge at 12.1505 us, track end 150 ns later
+    cases::tran_run $folder 0 0 0.5 12.3005e-6
+    lassign [post tran_post.tcl $folder] code output
+    list $code [expr {[figure $output track_err_b_pct] < 0.01}]
+} -result {0 1}
+
+test tran-truncated {a run cut short fails} -body {
+    set folder [fresh tran_cut]
+    cases::tran_run $folder 0 0 0 0
+    set channel [open [file join $folder tran.txt] r]
+    set lines [lrange [split [read $channel] \n] 0 5000]
+    close $channel
+    set channel [open [file join $folder tran.txt] w]
+    puts $channel [join $lines \n]
+    close $channel
+    lindex [post tran_post.tcl $folder] 0
+} -result 1
+
+cleanupTests
