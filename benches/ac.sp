@@ -16,9 +16,10 @@ iph IIN 0 dc 0 ac 1
 xadc VDDA 0 OUT track reset adc_load
 
 .control
-save v(OUT)
+save v(OUT) v(VDD)
 op
 let vsupply = v(VDD)
+set vsupply = "$&vsupply"
 
 * range A
 alter vrange dc = 0
@@ -26,26 +27,30 @@ alter iph dc = 0
 ac dec 40 10k 1g
 let rel = db(v(OUT)) - db(v(OUT)[0])
 meas ac f3_a_zero when rel=-3 fall=1
+set f3_a_zero = "$&f3_a_zero"
 alter iph dc = 40u
 ac dec 40 10k 1g
 let rel = db(v(OUT)) - db(v(OUT)[0])
 meas ac f3_a_full when rel=-3 fall=1
+set f3_a_full = "$&f3_a_full"
 
 * range B
-alter vrange dc = $&vsupply
+alter vrange dc = $vsupply
 alter iph dc = 0
 ac dec 40 10k 1g
 let rel = db(v(OUT)) - db(v(OUT)[0])
 meas ac f3_b_zero when rel=-3 fall=1
+set f3_b_zero = "$&f3_b_zero"
 alter iph dc = 4u
 ac dec 40 10k 1g
 let rel = db(v(OUT)) - db(v(OUT)[0])
 meas ac f3_b_full when rel=-3 fall=1
+set f3_b_full = "$&f3_b_full"
 
-let bw_a_zero_mhz = f3_a_zero/1e6
-let bw_a_full_mhz = f3_a_full/1e6
-let bw_b_zero_mhz = f3_b_zero/1e6
-let bw_b_full_mhz = f3_b_full/1e6
+let bw_a_zero_mhz = $f3_a_zero/1e6
+let bw_a_full_mhz = $f3_a_full/1e6
+let bw_b_zero_mhz = $f3_b_zero/1e6
+let bw_b_full_mhz = $f3_b_full/1e6
 let bw_a_mhz = bw_a_zero_mhz
 if bw_a_full_mhz < bw_a_mhz
   let bw_a_mhz = bw_a_full_mhz

@@ -19,27 +19,42 @@ xadc VDDA 0 OUT track reset adc_load
 save v(OUT) v(xdut.vcm) v(VDD)
 op
 let vsupply = v(VDD)
+set vsupply = "$&vsupply"
 let vcm_v = v(xdut.vcm)
+set vcm_v = "$&vcm_v"
 
 * range A, zero to full scale
 alter vrange dc = 0
 dc iph 0 40u 20u
-let za_kohm = (v(OUT)[2] - v(OUT)[0])/40u/1e3
-let za_half_kohm = (v(OUT)[1] - v(OUT)[0])/20u/1e3
-let offset_a_mv = (v(OUT)[0] - v(xdut.vcm)[0])*1e3
+let za = (v(OUT)[2] - v(OUT)[0])/40u
+let za_half = (v(OUT)[1] - v(OUT)[0])/20u
+let offset_a = v(OUT)[0] - v(xdut.vcm)[0]
+set za = "$&za"
+set za_half = "$&za_half"
+set offset_a = "$&offset_a"
 
 * range B, zero to full scale
-alter vrange dc = $&vsupply
+alter vrange dc = $vsupply
 dc iph 0 4u 2u
-let zb_kohm = (v(OUT)[2] - v(OUT)[0])/4u/1e3
-let zb_half_kohm = (v(OUT)[1] - v(OUT)[0])/2u/1e3
-let offset_b_mv = (v(OUT)[0] - v(xdut.vcm)[0])*1e3
+let zb = (v(OUT)[2] - v(OUT)[0])/4u
+let zb_half = (v(OUT)[1] - v(OUT)[0])/2u
+let offset_b = v(OUT)[0] - v(xdut.vcm)[0]
+set zb = "$&zb"
+set zb_half = "$&zb_half"
+set offset_b = "$&offset_b"
 
+let za_kohm = $za/1e3
+let zb_kohm = $zb/1e3
+let za_half_kohm = $za_half/1e3
+let zb_half_kohm = $zb_half/1e3
 let ratio = zb_kohm/za_kohm
+let offset_a_mv = $offset_a*1e3
+let offset_b_mv = $offset_b*1e3
 let offset_mv = offset_a_mv
 if abs(offset_b_mv) > abs(offset_a_mv)
   let offset_mv = offset_b_mv
 end
+let vcm_v = $vcm_v
 print za_kohm zb_kohm ratio
 print za_half_kohm zb_half_kohm
 print offset_a_mv offset_b_mv offset_mv

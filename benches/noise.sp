@@ -16,12 +16,18 @@ iph IIN 0 dc 0 ac 1
 xadc VDDA 0 OUT track reset adc_load
 
 .control
-noise v(OUT) iph dec 20 10k 100meg
+* two points, 100 kHz and 1 MHz, read by index
+noise v(OUT) iph lin 2 100k 1meg
 setplot noise1
-meas noise in_1meg find inoise_spectrum at=1meg
-meas noise in_100k find inoise_spectrum at=100k
-let in_b_pa = in_1meg*1e12
-let in_b_100k_pa = in_100k*1e12
-print in_b_pa in_b_100k_pa
+let f_low = real(frequency[0])
+let f_high = real(frequency[1])
+if abs(f_high - 1meg) > 1
+  echo "error: noise point at $&f_high Hz, not 1 MHz"
+  quit 1
+end
+let in_b_pa = inoise_spectrum[1]*1e12
+let in_b_100k_pa = inoise_spectrum[0]*1e12
+let out_b_nv = onoise_spectrum[1]*1e9
+print in_b_pa in_b_100k_pa out_b_nv
 .endc
 .end

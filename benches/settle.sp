@@ -23,14 +23,15 @@ set wr_vecnames
 * step height for 0.4 V over this corner's Z_A
 dc iph 0 40u 40u
 let step_current = 0.4*40u/(v(OUT)[1] - v(OUT)[0])
-dc iph 0 $&step_current $&step_current
+set step_current = "$&step_current"
+dc iph 0 $step_current $step_current
 let v_low = v(OUT)[0]
 let v_high = v(OUT)[1]
 let step_v = v_high - v_low
 print step_v
 echo "rise 100.5e-9 fall 501.5e-9 low $&v_low high $&v_high" > settle_levels.txt
 
-alter @iph[pulse] = [ 0 $&step_current 100n 1n 1n 400n 1 ]
+alter @iph[pulse] = [ 0 $step_current 100n 1n 1n 400n 1 ]
 tran 0.1n 900n 0 0.5n
 wrdata settle.txt v(OUT)
 .endc

@@ -24,6 +24,7 @@ set wr_vecnames
 op
 let v_final = v(OUT)
 let vsupply = v(VDD)
+set vsupply = "$&vsupply"
 let op_supply_ma = -i(vsup)*1e3
 print op_supply_ma
 echo "level $&v_final supply_ma $&op_supply_ma fast_t90 0.9e-6 slow_t90 90e-6" > startup_levels.txt
@@ -33,7 +34,7 @@ tran 2n 30u 0 20n uic
 wrdata startup_1us.txt v(OUT)
 
 * slow ramp
-alter @vsup[pwl] = [ 0 0 100u $&vsupply ]
+alter @vsup[pwl] = [ 0 0 100u $vsupply ]
 tran 10n 130u 0 50n uic
 wrdata startup_100us.txt v(OUT)
 .endc

@@ -19,11 +19,12 @@ iph IIN 0 dc 0
 xadc VDDA 0 OUT track reset adc_load
 
 .control
-save v(OUT) v(FBOUT) i(vinj)
+save v(OUT) v(FBOUT) i(vinj) v(VDD)
 set wr_singlescale
 set wr_vecnames
 op
 let vsupply = v(VDD)
+set vsupply = "$&vsupply"
 
 * range A, zero input
 alter vrange dc = 0
@@ -57,7 +58,7 @@ let t = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
 wrdata loop_a_full.txt t
 
 * range B, zero input
-alter vrange dc = $&vsupply
+alter vrange dc = $vsupply
 alter iph dc = 0
 alter iinj acmag = 0
 alter vinj acmag = 1

@@ -32,21 +32,25 @@ xpd IIN 0 photodiode
 xadc VDDA 0 OUT track reset adc_load
 
 .control
-save v(OUT) v(xadc.samp) v(stim) v(RANGE) v(track) v(IIN) v(VDD)
+save v(OUT) v(xadc.samp) v(stim) v(RANGE) v(track) v(IIN) v(VDD) v(xdut.vcm)
 set wr_singlescale
 set wr_vecnames
 
 * levels of this corner: VCM and each range's transimpedance
 op
 let vsupply = v(VDD)
-let vcm =
+set vsupply = "$&vsupply"
+let vcm = v(xdut.vcm)
+set vcm = "$&vcm"
 dc vstim 0 4 4
 let za = (v(OUT)[1] - v(OUT)[0])/40u
-alter vrange dc = $&vsupply
+set za = "$&za"
+alter vrange dc = $vsupply
 dc vstim 0 0.4 0.4
 let zb = (v(OUT)[1] - v(OUT)[0])/4u
+set zb = "$&zb"
 alter vrange dc = 0
-echo "vdd $&vsupply vcm $&vcm za $&za zb $&zb" > tran_levels.txt
+echo "vdd $vsupply vcm $vcm za $za zb $zb" > tran_levels.txt
 
 tran 0.5n 22.4u 0 2n uic
 wrdata tran.txt v(OUT) v(xadc.samp) v(stim) v(RANGE) v(track) v(IIN)

@@ -64,7 +64,9 @@ proc measure::column {table name {occurrence 0}} {
 # T must be positive and above 1 at the lowest frequency, which is how the
 # double-injection result of a negative feedback loop reads. The phase is
 # unwrapped from there, every crossing of |T| = 1 is found by interpolation in
-# log frequency, and the crossing with the smallest margin is returned.
+# log frequency, and the crossing with the smallest margin is returned. A
+# margin above 180 deg means the phase rose on the way down, as right-half-plane
+# poles of the opened loop make it do, and no single margin is then read.
 proc measure::loop_margin {frequencies real imaginary} {
     set count [llength $frequencies]
     if {$count < 2 || [llength $real] != $count || [llength $imaginary] != $count} {
@@ -107,6 +109,9 @@ proc measure::loop_margin {frequencies real imaginary} {
         set p0 [lindex $phases [expr {$i - 1}]]
         set phase [expr {$p0 + $share * ([lindex $phases $i] - $p0)}]
         set margin [expr {180 + $phase}]
+        if {$margin > 180} {
+            error "measure: loop phase [format %.1f $phase] deg at [format %.4g $crossover] Hz lies above zero: the opened loop has right-half-plane poles"
+        }
         if {$best eq "" || $margin < [dict get $best pm]} {
             set best [dict create pm $margin fc $crossover]
         }

@@ -2,8 +2,9 @@
 #
 # Every track phase that ends on a settled plateau is judged: the 2 pF must
 # hold VCM + I*Z of the range at the end of the phase. Each range change
-# reports the output's glitch against its new level, the time to come back
-# within 1% of full scale, and the largest summing-node excursion.
+# reports the output's glitch against its new level, the time until the ADC
+# samples are back within 1% of full scale, and the largest summing-node
+# excursion.
 
 source [file join [file dirname [info script]] measure.tcl]
 
@@ -15,9 +16,12 @@ set full_scale {a 40e-6 b 4e-6}
 set hold {a 140e-9 b 540e-9}
 set range_hold 1e-6
 
-# glitch window after a change, the least judged track phases a range,
-# and the end of start-up, before which nothing is judged
+# window after a change, the span of the glitch before the next track phase
+# starts, the least judged track phases a range, and the end of start-up,
+# before which nothing is judged
 set window 0.8e-6
+set glitch_span 45e-9
+set edge_margin 2e-9
 set least_samples 4
 set first_judged 8e-6
 
@@ -90,7 +94,12 @@ measure::main {
     measure::figure track_err_pct $worst
 
     # range changes
+    # The ADC kicks OUT at every track edge, so the glitch is read on OUT only
+    # up to the next track phase, and the recovery on the track-end samples:
+    # the time until every later sample in the window is within 1% of full
+    # scale of the last one.
     set reported {}
+    set track_ends [measure::crossings $times $track [expr {$vdd / 2}] fall]
     foreach change $range_changes {
         set which [expr {[measure::value_at $times $range [expr {$change + 5e-9}]] > $vdd / 2 ? "b" : "a"}]
         set direction [expr {$which eq "b" ? "ab" : "ba"}]
@@ -100,27 +109,34 @@ measure::main {
             error "tran_post: a second change $direction at $input input at $change s"
         }
         lappend reported $direction$input
-        set level [expr {$vcm + $current * [dict get $z $which]}]
+
+        set ends [lmap t $track_ends {
+            if {$t <= $change || $t > $change + $window} continue
+            set t
+        }]
+        if {[llength $ends] < 2} {
+            error "tran_post: fewer than two track phases end within $window s of the change at $change s"
+        }
+        set samples [lmap t $ends {measure::value_at $times $sampled $t}]
+        set level [lindex $samples end]
         set band [expr {0.01 * [dict get $full_scale $which] * [dict get $z $which]}]
+        set recovered [lindex $ends 0]
+        foreach t $ends value $samples next [lrange $ends 1 end] {
+            if {abs($value - $level) > $band && $next ne ""} {
+                set recovered $next
+            }
+        }
+
         set glitch 0
         set excursion 0
-        set last $change
         foreach t $times v $out s $summing {
-            if {$t < $change - 5e-9} continue
-            if {$t > $change + $window} break
+            if {$t < $change - $edge_margin} continue
+            if {$t > $change + $glitch_span} break
             set glitch [expr {max($glitch, abs($v - $level))}]
-            if {$t < $change + 200e-9} {
-                set excursion [expr {max($excursion, abs($s - $vcm))}]
-            }
-            if {abs($v - $level) > $band} {
-                set last $t
-            }
-        }
-        if {abs([measure::value_at $times $out [expr {$change + $window}]] - $level) > $band} {
-            error "tran_post: OUT is not back within 1% of full scale $window s after the change at $change s"
+            set excursion [expr {max($excursion, abs($s - $vcm))}]
         }
         measure::figure glitch_${direction}_${input}_mv [expr {$glitch * 1e3}]
-        measure::figure recover_${direction}_${input}_ns [expr {($last - $change) * 1e9}]
+        measure::figure recover_${direction}_${input}_ns [expr {($recovered - $change) * 1e9}]
         measure::figure summing_${direction}_${input}_mv [expr {$excursion * 1e3}]
     }
 }

@@ -1,5 +1,7 @@
 * anklet-tia top level, written by hand
 
+.include tia_rangectl.spice
+
 * tia_core wires the blocks and brings out both loops, so the stability
 * benches can open them: FBOUT is tia_fbnet's output terminal (the amplifier
 * drives OUT) and VCMFB is the follower's inverting input. tia_top closes both.

@@ -82,6 +82,13 @@ test loop-no-crossing {a loop gain that never falls to 1 fails} -body {
     list $code [string match "*never falls to 1*" $output]
 } -result {1 1}
 
+test loop-rising-phase {a loop whose phase rises through crossover fails} -body {
+    set folder [fresh rising]
+    cases::unstable_pair_loop [file join $folder loop_x.txt] 1000 1e5 1e6 2
+    lassign [post loop_post.tcl $folder pm=x] code output
+    list $code [string match "*right-half-plane*" $output]
+} -result {1 1}
+
 test loop-missing {a missing loop file fails} -body {
     set folder [fresh missing]
     lassign [post loop_post.tcl $folder pm=x] code output
@@ -211,12 +218,15 @@ test tran-glitch {glitch, recovery and summing-node excursion of the change at r
     set folder [fresh tran_glitch]
     cases::tran_run $folder 0 0 0 0
     lassign [post tran_post.tcl $folder] code output
-    # 50 mV decaying with 20 ns is back within 4 mV after 50.5 ns
+    # 50 mV decaying with 100 ns is 11 mV at the track end 151.5 ns after the
+    # change and 1.5 mV at the next, 351.5 ns after it; the step from A to B
+    # at full scale (40 ns) is 8.5 mV off at its first track end
     list $code [format %.1f [figure $output glitch_ab_rest_mv]] \
-        [expr {abs([figure $output recover_ab_rest_ns] - 51) <= 2}] \
+        [expr {abs([figure $output recover_ab_rest_ns] - 351.5) <= 2}] \
         [format %.1f [figure $output summing_ab_rest_mv]] \
-        [expr {abs([figure $output recover_ab_full_ns] - 180) <= 5}]
-} -result {0 50.0 1 10.0 1}
+        [expr {abs([figure $output recover_ab_full_ns] - 351.5) <= 2}] \
+        [expr {abs([figure $output recover_ba_rest_ns] - 151.5) <= 2}]
+} -result {0 50.0 1 10.0 1 1}
 
 test tran-unsettled-track {a track phase inside its hold time is not judged} -body {
     set folder [fresh tran_hold]

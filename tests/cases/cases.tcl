@@ -29,6 +29,24 @@ proc cases::two_pole_loop {path a0 f1 f2 {sign 1}} {
     write $path " frequency t t" $rows
 }
 
+# A0 / ((1 + jf/f1)(1 - j f/(Q f0) - (f/f0)^2)): a right-half-plane pole pair
+proc cases::unstable_pair_loop {path a0 f1 f0 q} {
+    set rows {}
+    for {set i 0} {$i <= 280} {incr i} {
+        set f [expr {1e3 * 10 ** ($i / 40.0)}]
+        set a [expr {$f / $f1}]
+        set x [expr {$f / $f0}]
+        # (1 + j a)(1 - x^2 - j x/q)
+        set pr [expr {1 - $x * $x}]
+        set pi [expr {-$x / $q}]
+        set dr [expr {$pr - $a * $pi}]
+        set di [expr {$pi + $a * $pr}]
+        set d2 [expr {$dr * $dr + $di * $di}]
+        lappend rows [list $f [expr {$a0 * $dr / $d2}] [expr {-$a0 * $di / $d2}]]
+    }
+    write $path " frequency t t" $rows
+}
+
 # Exact crossover and margin of the same loop, by bisection
 proc cases::two_pole_answer {a0 f1 f2} {
     set low 1.0
@@ -90,7 +108,7 @@ proc cases::startup_run {folder tau_fast tau_slow {slow_end_offset 0} {supply_ma
 #
 # OUT follows VCM + I*Z with a first-order lag, 10 ns in range A and 40 ns
 # in range B. The change from A to B at rest adds a 50 mV glitch decaying
-# with 20 ns on OUT and a 10 mV one on the summing node. The sampled node
+# with 100 ns on OUT and a 10 mV one on the summing node. The sampled node
 # equals OUT except at the track end given for each range, where the error
 # given (a share of full scale) is added.
 proc cases::tran_run {folder error_a end_a error_b end_b} {
@@ -122,8 +140,8 @@ proc cases::tran_run {folder error_a end_a error_b end_b} {
         set summing $vcm
         set since [expr {$t - 10.550e-6}]
         if {$since >= 0} {
-            set glitch [expr {0.05 * exp(-$since / 20e-9)}]
-            set summing [expr {$vcm + 0.01 * exp(-$since / 20e-9)}]
+            set glitch [expr {0.05 * exp(-$since / 100e-9)}]
+            set summing [expr {$vcm + 0.01 * exp(-$since / 100e-9)}]
         }
         set phase [expr {fmod($t, 200e-9)}]
         if {$phase < 1e-9} {
