@@ -2,6 +2,7 @@ anklet-tia noise: input-referred current noise of range B
 .include ../spice/tia_top.spice
 .include lib/photodiode.spice
 .include lib/adc_load.spice
+.include lib/nodeset.spice
 
 vsup VDD 0 {vdd}
 vsup_adc VDDA 0 {vdd}

@@ -2,6 +2,7 @@ anklet-tia settle: range A settling of a 0.4 V output step
 .include ../spice/tia_top.spice
 .include lib/photodiode.spice
 .include lib/adc_load.spice
+.include lib/nodeset.spice
 
 vsup VDD 0 {vdd}
 vsup_adc VDDA 0 {vdd}

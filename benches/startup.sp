@@ -2,6 +2,7 @@ anklet-tia startup: output at rest after supply ramps of 1 us and 100 us from ze
 .include ../spice/tia_top.spice
 .include lib/photodiode.spice
 .include lib/adc_load.spice
+.include lib/nodeset.spice
 
 vsup VDD 0 dc {vdd} pwl(0 0 1u {vdd})
 vsup_adc VDDA 0 {vdd}

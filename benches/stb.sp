@@ -2,6 +2,7 @@ anklet-tia stb: loop gain of the core amplifier by double injection at tia_fbnet
 .include ../spice/tia_top.spice
 .include lib/photodiode.spice
 .include lib/adc_load.spice
+.include lib/nodeset.spice
 
 vsup VDD 0 {vdd}
 vsup_adc VDDA 0 {vdd}

@@ -2,6 +2,7 @@ anklet-tia tran: whole IP from power-up, pulses and range changes, ADC clocked
 .include ../spice/tia_top.spice
 .include lib/photodiode.spice
 .include lib/adc_load.spice
+.include lib/nodeset.spice
 
 .options method=gear reltol=1e-4
 
