@@ -20,9 +20,15 @@ iph IIN 0 dc 0
 xadc VDDA 0 OUT track reset adc_load
 
 .control
-save v(vcm) v(vcmfb) i(vinj)
+save v(vcm) v(vcmfb) i(vinj) i(vsup)
 set wr_singlescale
 set wr_vecnames
+op
+let op_supply_ma = -i(vsup)*1e3
+if op_supply_ma < 0.2
+  echo "error: the operating point draws $&op_supply_ma mA, so the bias is off"
+  quit 1
+end
 alter iinj acmag = 0
 alter vinj acmag = 1
 ac dec 40 100 1g

@@ -17,8 +17,13 @@ iph IIN 0 dc 0
 xadc VDDA 0 OUT track reset adc_load
 
 .control
-save v(OUT) v(xdut.vcm) v(VDD)
+save v(OUT) v(xdut.vcm) v(VDD) i(vsup)
 op
+let op_supply_ma = -i(vsup)*1e3
+if op_supply_ma < 0.2
+  echo "error: the operating point draws $&op_supply_ma mA, so the bias is off"
+  quit 1
+end
 let vsupply = v(VDD)
 set vsupply = "$&vsupply"
 let vcm_v = v(xdut.vcm)

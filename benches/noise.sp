@@ -17,6 +17,12 @@ iph IIN 0 dc 0 ac 1
 xadc VDDA 0 OUT track reset adc_load
 
 .control
+op
+let op_supply_ma = -i(vsup)*1e3
+if op_supply_ma < 0.2
+  echo "error: the operating point draws $&op_supply_ma mA, so the bias is off"
+  quit 1
+end
 * two points, 100 kHz and 1 MHz, read by index
 noise v(OUT) iph lin 2 100k 1meg
 setplot noise1

@@ -17,9 +17,15 @@ iph IIN 0 dc 0 pulse(0 27u 100n 1n 1n 400n 1)
 xadc VDDA 0 OUT track reset adc_load
 
 .control
-save v(OUT)
+save v(OUT) i(vsup)
 set wr_singlescale
 set wr_vecnames
+op
+let op_supply_ma = -i(vsup)*1e3
+if op_supply_ma < 0.2
+  echo "error: the operating point draws $&op_supply_ma mA, so the bias is off"
+  quit 1
+end
 
 * step height for 0.4 V over this corner's Z_A
 dc iph 0 40u 40u

@@ -20,10 +20,15 @@ iph IIN 0 dc 0
 xadc VDDA 0 OUT track reset adc_load
 
 .control
-save v(OUT) v(FBOUT) i(vinj) v(VDD)
+save v(OUT) v(FBOUT) i(vinj) v(VDD) i(vsup)
 set wr_singlescale
 set wr_vecnames
 op
+let op_supply_ma = -i(vsup)*1e3
+if op_supply_ma < 0.2
+  echo "error: the operating point draws $&op_supply_ma mA, so the bias is off"
+  quit 1
+end
 let vsupply = v(VDD)
 set vsupply = "$&vsupply"
 

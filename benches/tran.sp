@@ -25,7 +25,7 @@ gph IIN 0 stim 0 10u
 * ADC at 5 MHz: track for 100 ns, hold for 100 ns
 * The 2 pF is reset to VSS in the hold phase before the track phase that ends
 * at 9.3 us, on a full-scale plateau, to show the worst kick on OUT.
-vtrack track 0 pulse(0 {vdd} 0 1n 1n 99n 200n)
+vtrack track 0 dc {vdd} pulse(0 {vdd} 0 1n 1n 99n 200n)
 vreset reset 0 pwl(0 0 9.12u 0 9.121u {vdd} 9.18u {vdd} 9.181u 0)
 
 xdut VDD 0 IIN OUT RANGE tia_top
@@ -33,12 +33,17 @@ xpd IIN 0 photodiode
 xadc VDDA 0 OUT track reset adc_load
 
 .control
-save v(OUT) v(xadc.samp) v(stim) v(RANGE) v(track) v(IIN) v(VDD) v(xdut.vcm)
+save v(OUT) v(xadc.samp) v(stim) v(RANGE) v(track) v(IIN) v(VDD) v(xdut.vcm) i(vsup)
 set wr_singlescale
 set wr_vecnames
 
 * levels of this corner: VCM and each range's transimpedance
 op
+let op_supply_ma = -i(vsup)*1e3
+if op_supply_ma < 0.2
+  echo "error: the operating point draws $&op_supply_ma mA, so the bias is off"
+  quit 1
+end
 let vsupply = v(VDD)
 set vsupply = "$&vsupply"
 let vcm = v(xdut.vcm)

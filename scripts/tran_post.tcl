@@ -41,6 +41,15 @@ measure::main {
     set vcm [dict get $levels vcm]
     set z [dict create a [dict get $levels za] b [dict get $levels zb]]
 
+    # a failed operating point leaves levels that no working IP gives
+    if {[info exists ::env(SIGNOFF_VDD)] && abs($vdd - $::env(SIGNOFF_VDD)) > 0.01} {
+        error "tran_post: the levels were taken at VDD = $vdd V, not at the corner's $::env(SIGNOFF_VDD) V"
+    }
+    if {$vcm < 0.1 || $vcm > 0.6 || [dict get $z a] <= 0 || [dict get $z b] / [dict get $z a] < 5
+            || [dict get $z b] / [dict get $z a] > 20} {
+        error "tran_post: levels vcm $vcm V, za [dict get $z a], zb [dict get $z b] are not those of a working IP"
+    }
+
     set table [measure::read_table [file join $folder tran.txt]]
     set table [dict replace $table names [string tolower [dict get $table names]]]
     set times [measure::column $table time]

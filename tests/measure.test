@@ -236,6 +236,16 @@ test tran-unsettled-track {a track phase inside its hold time is not judged} -bo
     list $code [expr {[figure $output track_err_b_pct] < 0.01}]
 } -result {0 1}
 
+test tran-dead-levels {levels from a failed operating point fail} -body {
+    set folder [fresh tran_dead]
+    cases::tran_run $folder 0 0 0 0
+    set channel [open [file join $folder tran_levels.txt] w]
+    puts $channel "vdd 1.2 vcm 0.0009 za 19482 zb 74586"
+    close $channel
+    lassign [post tran_post.tcl $folder] code output
+    list $code [string match "*not those of a working IP*" $output]
+} -result {1 1}
+
 test tran-truncated {a run cut short fails} -body {
     set folder [fresh tran_cut]
     cases::tran_run $folder 0 0 0 0
