@@ -3,6 +3,7 @@
 # make            netlists of the xschem cells
 # make test       tcltest suite of the measurement scripts
 # make tran       whole-IP transient at tt, printing its figures
+# make review     block benches of the design review at every corner
 # make signoff    signoff run on signoff/tia.toml (several minutes)
 
 SHELL := /bin/bash
@@ -13,7 +14,7 @@ NETLIST_DIR := build/netlist
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 TCLSH ?= tclsh
 
-.PHONY: all netlists test tran signoff tools clean
+.PHONY: all netlists test tran review signoff tools clean
 
 all: netlists
 
@@ -39,6 +40,24 @@ test:
 
 tran: netlists
 	signoff sim signoff/tia.toml tran --corner tt
+
+# Block benches that no row of the specification reads; signoff run skips
+# them, so they run here. Each run's first line holds its figures.
+REVIEW_BENCHES := adc_switch ccx_switch opamp_ol fbnet_ron vcm_noise bias_start
+CORNERS := tt slow_cold fast_hot
+REVIEW_RUNS := $(foreach bench,$(REVIEW_BENCHES),$(foreach corner,$(CORNERS),build/review/$(bench).$(corner).log))
+
+review: $(REVIEW_RUNS)
+	@cat $(REVIEW_RUNS) | grep -v '^Not a sign-off' > build/review/summary.txt
+	@cat build/review/summary.txt
+
+build/review/%.log: netlists
+	@mkdir -p build/review
+	signoff sim signoff/tia.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+	  --samples 0 --out build/review/$* > $@.tmp
+	@grep -q '^$(word 1,$(subst ., ,$*)) $(word 2,$(subst ., ,$*)): [a-z_0-9]*=' $@.tmp \
+	  || { cat $@.tmp >&2; echo "error: $* printed no figures" >&2; exit 1; }
+	@mv $@.tmp $@
 
 signoff: netlists
 	signoff run signoff/tia.toml
