@@ -60,8 +60,9 @@ Findings on the plan
        string uses the same rhigh unit.
      - dc prints vcm_v in every run: 0.312 V at tt in the sign-off run;
        0.240 V at slow_cold and 0.356 V at fast_hot from ``signoff sim``
-       of dc at those corners, and within 2 mV of these in their
-       mismatch samples. M5's headroom at full scale is left for the
+       of dc at those corners, Over the 30 mismatch samples of the
+       sign-off run it spans 0.303 to 0.328 V at tt, 0.229 to 0.255 V at
+       slow_cold and 0.346 to 0.374 V at fast_hot. M5's headroom at full scale is left for the
        crossings run, which is on the open list.
    * - 5
      - The plan had no CI time budget; a long start-up ramp with the ADC
