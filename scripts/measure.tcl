@@ -146,20 +146,18 @@ proc measure::settle_time {times values start final band} {
     if {$band <= 0} {
         error "measure: settling band $band is not positive"
     }
-    set last ""
+    set last -1
     set seen 0
-    set started 0
+    set index -1
     foreach t $times v $values {
+        incr index
         if {$t < $start} continue
-        if {!$started} {
-            set started 1
-            if {abs($v - $final) <= $band} {
-                error "measure: signal at $t s is already within $band of $final: no step"
-            }
+        if {$seen == 0 && abs($v - $final) <= $band} {
+            error "measure: signal at $t s is already within $band of $final: no step"
         }
         incr seen
         if {abs($v - $final) > $band} {
-            set last $t
+            set last $index
         }
     }
     if {$seen < 2} {
@@ -168,17 +166,14 @@ proc measure::settle_time {times values start final band} {
     if {abs([lindex $values end] - $final) > $band} {
         error "measure: signal ends at [lindex $values end], outside $band of $final"
     }
-    set index [lsearch -exact -real $times $last]
-    set after [lindex $times [expr {$index + 1}]]
-    set v0 [lindex $values $index]
-    set v1 [lindex $values [expr {$index + 1}]]
+
     # interpolate the band crossing between the last outside and first inside sample
+    set t0 [lindex $times $last]
+    set t1 [lindex $times [expr {$last + 1}]]
+    set v0 [lindex $values $last]
+    set v1 [lindex $values [expr {$last + 1}]]
     set target [expr {$v0 > $final ? $final + $band : $final - $band}]
-    if {$v1 == $v0} {
-        set crossing $after
-    } else {
-        set crossing [expr {$last + ($target - $v0) / ($v1 - $v0) * ($after - $last)}]
-    }
+    set crossing [expr {$v1 == $v0 ? $t1 : $t0 + ($target - $v0) / ($v1 - $v0) * ($t1 - $t0)}]
     return [expr {$crossing - $start}]
 }
 

@@ -77,8 +77,9 @@ measure::main {
     }
 
     # track phases on settled plateaus
+    set track_ends [measure::crossings $times $track [expr {$vdd / 2}] fall]
     set errors {a {} b {}}
-    foreach t_end [measure::crossings $times $track [expr {$vdd / 2}] fall] {
+    foreach t_end $track_ends {
         set which [expr {[measure::value_at $times $range $t_end] > $vdd / 2 ? "b" : "a"}]
         if {$t_end - [last_change_before $range_changes $t_end] < $range_hold} continue
         if {$t_end < $first_judged} continue
@@ -108,7 +109,6 @@ measure::main {
     # the time until every later sample in the window is within 1% of full
     # scale of the last one.
     set reported {}
-    set track_ends [measure::crossings $times $track [expr {$vdd / 2}] fall]
     foreach change $range_changes {
         set which [expr {[measure::value_at $times $range [expr {$change + 5e-9}]] > $vdd / 2 ? "b" : "a"}]
         set direction [expr {$which eq "b" ? "ab" : "ba"}]
