@@ -8,9 +8,8 @@ set casedir [file join $root tests cases]
 
 # Runs a post script on a folder, returns {exit-code output}
 proc post {script folder args} {
-    set env(SIGNOFF_DIR) $folder
-    set ::env(SIGNOFF_DIR) $folder
-    set code [catch {exec [info nameofexecutable] [file join $::root scripts $script] {*}$args 2>@1} output]
+    set code [catch {exec env SIGNOFF_DIR=$folder [info nameofexecutable] \
+        [file join $::root scripts $script] {*}$args 2>@1} output]
     return [list $code $output]
 }
 
