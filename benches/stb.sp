@@ -32,66 +32,40 @@ end
 let vsupply = v(VDD)
 set vsupply = "$&vsupply"
 
-* range A, zero input
-alter vrange dc = 0
-alter iph dc = 0
-alter iinj acmag = 0
-alter vinj acmag = 1
-ac dec 40 10k 10g
-let tv = -v(OUT)/v(FBOUT)
-set vplot = $curplot
-alter vinj acmag = 0
-alter iinj acmag = 1
-ac dec 40 10k 10g
-let i1 = -i(vinj)
-let ti = (1 - i1)/i1
-let t = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
-wrdata loop_a_zero.txt t
+* each range at zero and full-scale input, into loop_RANGE_INPUT.txt
+foreach level 0 $vsupply
+  foreach share 0 1
+    let in_range_b = $level > 0
+    if in_range_b
+      set range = b
+      set full_scale = 4u
+    else
+      set range = a
+      set full_scale = 40u
+    end
+    let at_full_scale = $share
+    if at_full_scale
+      set input = full
+    else
+      set input = zero
+    end
+    let current = $full_scale * $share
+    alter vrange dc = $level
+    alter iph dc = $&current
 
-* range A, full scale
-alter iph dc = 40u
-alter iinj acmag = 0
-alter vinj acmag = 1
-ac dec 40 10k 10g
-let tv = -v(OUT)/v(FBOUT)
-set vplot = $curplot
-alter vinj acmag = 0
-alter iinj acmag = 1
-ac dec 40 10k 10g
-let i1 = -i(vinj)
-let ti = (1 - i1)/i1
-let t = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
-wrdata loop_a_full.txt t
-
-* range B, zero input
-alter vrange dc = $vsupply
-alter iph dc = 0
-alter iinj acmag = 0
-alter vinj acmag = 1
-ac dec 40 10k 10g
-let tv = -v(OUT)/v(FBOUT)
-set vplot = $curplot
-alter vinj acmag = 0
-alter iinj acmag = 1
-ac dec 40 10k 10g
-let i1 = -i(vinj)
-let ti = (1 - i1)/i1
-let t = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
-wrdata loop_b_zero.txt t
-
-* range B, full scale
-alter iph dc = 4u
-alter iinj acmag = 0
-alter vinj acmag = 1
-ac dec 40 10k 10g
-let tv = -v(OUT)/v(FBOUT)
-set vplot = $curplot
-alter vinj acmag = 0
-alter iinj acmag = 1
-ac dec 40 10k 10g
-let i1 = -i(vinj)
-let ti = (1 - i1)/i1
-let t = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
-wrdata loop_b_full.txt t
+    alter iinj acmag = 0
+    alter vinj acmag = 1
+    ac dec 40 10k 10g
+    let tv = -v(OUT)/v(FBOUT)
+    set vplot = $curplot
+    alter vinj acmag = 0
+    alter iinj acmag = 1
+    ac dec 40 10k 10g
+    let i1 = -i(vinj)
+    let ti = (1 - i1)/i1
+    let t = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
+    wrdata loop_{$range}_{$input}.txt t
+  end
+end
 .endc
 .end
