@@ -43,7 +43,11 @@ tran: netlists
 
 # Block benches that no row of the specification reads; signoff run skips
 # them, so they run here. Each run's first line holds its figures.
-REVIEW_BENCHES := adc_switch ccx_switch opamp_ol fbnet_ron vcm_noise bias_start
+REVIEW_BENCHES := adc_switch ccx_switch opamp_ol fbnet_ron vcm_noise bias_start headroom
+
+# These read device parameters by their schematic names, which an extracted
+# netlist renumbers, so they always run on the schematic.
+SCHEMATIC_BENCHES := ccx_switch opamp_ol headroom
 CORNERS := tt slow_cold fast_hot
 REVIEW_RUNS := $(foreach bench,$(REVIEW_BENCHES),$(foreach corner,$(CORNERS),build/review/$(bench).$(corner).log))
 
@@ -54,6 +58,7 @@ review: $(REVIEW_RUNS)
 build/review/%.log: netlists
 	@mkdir -p build/review
 	signoff sim signoff/tia.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+	  $(if $(filter $(word 1,$(subst ., ,$*)),$(SCHEMATIC_BENCHES)),--schematic) \
 	  --samples 0 --out build/review/$* > $@.tmp
 	@grep -q '^$(word 1,$(subst ., ,$*)) $(word 2,$(subst ., ,$*)): [a-z_0-9]*=' $@.tmp \
 	  || { cat $@.tmp >&2; echo "error: $* printed no figures" >&2; exit 1; }
