@@ -167,3 +167,85 @@ proc cases::tran_run {folder error_a end_a error_b end_b} {
     puts $channel "vdd $vdd vcm $vcm za 1e4 zb 1e5"
     close $channel
 }
+
+# Small GDSII streams for the layout reader, written record by record
+proc cases::gds_record {type payload} {
+    # data type byte: none, 2-byte or 4-byte integers, 8-byte reals or text
+    set kinds {0x00 2 0x01 2 0x02 6 0x03 5 0x05 2 0x06 6 0x0D 2 0x0E 2 0x0F 3 0x10 3
+        0x12 6 0x13 2 0x1A 1 0x1C 5}
+    set kind [expr {[dict exists $kinds $type] ? [dict get $kinds $type] : 0}]
+    return [binary format Scc [expr {[string length $payload] + 4}] $type $kind]$payload
+}
+
+proc cases::gds_real8 {value} {
+    # excess-64 base-16, positive values only
+    set exponent 64
+    set mantissa [expr {abs($value)}]
+    while {$mantissa >= 1.0} { set mantissa [expr {$mantissa / 16.0}]; incr exponent }
+    while {$mantissa < 1.0 / 16.0} { set mantissa [expr {$mantissa * 16.0}]; incr exponent -1 }
+    set bits [expr {wide(round($mantissa * 2.0**56))}]
+    set bytes [binary format c $exponent]
+    for {set shift 48} {$shift >= 0} {incr shift -8} {
+        append bytes [binary format c [expr {($bits >> $shift) & 0xff}]]
+    }
+    return $bytes
+}
+
+# structures: list of {name elements}; an element is {boundary LAYER DATATYPE x1 y1 x2 y2},
+# {path LAYER DATATYPE x1 y1 x2 y2}, {sref NAME x y ANGLE REFLECT} or {aref NAME x y COLUMNS ROWS DX DY}
+# Coordinates are in nm (database unit 1 nm). With cut, the ENDLIB record is left off.
+proc cases::gds {path structures {cut 0}} {
+    set data [gds_record 0x00 [binary format S 600]]
+    append data [gds_record 0x01 [binary format S12 {0 0 0 0 0 0 0 0 0 0 0 0}]]
+    append data [gds_record 0x02 "LIB\0"]
+    append data [gds_record 0x03 [gds_real8 1e-3][gds_real8 1e-9]]
+    foreach structure $structures {
+        lassign $structure name elements
+        append data [gds_record 0x05 [binary format S12 {0 0 0 0 0 0 0 0 0 0 0 0}]]
+        if {[string length $name] % 2} { append name \0 }
+        append data [gds_record 0x06 $name]
+        foreach element $elements {
+            set kind [lindex $element 0]
+            switch -- $kind {
+                boundary - path {
+                    lassign $element kind layer datatype x1 y1 x2 y2
+                    append data [gds_record [expr {$kind eq "boundary" ? 0x08 : 0x09}] ""]
+                    append data [gds_record 0x0D [binary format S $layer]]
+                    append data [gds_record 0x0E [binary format S $datatype]]
+                    if {$kind eq "path"} {
+                        append data [gds_record 0x0F [binary format I 200]]
+                        append data [gds_record 0x10 [binary format I4 [list $x1 $y1 $x2 $y2]]]
+                    } else {
+                        append data [gds_record 0x10 [binary format I10 [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1]]]
+                    }
+                }
+                sref {
+                    lassign $element kind sname x y angle reflect
+                    append data [gds_record 0x0A ""]
+                    if {[string length $sname] % 2} { append sname \0 }
+                    append data [gds_record 0x12 $sname]
+                    append data [gds_record 0x1A [binary format S [expr {$reflect ? 0x8000 : 0}]]]
+                    if {$angle != 0} { append data [gds_record 0x1C [gds_real8 $angle]] }
+                    append data [gds_record 0x10 [binary format I2 [list $x $y]]]
+                }
+                aref {
+                    lassign $element kind sname x y columns rows dx dy
+                    append data [gds_record 0x0B ""]
+                    if {[string length $sname] % 2} { append sname \0 }
+                    append data [gds_record 0x12 $sname]
+                    append data [gds_record 0x13 [binary format S2 [list $columns $rows]]]
+                    append data [gds_record 0x10 [binary format I6 [list $x $y \
+                        [expr {$x + $columns * $dx}] $y $x [expr {$y + $rows * $dy}]]]]
+                }
+            }
+            append data [gds_record 0x11 ""]
+        }
+        append data [gds_record 0x07 ""]
+    }
+    if {!$cut} {
+        append data [gds_record 0x04 ""]
+    }
+    set channel [open $path wb]
+    puts -nonewline $channel $data
+    close $channel
+}
