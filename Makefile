@@ -5,6 +5,7 @@
 # make tran       whole-IP transient at tt, printing its figures
 # make review     block benches of the design review at every corner
 # make signoff    signoff run on signoff/tia.toml (several minutes)
+# make layout     the drawn core, build/layout/tia_opamp.gds and .mag
 
 SHELL := /bin/bash
 .SHELLFLAGS := -e -o pipefail -c
@@ -14,7 +15,7 @@ NETLIST_DIR := build/netlist
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 TCLSH ?= tclsh
 
-.PHONY: all netlists test tran review signoff tools clean
+.PHONY: all netlists test tran review signoff tools clean layout
 
 all: netlists
 
@@ -66,6 +67,24 @@ build/review/%.log: netlists
 
 signoff: netlists
 	signoff run signoff/tia.toml
+
+# Drawn core. Magic leaves the nSD and EXTBlock layers out of an rhigh, so they are added
+# to the GDS afterwards; a failed step leaves no GDS behind.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_DIR := build/layout
+PYTHON_EXE ?= python3
+
+layout: $(LAYOUT_DIR)/tia_opamp.gds
+
+$(LAYOUT_DIR)/tia_opamp.gds: layout/tia_opamp.tcl layout/mark_rhigh.py
+	@test -f "$(MAGICRC)" || { echo "error: no ihp-sg13g2 magicrc under PDK_ROOT ($(MAGICRC))" >&2; exit 1; }
+	@command -v magic >/dev/null || { echo "error: magic is not installed" >&2; exit 1; }
+	rm -rf $(LAYOUT_DIR) && mkdir -p $(LAYOUT_DIR)
+	LAYOUT_DIR=$(LAYOUT_DIR) magic -dnull -noconsole -rcfile $(MAGICRC) layout/tia_opamp.tcl \
+	  < /dev/null > $(LAYOUT_DIR)/magic.log 2>&1 \
+	  || { grep -h '^layout:' $(LAYOUT_DIR)/magic.log >&2; echo "error: Magic failed, see $(LAYOUT_DIR)/magic.log" >&2; rm -f $@; exit 1; }
+	@grep -h '^tia_opamp:' $(LAYOUT_DIR)/magic.log
+	$(PYTHON_EXE) layout/mark_rhigh.py $@ || { rm -f $@; exit 1; }
 
 clean:
 	rm -rf build

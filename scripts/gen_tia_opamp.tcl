@@ -125,8 +125,5 @@ mos pmos Msp 2300 -150 g6 sel_a_n nx1 VDD 24u 1u 4 "Cc_X switch, PMOS half for t
 mos nmos Mh 2300 -400 nx1 sel_a_n rep VSS 0.3u 2u 1 "hold, about 0.3 MOhm, keeps Cc_X at Vgs6 in range B"
 
 # estimated wire loads
-wire_load Cw1 2700 -600 out 20f
-wire_load Cw2 2800 -600 g6 5f
-wire_load Cw3 2900 -600 tail 10f
 
 close $out
