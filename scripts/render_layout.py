@@ -22,8 +22,9 @@ def main(gds, png, pixels=900):
     view.max_hier()
     for layer in view.each_layer():
         layer.visible = layer.source_layer in SHOWN and layer.source_datatype == 0
+    box = view.active_cellview().layout().top_cell().dbbox()
     view.zoom_fit()
-    view.save_image(png, pixels, pixels)
+    view.save_image(png, pixels, round(pixels * box.height() / box.width()))
     print(f"render_layout: wrote {png}")
 
 

@@ -1,0 +1,70 @@
+# Drawn core of tia_opamp
+
+The core amplifier is drawn by `layout/tia_opamp.tcl`, a Magic script that places the kit's own device generators (sg13_lv_nmos, sg13_lv_pmos, rhigh, cap_cmim) and wires them with plain paint and the kit's via procedures. `make layout` runs it in batch with the kit's magicrc and writes `build/layout/tia_opamp.gds` and the .mag files. Every size sits in one table at the top of the script, in the schematic's terms (w, l and ng of each transistor, w and l of each resistor and capacitor), and the rows, tracks and capacitor units are worked out from it. The script stops with a `layout:` message and a non-zero exit when the kit's generators are not loaded, when a generator refuses a size or draws something other than expected, or on any Tcl error. A GDS is written only at the end.
+
+![tia_opamp layout](../tia_opamp-layout.png)
+
+The PNG is written by `$PYTHON_EXE scripts/render_layout.py build/layout/tia_opamp.gds doc/tia_opamp-layout.png 640`.
+
+## Floorplan
+
+A channel of vertical metal3 trunks, one per net, runs down the middle. The PMOS devices sit to its left in one NWell at VDD: M8 with the Cc_X switch's PMOS half Msp beside it at the bottom, then M5 in two rows and M7 in six rows of 30 fingers. Cg7 lies over M5 and M7 as a 2 x 2 array of cap_cmim. To the right of the channel are the input pair, M6, the mirror M3/M4 in one row, the cascodes M3c and M4c side by side, Msn, the replica Mr and the hold switch Mh. Cx and Cb lie over the NMOS rows, with Rx and Rb standing beside them. The gate filter (Rg7a, Rg7b) and the cascode string (Rc1, Rc2) lie flat in series pairs above the two sides.
+
+Each transistor row carries its sources and drains on horizontal metal2 tracks inside the diffusion, one track per net, with a via on each stripe of that net. The gate contacts along the top are joined on metal1. On the left side the tracks run straight on to their trunks. On the right side they climb to metal4 just before the channel, so the two sides never meet on one layer. A device standing beside another (M4c beside M3c, Msp beside M8) sends its tracks over its neighbour on tracks the neighbour does not use.
+
+The capacitors connect locally wherever they can. Cg7's bottom plate drops onto a gate lane of M7 and its top plate onto a VDD track of M7, in the gap beside the channel. Cx and Cb share one top-plate strip that drops onto an out track of M6. Rx and Rb reach their plates on metal5 at one end, and at the other climb on metal3 to two spare tracks of the mirror row and on to the g6 and nx1 trunks on metal4.
+
+## Matching
+
+The input pair is two rows of two-finger units with a dummy finger at each end of a row. The first row runs ABBA ABBA ABBA (A is M1, B is M2) and the second row is its complement, so every position holds A once and B once over the two rows and both centroids fall on the middle. The dummies have gate, source and drain on tail, so LVS drops them as shorted devices. inp reaches the A fingers through their top gate contacts and inn the B fingers through their bottom ones. M3 and M4 alternate in two-finger units in one row, M3c and M4c are equal rows side by side, and M6 sits next to the mirror at the same finger length.
+
+## Ties
+
+Every transistor has the generator's guard ring. The NMOS rings are joined on metal1 along their channel side and tied to VSS through the VSS tracks of M6, the mirror and Mr, and a far device's ring is joined to its neighbour's. The PMOS rings at VDD are joined the same way along the left side. The pair's NWell is separate, and its ring is tied to tail.
+
+## Results
+
+| Item | Figure | Command |
+|---|---|---|
+| Size | 93.3 um x 74.5 um, 6984 um2 | `make layout`; `signoff run signoff/tia_opamp.toml` |
+| DRC (kit KLayout deck) | no violation | `signoff run signoff/tia_opamp.toml --only drc` |
+| LVS | 23 devices and 8 ports match | `signoff extract signoff/tia_opamp.toml tia_opamp` |
+| Wiring capacitance | 748 fF in all, no wire resistance | `signoff run signoff/tia_opamp.toml` (tia_opamp.wiring_fF) |
+
+The first floorplan put Cb and Cx in a band above the PMOS rows and all six resistors upright in a band above the NMOS rows. It passed DRC and LVS at 98.2 um x 103.1 um (10126 um2). Laying the resistors flat in pairs on both sides, moving Cx and Cb over the NMOS rows, placing M8 beside Msp and narrowing the trunks to 0.3 um brought it to the size above.
+
+Open-loop gain on the real load (`benches/opamp_gain.sp`, range A's Rf and Cf in range A and range B's in range B, the ADC's switch and 2 pF), from `signoff sim signoff/tia_opamp.toml opamp_gain --corner tt,slow_cold,fast_hot`, and with `--schematic` for the schematic column:
+
+| Corner | a0_db A, extracted | a0_db B, extracted | gbw_mhz A / B, extracted | gbw_mhz A / B, schematic |
+|---|---|---|---|---|
+| tt | 60.68 | 60.69 | 176.0 / 401.4 | 179.1 / 419.0 |
+| slow_cold | 60.88 | 60.88 | 149.9 / 340.1 | 152.3 / 353.9 |
+| fast_hot | 54.98 | 54.99 | 216.1 / 496.9 | 220.3 / 521.9 |
+
+The gain is set by the devices and moves by less than 0.03 dB with the wiring. The 55 dB at fast_hot is the schematic's own shortfall (see tia_opamp-nmos-gain.md), so the row opamp_a0 misses there until the mirror is resized. The wiring takes 1.7% (A) and 4% (B) off the GBW at tt.
+
+The wiring capacitance that Magic extracts on the nodes that matter, from build/extracted/tia_opamp.spice:
+
+| Net | Total (fF) | Largest parts (fF) |
+|---|---|---|
+| out | 138 | VDD 62, vb7 51, VSS 16 |
+| g6 | 69 | VSS 15, inp 12, d2 8, nx1 8, tail 7, sel_a_n 7 |
+| tail | 109 | inn 32, inp 21, VDD 19, vbp 14 |
+| inn | 42 | tail 32 |
+| vbp | 94 | VDD 64, tail 14 |
+
+g6 carries far more than the 5 fF that the schematic estimated, about a tenth of the node's 0.66 pF. The 51 fF from out to vb7 lies between M7's drain tracks and Cg7's bottom plate above them, in parallel with M7's own 0.3 pF Cgd and behind the 3 pF of Cg7.
+
+## Whole IP with the drawn core
+
+signoff/tia.toml still simulates the schematic of tia_opamp. To see the drawn core in the whole IP, a copy of it with `layout = "build/layout/tia_opamp.gds"` added to tia_opamp's cell was run bench by bench (`signoff sim build/tmp/tia_drawn.toml BENCH --corner CORNER`, the copy under build/ and not kept):
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| bw_a_mhz | 33.35 | 20.77 | 54.74 |
+| bw_b_mhz | 14.11 | 8.50 | 24.25 |
+| pm_a_deg | 76.76 | no operating point | 62.07 |
+| pm_b_deg | 78.45 | no operating point | 66.05 |
+| ts_a_ns | 33.53 | 51.35 | 31.29 |
+
+These lie within 0.2 MHz, 2.1 degrees and 0.3 ns of the schematic figures in the README, which were taken with the estimated wire loads. At slow_cold the stb deck found no operating point with the drawn core: gmin stepping, source stepping and the transient operating point all failed, while the same deck on the schematic converged (`signoff sim signoff/tia.toml stb --corner slow_cold`, 88.7 and 89.7 degrees). The ac and settle decks converged at that corner with the drawn core. In a copy of the failed run, setting the core's junction areas and perimeters to zero let the operating point converge. Magic writes each net's whole diffusion on one device of that net (for tail, 101 um2 and 926 um of perimeter on one of the pair's dummies), so these lumped junctions are the likely cause.
