@@ -51,7 +51,7 @@ set ring_y 0.35
 # track pitch, gaps on either side of the channel, space between rows
 set track 0.8
 set gap_left 2.5
-set gap_right 1.5
+set gap_right 1.6
 set row_gap 0.6
 
 proc fail {message} {
@@ -97,10 +97,10 @@ proc via {n x y {w 0.2} {h 0.2}} {
 }
 
 # Vias from metal from up to metal to, with pads on the metals between them (M3.d, M4.d)
-proc stack {x y from to} {
+proc stack {x y from to {w 0.2}} {
   for {set n $from} {$n < $to} {incr n} {
-    via $n $x $y [expr {$n == 5 ? 0.62 : 0.2}] [expr {$n == 5 ? 0.62 : 0.2}]
-    if {$n > $from && $n < 5} {rect metal$n [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]}
+    via $n $x $y [expr {$n == 5 ? 0.62 : $w}] [expr {$n == 5 ? 0.62 : 0.2}]
+    if {$n > $from && $n < 5} {rect metal$n [expr {$x - $w / 2 - 0.1}] [expr {$y - 0.2}] [expr {$x + $w / 2 + 0.1}] [expr {$y + 0.2}]}
   }
 }
 
@@ -207,38 +207,39 @@ proc tie {g j i} {
   rect metal1 $xs [expr {$yt - 0.11}] $xg [expr {$yt + 0.11}]
 }
 
+# x of a net's trunk, and the width of via that fits it
 proc trunk {net y} {
-  global trunk_x reach
+  global trunk_x trunks reach
   if {![info exists trunk_x($net)]} {fail "no trunk for net $net"}
   lappend reach($net) $y
-  return $trunk_x($net)
+  return [list $trunk_x($net) [expr {[dict get $trunks $net] - 0.1}]]
 }
 
 # Lane from a device, at height y, into the channel. The left side runs on metal2 straight
 # to its trunk. The right side climbs to metal4 just outside the channel, so the two sides
-# never meet on one layer.
+# never meet on one layer. Vias are two cuts or more where the lane turns.
 proc lane {net x y side} {
   global stack_x
-  set xt [trunk $net $y]
+  lassign [trunk $net $y] xt wt
   if {$side eq "east"} {
     rect metal2 $x [expr {$y - 0.2}] [expr {$xt + 0.2}] [expr {$y + 0.2}]
-    via 2 $xt $y
+    via 2 $xt $y $wt
   } else {
     rect metal2 $x [expr {$y - 0.2}] [expr {$stack_x - 0.2}] [expr {$y + 0.2}]
-    stack $stack_x $y 2 4
+    stack $stack_x $y 2 4 0.7
     rect metal4 $stack_x [expr {$y - 0.2}] [expr {$xt - 0.2}] [expr {$y + 0.2}]
-    via 3 $xt $y
+    via 3 $xt $y $wt
   }
 }
 
 # From a metal2 pad at x y up to a metal4 lane at height to, over the right side's devices
 proc climb {net x y to} {
-  set xt [trunk $net $to]
+  lassign [trunk $net $to] xt wt
   via 2 $x $y
   rect metal3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $to
   via 3 $x $to
   rect metal4 $x [expr {$to - 0.2}] [expr {$xt - 0.2}] [expr {$to + 0.2}]
-  via 3 $xt $to
+  via 3 $xt $to $wt
 }
 
 # Wire a row: stripes gives the net of each source/drain stripe, slots the tracks of each
@@ -372,7 +373,7 @@ run {
     set x [expr {$x + $width + 0.3}]
   }
   set channel [snap [expr {$x + 0.2}]]
-  set stack_x [expr {$channel + 0.5}]
+  set stack_x [expr {$channel + 0.6}]
   set xr [expr {-$gap_left}]
   set xl [expr {$channel + $gap_right}]
 
@@ -430,7 +431,7 @@ run {
 run {
   lassign [fingers M6] type wf l ng
   set m6 [mos M6 nmos $wf $l $ng $xl $y]
-  wire $m6 west [alternate $ng VSS out] {VSS {0 1} out {3 4}} g6 VSS
+  wire $m6 west [alternate $ng VSS out] {VSS {0 1 2} out {3 4 5}} g6 VSS
   set y [expr {[dict get $m6 y2] + $row_gap}]
 
   # M3 and M4 in one row, alternate two-finger units
@@ -577,6 +578,13 @@ run {
   place Cg7 cap_cmim [list w $uw l $ul nx 2 ny 2] $cx $cy \
     [list [expr {$cx - $cw / 2.0}] [expr {$cy - $ch / 2.0 - 0.3}] $x2 [expr {$cy + $ch / 2.0 + 0.3}]]
   set cg7_top [expr {$cy + $ch / 2.0 + 0.3}]
+
+  # Metal4 at VDD between the rows and the bottom plate, so that M7's drain tracks face
+  # VDD rather than vb7, M7's own gate
+  foreach g [concat $left_rows(M5) $left_rows(M7)] {
+    rect metal4 [expr {[dict get $g x1] + 0.3}] [dict get $g db] [expr {[dict get $g x2] - 0.3}] [dict get $g dt]
+    stack [stripe_x $g 1] [slot_y $g 0] 2 4
+  }
 
   # columns joined: bottom plates on metal5, top plates on metal6
   set col [expr {$uw / 2.0 + 0.9}]
