@@ -15,7 +15,7 @@ NETLIST_DIR := build/netlist
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 TCLSH ?= tclsh
 
-.PHONY: all netlists test tran review signoff tools clean layout
+.PHONY: all netlists test tran review signoff tools clean
 
 all: netlists
 
@@ -74,6 +74,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_DIR := build/layout
 PYTHON_EXE ?= python3
 
+.PHONY: layout
 layout: $(LAYOUT_DIR)/tia_opamp.gds
 
 $(LAYOUT_DIR)/tia_opamp.gds: layout/tia_opamp.tcl layout/mark_rhigh.py
