@@ -198,6 +198,22 @@ proc slot_y {g k} {
   return $y
 }
 
+# Every track of a row, shared among the nets in turn from the bottom
+proc fill {g nets} {
+  global track
+  set count [expr {int(([dict get $g dt] - 0.34 - [dict get $g base]) / $track + 1e-6) + 1}]
+  set each [expr {$count / [llength $nets]}]
+  if {$each < 1} {fail "[dict get $g name]: no room for tracks of [join $nets {, }]"}
+  set slots {}
+  set k 0
+  foreach net $nets {
+    set tracks {}
+    for {set i 0} {$i < $each} {incr i} {lappend tracks $k; incr k}
+    dict set slots $net $tracks
+  }
+  return $slots
+}
+
 # Join stripe j to the top gate contact of finger i (dummies, diode-connected devices)
 proc tie {g j i} {
   set xs [stripe_x $g $j]
@@ -431,7 +447,8 @@ run {
 run {
   lassign [fingers M6] type wf l ng
   set m6 [mos M6 nmos $wf $l $ng $xl $y]
-  wire $m6 west [alternate $ng VSS out] {VSS {0 1 2} out {3 4 5}} g6 VSS
+  set m6_tracks [fill $m6 {VSS out}]
+  wire $m6 west [alternate $ng VSS out] $m6_tracks g6 VSS
   set y [expr {[dict get $m6 y2] + $row_gap}]
 
   # M3 and M4 in one row, alternate two-finger units
@@ -444,7 +461,7 @@ run {
     if {$a > 0} {lappend stripes x3 VSS; incr a -1}
     if {$b > 0} {lappend stripes x4 VSS; incr b -1}
   }
-  wire $mirror west $stripes {VSS {0} x3 {2} x4 {4}} d2 VSS
+  wire $mirror west $stripes {VSS {0} x3 {1} x4 {2}} d2 VSS
   set y [expr {[dict get $mirror y2] + $row_gap}]
 
   # cascodes side by side on one gate; M4c's tracks pass over M3c
@@ -452,8 +469,8 @@ run {
   set near [mos M3c nmos $wf $l $ng $xl $y]
   lassign [fingers M4c] type wf l ng
   set far [mos M4c nmos $wf $l $ng [expr {[dict get $near x2] + $row_gap}] $y]
-  wire $near west [alternate $ng x3 d2] {x3 {1} d2 {3}} vcas
-  wire $far west [alternate $ng x4 g6] {x4 {5} g6 {7}} vcas
+  wire $near west [alternate $ng x3 d2] {x3 {0} d2 {1}} vcas
+  wire $far west [alternate $ng x4 g6] {x4 {2} g6 {3}} vcas
   bridge $near $far [dict get $near db]
   set y [expr {max([dict get $near y2], [dict get $far y2]) + $row_gap}]
 
@@ -486,7 +503,7 @@ run {
 # spare track of the mirror row, and on to the channel, at the other.
 run {
   set drop_x [expr {[stripe_x $m6 1] + 1.0}]
-  set drop_y [slot_y $m6 4]
+  set drop_y [slot_y $m6 [lindex [dict get $m6_tracks out] end]]
   set cx [capacitor Cx $xl [expr {$drop_y + 1.2}]]
   set cb [capacitor Cb $xl [expr {[lindex $cx 3] + 1.0}]]
   rect metal6 [expr {$drop_x - 1.0}] [expr {$drop_y - 1.0}] [expr {$drop_x + 1.0}] [expr {[lindex $cb 1] + 2.0}]
@@ -495,7 +512,7 @@ run {
 
   set x [expr {max([lindex $cx 2], [lindex $cb 2]) + 1.5}]
   set right_top [lindex $cb 3]
-  foreach name {Rx Rb} plate [list $cx $cb] net {nx1 g6} k {7 6} {
+  foreach name {Rx Rb} plate [list $cx $cb] net {nx1 g6} k {4 3} {
     lassign [size $name] type w l
     set xc [expr {$x + $w / 2.0}]
     set yc [expr {([lindex $plate 1] + [lindex $plate 3]) / 2.0}]
@@ -539,11 +556,11 @@ run {
   foreach name {M5 M7} drain {tail out} gate {vbp vb7} {
     lassign [fingers $name] type wf l ng
     set rows [expr {($ng + $row_fingers - 1) / $row_fingers}]
-    if {$ng % $rows} {fail "$name: $ng fingers do not split evenly into $rows rows"}
     for {set r 0} {$r < $rows} {incr r} {
-      set nf [expr {$ng / $rows}]
+      set nf [expr {$ng / $rows + ($r < $ng % $rows)}]
       set g [left_row $name$r pmos $wf $l $nf $y]
-      wire $g east [alternate $nf VDD $drain] [list VDD {0 1} $drain {3 4}] $gate VDD
+      # the drain keeps two tracks clear of the gate lane above it
+      wire $g east [alternate $nf VDD $drain] [list VDD {0 1} $drain {2 3}] $gate VDD
       lappend left_rows($name) $g
       set y [expr {[dict get $g y2] + $row_gap}]
       set left_x1 [expr {min($left_x1, [dict get $g x1])}]
