@@ -318,7 +318,7 @@ proc bridge {near far y} {
   rect metal1 $xa [expr {$y - 0.08}] $xb [expr {$y + 0.08}]
 }
 
-# Upright resistor centred at x y; returns its two pad centres, top first
+# Resistor centred at x y, upright or turned flat; returns its pad centres, top or east first
 proc resistor {name x y {turn 0}} {
   lassign [size $name] type w l
   set half [expr {$l / 2.0 + 0.43}]
