@@ -6,6 +6,7 @@
 # make review     block benches of the design review at every corner
 # make signoff    signoff run on signoff/tia.toml (several minutes)
 # make layout     the drawn core, build/layout/tia_opamp.gds and .mag
+# make rules      LU.b and wide-metal spacing measured on the drawn core
 
 SHELL := /bin/bash
 .SHELLFLAGS := -e -o pipefail -c
@@ -86,6 +87,16 @@ $(LAYOUT_DIR)/tia_opamp.gds: layout/tia_opamp.tcl layout/mark_rhigh.py
 	  || { grep -h '^layout:' $(LAYOUT_DIR)/magic.log >&2; echo "error: Magic failed, see $(LAYOUT_DIR)/magic.log" >&2; rm -f $@; exit 1; }
 	@grep -h '^tia_opamp:' $(LAYOUT_DIR)/magic.log
 	$(PYTHON_EXE) layout/mark_rhigh.py $@ || { rm -f $@; exit 1; }
+
+# LU.b and wide-metal spacing on the drawn core, by our own script. The limits
+# are the kit's: 20 um to a substrate tie, no spacing violation.
+.PHONY: rules
+rules: $(LAYOUT_DIR)/tia_opamp.gds
+	$(TCLSH) scripts/rules.tcl $< | tee $(LAYOUT_DIR)/rules.log
+	@awk '/^lu_b_worst_um = / { seen++; if ($$3 > 20) bad = bad " LU.b at " $$3 " um" } \
+	  /^wide_space_violations = / { seen++; if ($$3 != 0) bad = bad " " $$3 " wide-spacing violations" } \
+	  END { if (seen != 2) { print "error: the rule script printed " seen " of its 2 figures" > "/dev/stderr"; exit 1 } \
+	        if (bad != "") { print "error:" bad > "/dev/stderr"; exit 1 } }' $(LAYOUT_DIR)/rules.log
 
 clean:
 	rm -rf build

@@ -274,14 +274,108 @@ proc rules::lu_b {layout} {
     return [dict create worst $worst point $worst_point areas [llength $n_areas] ties [llength $ties]]
 }
 
+# Union of rectangles as strips along one axis
+#
+# For axis x the result is horizontal strips {y1 y2 {x1 x2 x1 x2 ...}}, each
+# with the merged x intervals that the union covers between y1 and y2; for
+# axis y the roles of x and y swap.
+proc rules::strips {rectangles axis} {
+    set cuts {}
+    foreach rectangle $rectangles {
+        lassign $rectangle x1 y1 x2 y2
+        if {$axis eq "x"} {
+            lappend cuts $y1 $y2
+        } else {
+            lappend cuts $x1 $x2
+        }
+    }
+    set cuts [lsort -real -unique $cuts]
+    set index {}
+    set position 0
+    foreach cut $cuts {
+        dict set index $cut $position
+        incr position
+    }
+
+    # intervals that each strip holds, before merging
+    set pieces [lrepeat [llength $cuts] {}]
+    foreach rectangle $rectangles {
+        lassign $rectangle x1 y1 x2 y2
+        if {$axis eq "x"} {
+            set interval [list $x1 $x2]
+            set first [dict get $index $y1]
+            set last [dict get $index $y2]
+        } else {
+            set interval [list $y1 $y2]
+            set first [dict get $index $x1]
+            set last [dict get $index $x2]
+        }
+        for {set strip $first} {$strip < $last} {incr strip} {
+            lset pieces $strip [linsert [lindex $pieces $strip] end $interval]
+        }
+    }
+
+    set result {}
+    for {set strip 0} {$strip < [llength $cuts] - 1} {incr strip} {
+        set intervals [lsort -real -index 0 [lindex $pieces $strip]]
+        if {[llength $intervals] == 0} continue
+        set merged {}
+        lassign [lindex $intervals 0] start end
+        foreach interval [lrange $intervals 1 end] {
+            lassign $interval next_start next_end
+            if {$next_start <= $end} {
+                set end [expr {max($end, $next_end)}]
+            } else {
+                lappend merged $start $end
+                set start $next_start
+                set end $next_end
+            }
+        }
+        lappend merged $start $end
+        lappend result [list [lindex $cuts $strip] [lindex $cuts $strip+1] $merged]
+    }
+    return $result
+}
+
+# Strips shrunk by half along their own axis, as rectangles; an interval
+# no longer than twice half is dropped
+proc rules::shrink_strips {strips axis half} {
+    set result {}
+    foreach strip $strips {
+        lassign $strip low high intervals
+        foreach {start end} $intervals {
+            set start [expr {$start + $half}]
+            set end [expr {$end - $half}]
+            if {$end <= $start} continue
+            lappend result [expr {$axis eq "x" ? [list $start $low $end $high] : [list $low $start $high $end]}]
+        }
+    }
+    return $result
+}
+
+# Parts of a layer wider than width in both directions: the union eroded by
+# a square of that side (a horizontal, then a vertical erosion) and grown
+# back, as the kit's deck finds them by sizing down and up
+proc rules::wide_parts {rectangles width} {
+    set half [expr {$width / 2.0}]
+    set eroded [shrink_strips [strips $rectangles x] x $half]
+    if {[llength $eroded] == 0} {
+        return {}
+    }
+    set eroded [shrink_strips [strips $eroded y] y $half]
+    return [merge [lmap rectangle $eroded {
+        lassign $rectangle x1 y1 x2 y2
+        list [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
+    }]]
+}
+
 # Wide-metal spacing
 #
-# A line is a rectangle after merging; it is wide when its narrower side
-# exceeds the rule's width. Each wide line is compared with every other line
-# of its layer that it doesn't touch: where the two face each other over a
-# parallel run longer than the rule's, the gap must be at least the rule's
-# space.
-proc rules::wide_space {layout} {
+# The wide parts of a layer are compared with every piece of the layer (its
+# union as merged strips) that they don't touch: where the two face each
+# other over a parallel run longer than the rule's, the gap must be at least
+# the rule's space.
+proc rules::wide_space {layout {report {}}} {
     variable wide_rules
     set violations {}
     set lines {}
@@ -292,14 +386,14 @@ proc rules::wide_space {layout} {
             error "rules: the layout has no $layer list"
         }
         if {![dict exists $lines $layer]} {
-            dict set lines $layer [merge [dict get $layout $layer]]
+            dict set lines $layer [merge [shrink_strips [strips [dict get $layout $layer] x] x 0.0]]
         }
         set all [dict get $lines $layer]
-        foreach a $all {
+        set wide [wide_parts [dict get $layout $layer] $width]
+        foreach a $wide {
             lassign $a ax1 ay1 ax2 ay2
-            if {min($ax2 - $ax1, $ay2 - $ay1) <= $width} continue
             foreach b $all {
-                if {$b eq $a || [touches $a $b]} continue
+                if {[touches $a $b]} continue
                 lassign $b bx1 by1 bx2 by2
                 set x_gap [expr {max($bx1 - $ax2, $ax1 - $bx2)}]
                 set y_gap [expr {max($by1 - $ay2, $ay1 - $by2)}]
@@ -312,13 +406,15 @@ proc rules::wide_space {layout} {
                 } else {
                     continue
                 }
-                # a pair of wide lines is met from both sides; count it once
-                set pair [list $rule {*}[lsort [list $a $b]]]
+                set pair [list $rule $a $b]
                 if {$overlap > $run && $gap < $space && ![dict exists $seen $pair]} {
                     dict set seen $pair 1
                     lappend violations [list $layer $width $space $gap $overlap $a $b]
                 }
             }
+        }
+        if {$report ne ""} {
+            {*}$report "wide spacing: [llength $wide] parts of $layer wider than $width um, $space um over runs above $run um"
         }
     }
     return $violations
@@ -336,7 +432,7 @@ proc rules::main {argv} {
     puts "LU.b: the farthest N+ point is at ([join [dict get $tie point] {, }]) um"
     puts [format "lu_b_worst_um = %.3f" [dict get $tie worst]]
 
-    set violations [wide_space $layout]
+    set violations [wide_space $layout puts]
     foreach violation $violations {
         lassign $violation layer width space gap overlap a b
         puts [format "wide spacing: %s line wider than %g um at {%s}, %.3f um from {%s} over %.3f um, less than %g um" \

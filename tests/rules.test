@@ -93,6 +93,10 @@ test wide-m1-pieces {a line drawn as two abutting strips is judged whole} -body 
     lindex [case_figures m1_pieces] 2
 } -result 1
 
+test wide-m2-strips {a line drawn as strips of unequal length is judged by its union} -body {
+    lindex [case_figures m2_strips] 2
+} -result 1
+
 test wide-m2-023 {Metal2 needs 0.24 um, so 0.23 um violates} -body {
     lindex [case_figures m2_gap023_run11] 2
 } -result 1
