@@ -1,4 +1,4 @@
-anklet-tia startup: output at rest after supply ramps of 1 us and 100 us from zero
+anklet-tia startup: output at rest after supply ramps from zero, 1 us to 300 us
 .include ../spice/tia_top.spice
 .include lib/photodiode.spice
 .include lib/adc_load.spice
@@ -28,15 +28,21 @@ let vsupply = v(VDD)
 set vsupply = "$&vsupply"
 let op_supply_ma = -i(vsup)*1e3
 print op_supply_ma
-echo "level $&v_final supply_ma $&op_supply_ma fast_t90 0.9e-6 slow_t90 90e-6" > startup_levels.txt
+echo "level $&v_final supply_ma $&op_supply_ma" > startup_levels.txt
 
-* fast ramp, every node from zero
-tran 2n 30u 0 20n uic
-wrdata startup_1us.txt v(OUT)
-
-* slow ramp
-alter @vsup[pwl] = [ 0 0 100u $vsupply ]
-tran 10n 130u 0 50n uic
-wrdata startup_100us.txt v(OUT)
+* One run per ramp, every node from zero, each 40 us longer than its ramp.
+* The post script reads the ramps from the levels file.
+foreach ramp 1 10 30 50 100 300
+  let ramp_s = $ramp*1e-6
+  let t90 = 0.9*ramp_s
+  let stop = ramp_s + 40e-6
+  set ramp_s = "$&ramp_s"
+  set t90 = "$&t90"
+  set stop = "$&stop"
+  alter @vsup[pwl] = [ 0 0 $ramp_s $vsupply ]
+  tran 10n $stop 0 20n uic
+  wrdata startup_{$ramp}us.txt v(OUT)
+  echo "t90_{$ramp}us $t90" >> startup_levels.txt
+end
 .endc
 .end

@@ -155,45 +155,123 @@ test settle-missing-levels {a run folder without its levels fails} -body {
 
 # start-up
 
-test startup-slow-ramp-worse {the slower of two ramps is reported} -body {
-    set folder [fresh startup_ok]
-    cases::startup_run $folder 1e-6 3e-6
+# 0.31 exp(-t/tau) falls to 5 mV after tau ln(62), 4.127 tau
+set ramps_known {1 1e-6 10 2e-6 30 1.5e-6 50 3e-6 100 2.5e-6 300 0.5e-6}
+
+test startup-known-times {each ramp's time and the worst, from known taus} -body {
+    set folder [fresh startup_known]
+    cases::startup_run $folder $ramps_known
     lassign [post startup_post.tcl $folder] code output
-    # 0.31 exp(-t/tau) falls to 5 mV after tau ln(62)
     list $code [expr {abs([figure $output t_ready_1us_us] - 4.127) < 0.05}] \
-        [expr {abs([figure $output t_ready_100us_us] - 12.38) < 0.1}] \
-        [expr {[figure $output t_ready_us] == [figure $output t_ready_100us_us]}]
+        [expr {abs([figure $output t_ready_10us_us] - 8.254) < 0.05}] \
+        [expr {abs([figure $output t_ready_30us_us] - 6.190) < 0.05}] \
+        [expr {abs([figure $output t_ready_50us_us] - 12.381) < 0.05}] \
+        [expr {abs([figure $output t_ready_100us_us] - 10.317) < 0.1}] \
+        [expr {abs([figure $output t_ready_300us_us] - 2.063) < 0.1}] \
+        [expr {[figure $output t_ready_us] == [figure $output t_ready_50us_us]}] \
+        [figure $output worst_ramp_us]
+} -result {0 1 1 1 1 1 1 1 50}
+
+test startup-worst-first {the fastest ramp the slowest to rest} -body {
+    set folder [fresh startup_first]
+    cases::startup_run $folder {1 4e-6 10 1e-6 100 2e-6 300 1e-6}
+    lassign [post startup_post.tcl $folder] code output
+    list $code [expr {[figure $output t_ready_us] == [figure $output t_ready_1us_us]}] \
+        [expr {abs([figure $output t_ready_us] - 16.508) < 0.05}] [figure $output worst_ramp_us]
 } -result {0 1 1 1}
 
-test startup-fast-ramp-worse {the faster ramp reported when it is the slower to rest} -body {
-    set folder [fresh startup_fast]
-    cases::startup_run $folder 3e-6 1e-6
+test startup-worst-last {the slowest ramp the slowest to rest} -body {
+    set folder [fresh startup_last]
+    cases::startup_run $folder {1 1e-6 10 2e-6 100 1e-6 300 4e-6}
     lassign [post startup_post.tcl $folder] code output
-    list $code [expr {[figure $output t_ready_us] == [figure $output t_ready_1us_us]}]
-} -result {0 1}
+    list $code [expr {[figure $output t_ready_us] == [figure $output t_ready_300us_us]}] \
+        [expr {abs([figure $output t_ready_us] - 16.508) < 0.15}] [figure $output worst_ramp_us]
+} -result {0 1 1 300}
+
+test startup-in-band {a ramp whose output is in the band at t90 counts zero} -body {
+    set folder [fresh startup_band]
+    cases::startup_run $folder {1 1e-6 300 1e-6}
+    # the 300 us ramp rests long before its t90
+    set channel [open [file join $folder startup_levels.txt] w]
+    puts $channel "level 0.31 supply_ma 1.2 t90_1us 9e-07 t90_300us 0.00029"
+    close $channel
+    lassign [post startup_post.tcl $folder] code output
+    list $code [figure $output t_ready_300us_us] [figure $output worst_ramp_us]
+} -result {0 0 1}
 
 test startup-wrong-level {a ramp that rests 40 mV off the operating point fails} -body {
     set folder [fresh startup_stuck]
-    cases::startup_run $folder 1e-6 1e-6 -0.04
+    cases::startup_run $folder {1 1e-6 50 1e-6 300 1e-6} {50 -0.04}
     lassign [post startup_post.tcl $folder] code output
     list $code [string match "*more than*" $output]
 } -result {1 1}
 
 test startup-no-bias {an operating point without bias current fails} -body {
     set folder [fresh startup_dead]
-    cases::startup_run $folder 1e-6 1e-6 0 0.001
+    cases::startup_run $folder {1 1e-6 100 1e-6} {} 0.001
     lassign [post startup_post.tcl $folder] code output
     list $code [string match "*not conducting*" $output]
 } -result {1 1}
 
-test startup-garbled-levels {a garbled levels file fails} -body {
-    set folder [fresh startup_garbled]
-    cases::startup_run $folder 1e-6 1e-6
+test startup-missing-ramp {a ramp named in the levels without its data fails} -body {
+    set folder [fresh startup_missing]
+    cases::startup_run $folder {1 1e-6 50 1e-6 300 1e-6}
+    file delete [file join $folder startup_50us.txt]
+    lassign [post startup_post.tcl $folder] code output
+    list $code [string match "*no data file*startup_50us.txt*" $output]
+} -result {1 1}
+
+test startup-no-ramp {levels that name no ramp fail} -body {
+    set folder [fresh startup_none]
+    cases::startup_run $folder {1 1e-6}
     set channel [open [file join $folder startup_levels.txt] w]
-    puts $channel "level 0.3x supply_ma 1 fast_t90 0.9e-6 slow_t90 90e-6"
+    puts $channel "level 0.31 supply_ma 1.2"
+    close $channel
+    lassign [post startup_post.tcl $folder] code output
+    list $code [string match "*names no ramp*" $output]
+} -result {1 1}
+
+test startup-missing-levels {a run folder without its levels fails} -body {
+    set folder [fresh startup_nolevels]
+    cases::startup_run $folder {1 1e-6}
+    file delete [file join $folder startup_levels.txt]
+    lassign [post startup_post.tcl $folder] code output
+    list $code [string match "*no levels file*" $output]
+} -result {1 1}
+
+test startup-garbled-levels {a garbled level fails} -body {
+    set folder [fresh startup_garbled]
+    cases::startup_run $folder {1 1e-6 100 1e-6}
+    set channel [open [file join $folder startup_levels.txt] w]
+    puts $channel "level 0.3x supply_ma 1 t90_1us 9e-07 t90_100us 9e-05"
     close $channel
     lassign [post startup_post.tcl $folder] code output
     list $code [string match "*not a number*" $output]
+} -result {1 1}
+
+test startup-garbled-t90 {a garbled ramp time fails} -body {
+    set folder [fresh startup_garbled_t90]
+    cases::startup_run $folder {1 1e-6 100 1e-6}
+    set channel [open [file join $folder startup_levels.txt] w]
+    puts $channel "level 0.31 supply_ma 1.2 t90_1us 9e-07 t90_100us nine"
+    close $channel
+    lassign [post startup_post.tcl $folder] code output
+    list $code [string match "*t90_100us*not a number*" $output]
+} -result {1 1}
+
+test startup-garbled-data {a garbled row in a ramp's data fails} -body {
+    set folder [fresh startup_garbled_data]
+    cases::startup_run $folder {1 1e-6 100 1e-6}
+    set path [file join $folder startup_100us.txt]
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    lset lines 200 "1.0e-06 0.3q"
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    lassign [post startup_post.tcl $folder] code output
+    list $code [string match "*is not a number*" $output]
 } -result {1 1}
 
 # whole-IP transient

@@ -86,22 +86,31 @@ proc cases::settle_run {folder tau_rise tau_fall} {
     close $channel
 }
 
-# Output approaching level from zero with tau after t90 of each ramp
-proc cases::startup_run {folder tau_fast tau_slow {slow_end_offset 0} {supply_ma 1.2}} {
+# Startup bench run: OUT rises from zero towards level with tau after t90
+#
+# taus holds a ramp time in us and its tau in s for each ramp; offsets may
+# move a ramp's end level away from the operating point's.
+proc cases::startup_run {folder taus {offsets {}} {supply_ma 1.2}} {
     set level 0.31
-    foreach {ramp t90 tau stop offset} [list 1us 0.9e-6 $tau_fast 30e-6 0 \
-            100us 90e-6 $tau_slow 130e-6 $slow_end_offset] {
+    set levels [open [file join $folder startup_levels.txt] w]
+    puts $levels "level $level supply_ma $supply_ma"
+    foreach {ramp tau} $taus {
+        set t90 [expr {0.9e-6 * $ramp}]
+        set stop [expr {$ramp * 1e-6 + 40e-6}]
+        set final $level
+        if {[dict exists $offsets $ramp]} {
+            set final [expr {$level + [dict get $offsets $ramp]}]
+        }
         set rows {}
-        for {set i 0} {$i <= 3000} {incr i} {
-            set t [expr {$i * $stop / 3000}]
-            set v [expr {$t < $t90 ? 0 : $level + $offset - ($level + $offset) * exp(-($t - $t90) / $tau)}]
+        for {set i 0} {$i <= 4000} {incr i} {
+            set t [expr {$i * $stop / 4000}]
+            set v [expr {$t < $t90 ? 0 : $final * (1 - exp(-($t - $t90) / $tau))}]
             lappend rows [list $t $v]
         }
-        write [file join $folder startup_$ramp.txt] " time v(out)" $rows
+        write [file join $folder startup_${ramp}us.txt] " time v(out)" $rows
+        puts $levels "t90_${ramp}us $t90"
     }
-    set channel [open [file join $folder startup_levels.txt] w]
-    puts $channel "level $level supply_ma $supply_ma fast_t90 0.9e-6 slow_t90 90e-6"
-    close $channel
+    close $levels
 }
 
 # Whole-IP run on the tran bench's schedule, with track errors planted
