@@ -61,19 +61,23 @@ foreach current 0 40u
 end
 
 * bias generator, at rest only (it does not see the input)
-foreach device mn1 mn2 mn3 mn4 mn5 mn6
+foreach device mn1 mn2 mn3 mn4 mn5 mn6 mn7 mn8 mnb
   let hr_bias_{$device}_mv = 1e3*(abs(@n.xdut.xcore.xbias.x{$device}.nsg13_lv_nmos[vds]) - @n.xdut.xcore.xbias.x{$device}.nsg13_lv_nmos[vdss])
   print hr_bias_{$device}_mv
 end
 let ut = v(thermal)
-foreach device mn1 mn2
+foreach device mn1 mn2 mn5
   let vds_bias_{$device}_ut = abs(@n.xdut.xcore.xbias.x{$device}.nsg13_lv_nmos[vds])/ut
   print vds_bias_{$device}_ut
 end
-foreach device mp1 mp2 mp3 mp4
+foreach device mp1 mp2 mp3 mp3c mpb1 mpb2 mp4
   let hr_bias_{$device}_mv = 1e3*(abs(@n.xdut.xcore.xbias.x{$device}.nsg13_lv_pmos[vds]) - @n.xdut.xcore.xbias.x{$device}.nsg13_lv_pmos[vdss])
   print hr_bias_{$device}_mv
 end
+* unit current in MN2 and its copy on vbp
+let iu_ua = @n.xdut.xcore.xbias.xmn2.nsg13_lv_nmos[ids]*1e6
+let ivbp_ua = abs(@n.xdut.xcore.xbias.xmp4.nsg13_lv_pmos[ids])*1e6
+print iu_ua ivbp_ua
 
 let hr_amp_worst_mv = worst_mv
 print hr_amp_worst_mv
