@@ -20,6 +20,13 @@ save v(VDD) i(vsup)
 tran 2n 20u 0 20n uic
 meas tran supply_a avg i(vsup) from=15u to=20u
 meas tran supply_v avg v(VDD) from=15u to=20u
+
+* A dead bias draws almost nothing and would pass, so it fails here.
+let rest_supply_ma = -supply_a*1e3
+if rest_supply_ma lt 0.2
+  echo "error: the IP draws $&rest_supply_ma mA at rest after the ramp, so the bias is off"
+  quit 1
+end
 let total_mw = -supply_a*supply_v*1e3
 print total_mw
 .endc
