@@ -12,8 +12,8 @@ MN1 is not a plain diode. MN7 draws a fifth of Iu through RD, so ng sits about 5
 drain d1, and MN3 on d1 sets the gate of the cascodes MN4 and MN6. MN1 and MN2 then keep at least
 5 UT of Vds where ng falls to 2 UT (ff, 85 C). RD I7 is PTAT like the law, so the step is about
 the same number of UT at every corner. CB holds d1 to ng for fast disturbances. Without it the
-d1-ng loop (gain gm1/gm7 = 4) rang at 14 MHz, and a 0.1 pC kick into ng left the multiplier in a
-relaxation oscillation with the start-up circuit.
+d1-ng loop (gain gm1/gm7 = 4) makes vref's response to a current into ng peak by 4 to 8 dB near
+10 MHz, and with shorter PMOS the multiplier fell into an oscillation with the start-up circuit.
 MP3C cascodes MP3 from vcp, two Vsg below VDD (MPB1, MPB2), so MP3's drain follows VDD as MP1's
 does. MP1 to MP3 are 2 um long against the drain-voltage error that is left on MP2.
 Start-up sense MSN and MSP draw about 0.4 uA at rest.
