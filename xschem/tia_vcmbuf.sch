@@ -9,6 +9,8 @@ vref reaches the + input through RF (80 rhigh units, 800 kOhm) and CF (8 pF), a 
 because the string and the beta multiplier put about 110 nV/rtHz on vref at 1 MHz.
 That pole would take tens of us to settle at start-up, so MS shorts RF until the timer MT, CT
 runs out. MT only conducts once vbp is up, so the timer counts from the start of the bias.
+The timer runs 18 us (fast_hot) to 72 us (slow_cold), so a supply ramp of up to 50 us has
+ended, and vref with it, before the filter takes over.
 The pair bulk is tied to its source to keep headroom at slow_cold.} -100 -760 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -300 -500 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -300 200 0 0 {name=p2 lab=VSS}
@@ -58,8 +60,8 @@ C {sg13g2_pr/cap_cmim.sym} 950 -100 0 0 {name=CD model=cap_cmim w=45e-6 l=45e-6 
 T {vcm decap, 3 pF, sets the dominant pole} 980 -120 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 950 -130 0 0 {name=l25 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 950 -70 0 0 {name=l26 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -400 0 0 {name=MT l=20u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {timer source, tens of nA from vbp} 1140 -430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -400 0 0 {name=MT l=80u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {timer source, a few nA from vbp} 1140 -430 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1080 -400 0 0 {name=l27 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1120 -370 0 0 {name=l28 sig_type=std_logic lab=tmr}
 C {devices/lab_pin.sym} 1120 -430 0 0 {name=l29 sig_type=std_logic lab=VDD}
