@@ -17,6 +17,10 @@ vinj FBOUT OUT dc 0 ac 0
 iinj 0 OUT dc 0 ac 0
 xpd IIN 0 photodiode
 iph IIN 0 dc 0
+
+* The kit's analog pad cell (sg13g2_IOPadAnalog) on IIN adds 0.26 pF in its SPICE netlist at
+* VCM, from its clamps and protection diodes. It is switched in for the pad cases only.
+cpad IIN 0 1e-18
 xadc VDDA 0 OUT track reset adc_load
 
 .control
@@ -35,7 +39,7 @@ set vsupply = "$&vsupply"
 * each range at zero and full-scale input, into loop_RANGE_INPUT.txt
 foreach level 0 $vsupply
   foreach share 0 1
-    let in_range_b = $level > 0
+    let in_range_b = $level gt 0
     if in_range_b
       set range = b
       set full_scale = 4u
@@ -67,5 +71,40 @@ foreach level 0 $vsupply
     wrdata loop_{$range}_{$input}.txt t
   end
 end
+
+* range A with the pad, margin read here since the sign-off post reads the four cases above
+alter vrange dc = 0
+alter cpad c = 0.26p
+set pad_margin = 180
+set pad_crossover = 0
+foreach share 0 1
+  let current = 40u * $share
+  alter iph dc = $&current
+  alter iinj acmag = 0
+  alter vinj acmag = 1
+  ac dec 40 10k 10g
+  let tv = -v(OUT)/v(FBOUT)
+  set vplot = $curplot
+  alter vinj acmag = 0
+  alter iinj acmag = 1
+  ac dec 40 10k 10g
+  let i1 = -i(vinj)
+  let ti = (1 - i1)/i1
+  let t = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
+  wrdata loop_a_pad_{$share}.txt t
+  let t_db = db(t)
+  let t_phase = 180/pi*cph(t)
+  meas ac fc_pad when t_db=0 fall=1
+  meas ac phase_pad find t_phase at=fc_pad
+  let margin = 180 + phase_pad
+  if margin lt $pad_margin
+    set pad_margin = "$&margin"
+    let crossover = fc_pad/1e6
+    set pad_crossover = "$&crossover"
+  end
+end
+let pm_a_pad_deg = $pad_margin
+let fc_a_pad_mhz = $pad_crossover
+print pm_a_pad_deg fc_a_pad_mhz
 .endc
 .end
