@@ -2,9 +2,9 @@
 #
 # Every track phase that ends on a settled plateau is judged: the 2 pF must
 # hold VCM + I*Z of the range at the end of the phase. Each range change
-# reports the output's glitch against its new level, the time until the ADC
-# samples are back within 1% of full scale, and the largest summing-node
-# excursion.
+# reports the output's glitch outside the span from its old level to its new
+# one, the time until the ADC samples are back within 1% of full scale, and
+# the largest summing-node excursion.
 
 source [file join [file dirname [info script]] measure.tcl]
 
@@ -136,12 +136,17 @@ measure::main {
             }
         }
 
+        # A change at full scale moves OUT by the difference of the two ranges'
+        # levels, which is the signal and not a glitch.
+        set before [measure::value_at $times $out [expr {$change - $edge_margin}]]
+        set low [expr {min($before, $level)}]
+        set high [expr {max($before, $level)}]
         set glitch 0
         set excursion 0
         foreach t $times v $out s $summing {
             if {$t < $change - $edge_margin} continue
             if {$t > $change + $glitch_span} break
-            set glitch [expr {max($glitch, abs($v - $level))}]
+            set glitch [expr {max($glitch, $low - $v, $v - $high)}]
             set excursion [expr {max($excursion, abs($s - $vcm))}]
         }
         measure::figure glitch_${direction}_${input}_mv [expr {$glitch * 1e3}]

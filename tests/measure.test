@@ -227,6 +227,33 @@ test tran-glitch {glitch, recovery and summing-node excursion of the change at r
         [expr {abs([figure $output recover_ba_rest_ns] - 151.5) <= 2}]
 } -result {0 50.0 1 10.0 1 1}
 
+test tran-glitch-full {a change at full scale counts only what leaves the span of its two levels} -body {
+    set folder [fresh tran_glitch_full]
+    cases::tran_run $folder 0 0 0 0
+    # A to B at 17.1505 us moves OUT from 0.34 V up to 0.70 V, B to A at
+    # 19.1505 us back down; one sample of each goes 25 mV under 0.34 V and
+    # 12 mV over 0.70 V
+    set path [file join $folder tran.txt]
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set changed {}
+    foreach line $lines {
+        set t [lindex $line 0]
+        if {[string is double -strict $t] && abs($t - 17.152e-6) < 0.5e-9} {
+            set line [lreplace $line 1 1 0.315]
+        } elseif {[string is double -strict $t] && abs($t - 19.152e-6) < 0.5e-9} {
+            set line [lreplace $line 1 1 0.712]
+        }
+        lappend changed $line
+    }
+    set channel [open $path w]
+    puts $channel [join $changed \n]
+    close $channel
+    lassign [post tran_post.tcl $folder] code output
+    list $code [format %.1f [figure $output glitch_ab_full_mv]] [format %.1f [figure $output glitch_ba_full_mv]]
+} -result {0 25.0 12.0}
+
 test tran-unsettled-track {a track phase inside its hold time is not judged} -body {
     set folder [fresh tran_hold]
     # range B edge at 12.1505 us, track end 150 ns later
