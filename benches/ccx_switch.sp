@@ -5,8 +5,8 @@ tia_opamp Cc_X switch resistance against its node voltage
 * across the window. Cc_X is open at DC, so nx1 follows g6 and both devices sit at Vds = 0,
 * where gds is the channel conductance. Rz_X is read from the r3_cmc op-point of XRx.
 
-* unit bias, 1/rhigh like tia_bias
-vbias nb 0 0.1
+* unit bias, T/rhigh like tia_bias (10 uA at 27 C)
+bbias nb 0 v = 0.1*(temper+273.15)/300.15
 XRu nb nbs 0 rhigh w=3e-6 l=21.7e-6 m=1 b=0
 vsense nbs 0 0
 fbias vbp 0 vsense 1
@@ -35,7 +35,7 @@ let vnode = v(xdut.g6)
 let gon = @n.xdut.xmsn.nsg13_lv_nmos[gds] + @n.xdut.xmsp.nsg13_lv_pmos[gds]
 let ron = 1/gon
 
-* window 0.35 V to 0.60 V: slow_cold keeps g6 between 0.45 V and 0.49 V over the output range
+* window 0.35 V to 0.60 V: slow_cold keeps g6 between 0.49 V and 0.53 V over the output range
 let inwin = (vnode ge 0.35) and (vnode le 0.60)
 let ccx_ron_max_ohm = vecmax(ron*inwin)
 let rz_x_ohm = $rzx_value

@@ -6,8 +6,8 @@ tia_opamp open-loop AC with the TIA load, both ranges
 * left 2 dB of error, so neither is used. The echo lines compare the excess phase of this model
 * at the loop crossover with the AC phase.
 
-* unit bias, 1/rhigh like tia_bias
-vbias nb 0 0.1
+* unit bias, T/rhigh like tia_bias (10 uA at 27 C)
+bbias nb 0 v = 0.1*(temper+273.15)/300.15
 XRu nb nbs 0 rhigh w=3e-6 l=21.7e-6 m=1 b=0
 vsense nbs 0 0
 fbias vbp 0 vsense 1
