@@ -42,7 +42,7 @@ foreach current 0 40u
   print vout
 
   * core amplifier
-  foreach device m3 m4 m3c m4c m6
+  foreach device m3 m4 m4c m6
     let hr = 1e3*(abs(@n.xdut.xcore.xamp.x{$device}.nsg13_lv_nmos[vds]) - @n.xdut.xcore.xamp.x{$device}.nsg13_lv_nmos[vdss])
     let hr_amp_{$device}_{$input}_mv = hr
     print hr_amp_{$device}_{$input}_mv
@@ -50,7 +50,7 @@ foreach current 0 40u
       let worst_mv = hr
     end
   end
-  foreach device m1 m2 m5 m7 m8
+  foreach device m1 m2 m5 m7 m8 m9
     let hr = 1e3*(abs(@n.xdut.xcore.xamp.x{$device}.nsg13_lv_pmos[vds]) - @n.xdut.xcore.xamp.x{$device}.nsg13_lv_pmos[vdss])
     let hr_amp_{$device}_{$input}_mv = hr
     print hr_amp_{$device}_{$input}_mv

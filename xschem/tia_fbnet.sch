@@ -9,10 +9,10 @@ T {Unit trimmed from l=21.7u to 21.2u so that U + Ron(TG_A) is 10.0 kOhm at tt (
 T {TG_A unit NMOS, ten in parallel: 2u gives Ron(TG_A) 0.7% of U at slow_cold (limit 1%)} 80 -380 0 0 0.25 0.25 {}
 T {TG_A unit PMOS, ten in parallel: minimum size, it only conducts if inn leaves VCM (start-up, overload)} 380 -380 0 0 0.25 0.25 {}
 T {Rf_A: one unit, about 9.93 kOhm at tt} 640 -380 0 0 0.25 0.25 {}
-T {Cf_A 0.50 pF at tt; a single unit adds no transfer capacitance} 820 -380 0 0 0.25 0.25 {}
+T {Cf_A 0.31 pF at tt, 0.34 pF at slow_cold; a single unit adds no transfer capacitance} 820 -380 0 0 0.25 0.25 {}
 T {TG_B: one unit gate, so Ron_B = 10 Ron_A at every corner} 80 120 0 0 0.25 0.25 {}
 T {Rf_B: ten units in series, one array} 640 120 0 0 0.25 0.25 {}
-T {Cf_B drawn 10.25u square. The string's distributed capacitance to substrate takes about 12 fF off the transfer, leaving 0.145 pF at tt} 820 120 0 0 0.25 0.25 {}
+T {Cf_B drawn 9.6u square. The string's distributed capacitance to substrate takes about 12 fF off the transfer, leaving 0.126 pF at tt} 820 120 0 0 0.25 0.25 {}
 T {Top plates on the inn side, bottom plates on out} 820 160 0 0 0.25 0.25 {}
 T {Wire loads, summing node and output} 1100 -380 0 0 0.25 0.25 {}
 T {The network adds about 70 fF at inn besides Cf (gates, junctions, wire, resistor ends)} 0 -440 0 0 0.3 0.3 {}
@@ -37,7 +37,7 @@ C {devices/lab_pin.sym} 470 -250 0 0 {name=l8 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/rhigh.sym} 700 -250 0 0 {name=RA w=3e-6 l=21.2e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 700 -280 0 0 {name=l9 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 700 -220 0 0 {name=l10 sig_type=std_logic lab=mid_a}
-C {sg13g2_pr/cap_cmim.sym} 900 -250 0 0 {name=CFA model=cap_cmim w=18.35e-6 l=18.35e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 -250 0 0 {name=CFA model=cap_cmim w=14.5e-6 l=14.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -280 0 0 {name=l11 sig_type=std_logic lab=mid_a}
 C {devices/lab_pin.sym} 900 -220 0 0 {name=l12 sig_type=std_logic lab=out}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 250 0 0 {name=MNB l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 470 250 0 0 {name=l20 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/rhigh.sym} 700 250 0 0 {name=RB[9:0] w=3e-6 l=21.2e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 700 220 0 0 {name=l21 sig_type=std_logic lab=out,nb[1:9]}
 C {devices/lab_pin.sym} 700 280 0 0 {name=l22 sig_type=std_logic lab=nb[1:9],mid_b}
-C {sg13g2_pr/cap_cmim.sym} 900 250 0 0 {name=CFB model=cap_cmim w=10.25e-6 l=10.25e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 250 0 0 {name=CFB model=cap_cmim w=9.6e-6 l=9.6e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 220 0 0 {name=l23 sig_type=std_logic lab=mid_b}
 C {devices/lab_pin.sym} 900 280 0 0 {name=l24 sig_type=std_logic lab=out}
 C {sg13g2_pr/cap_cpara.sym} 1150 -250 0 0 {name=CWI model=cparasitic C=10f spiceprefix=X}
