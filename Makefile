@@ -66,7 +66,7 @@ build/review/%.log: netlists
 	  || { cat $@.tmp >&2; echo "error: $* printed no figures" >&2; exit 1; }
 	@mv $@.tmp $@
 
-signoff: netlists
+signoff: netlists layout
 	signoff run signoff/tia.toml
 
 # Drawn core. Magic leaves the nSD and EXTBlock layers out of an rhigh, so they are added

@@ -72,11 +72,9 @@ foreach level 0 $vsupply
   end
 end
 
-* range A with the pad, margin read here since the sign-off post reads the four cases above
+* range A with the pad, into loop_a_pad_0.txt (zero input) and loop_a_pad_1.txt (full scale)
 alter vrange dc = 0
 alter cpad c = 0.26p
-set pad_margin = 180
-set pad_crossover = 0
 foreach share 0 1
   let current = 40u * $share
   alter iph dc = $&current
@@ -92,19 +90,6 @@ foreach share 0 1
   let ti = (1 - i1)/i1
   let t = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
   wrdata loop_a_pad_{$share}.txt t
-  let t_db = db(t)
-  let t_phase = 180/pi*cph(t)
-  meas ac fc_pad when t_db=0 fall=1
-  meas ac phase_pad find t_phase at=fc_pad
-  let margin = 180 + phase_pad
-  if margin lt $pad_margin
-    set pad_margin = "$&margin"
-    let crossover = fc_pad/1e6
-    set pad_crossover = "$&crossover"
-  end
 end
-let pm_a_pad_deg = $pad_margin
-let fc_a_pad_mhz = $pad_crossover
-print pm_a_pad_deg fc_a_pad_mhz
 .endc
 .end
