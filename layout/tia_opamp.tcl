@@ -3,39 +3,43 @@
 
 # Sizes, as in xschem/tia_opamp.sch: MOS {type w l ng}, resistors and capacitors {type w l}, in um
 set sizes {
-  M1   {pmos 120 0.75 24}
-  M2   {pmos 120 0.75 24}
+  M1   {pmos 200 0.6 40}
+  M2   {pmos 200 0.6 40}
   M5   {pmos 300 1 60}
-  M7   {pmos 900 1 180}
+  M7   {pmos 1260 1 252}
   M8   {pmos 10 1 2}
-  Msp  {pmos 24 1 4}
-  M3   {nmos 15 0.5 2}
-  M4   {nmos 15 0.5 2}
-  M3c  {nmos 15 0.5 2}
-  M4c  {nmos 15 0.5 2}
-  M6   {nmos 90 0.5 18}
-  Mr   {nmos 1 0.5 1}
-  Msn  {nmos 36 1 6}
+  M9   {pmos 10 1 2}
+  Msp  {pmos 4 1 1}
+  M3   {nmos 90 0.75 12}
+  M4   {nmos 90 0.75 12}
+  M4c  {nmos 180 0.5 15}
+  Mrc  {nmos 12 0.5 1}
+  Mrm  {nmos 8.2 0.75 1}
+  M6   {nmos 72 0.3 16}
+  Mr   {nmos 0.57 0.3 1}
+  Msn  {nmos 8 1 2}
   Mh   {nmos 0.3 2 1}
-  Rg7a {rhigh 3 21.7}
-  Rg7b {rhigh 3 21.7}
-  Rc1  {rhigh 3 21.7}
-  Rc2  {rhigh 3 21.7}
-  Rb   {rhigh 3 9.5}
-  Rx   {rhigh 3 7}
+  Rls  {rhigh 3 2}
+  Rg5a {rhigh 3 21.7}
+  Rg5b {rhigh 3 21.7}
+  Rg7a {rhigh 3 65}
+  Rg7b {rhigh 3 65}
+  Rb   {rhigh 3 12}
+  Rx   {rhigh 3 16}
+  Cg5  {cmim 30 30}
   Cg7  {cmim 44.7 44.7}
-  Cb   {cmim 18.3 18.3}
-  Cx   {cmim 22 22}
+  Cb   {cmim 17 17}
+  Cx   {cmim 19 19}
 }
 
 # most fingers in one row of M5 and M7
-set row_fingers 30
+set row_fingers 51
 
 # Vertical metal3 trunks in the channel, left to right, with their widths. VDD keeps out
 # away from the bias lines, and inn sits far from out.
 set trunks {
-  vbp 0.3  vb7 0.3  vcas 0.3  VDD 1.2  out 1.2  tail 0.8  nx1 0.3  sel_a_n 0.3  g6 0.3
-  d2 0.3  x3 0.3  x4 0.3  rep 0.3  sel_a 0.3  inp 0.3  inn 0.3  VSS 1.2
+  vbp 0.3  vb5 0.3  vb7 0.3  vcas 0.3  VDD 1.2  out 1.2  tail 0.8  nx1 0.3  sel_a_n 0.3  g6 0.3
+  d2 0.3  d3 0.3  x4 0.3  xr 0.3  rep 0.3  sel_a 0.3  inp 0.3  inn 0.3  VSS 1.2
 }
 set ports {VDD VSS vbp inp inn out sel_a sel_a_n}
 
@@ -198,22 +202,6 @@ proc slot_y {g k} {
   return $y
 }
 
-# Every track of a row, shared among the nets in turn from the bottom
-proc fill {g nets} {
-  global track
-  set count [expr {int(([dict get $g dt] - 0.34 - [dict get $g base]) / $track + 1e-6) + 1}]
-  set each [expr {$count / [llength $nets]}]
-  if {$each < 1} {fail "[dict get $g name]: no room for tracks of [join $nets {, }]"}
-  set slots {}
-  set k 0
-  foreach net $nets {
-    set tracks {}
-    for {set i 0} {$i < $each} {incr i} {lappend tracks $k; incr k}
-    dict set slots $net $tracks
-  }
-  return $slots
-}
-
 # Join stripe j to the top gate contact of finger i (dummies, diode-connected devices)
 proc tie {g j i} {
   set xs [stripe_x $g $j]
@@ -221,6 +209,20 @@ proc tie {g j i} {
   set yt [dict get $g top]
   rect metal1 [expr {$xs - 0.13}] [expr {[dict get $g dt] - 0.2}] [expr {$xs + 0.13}] [expr {$yt + 0.08}]
   rect metal1 $xs [expr {$yt - 0.11}] $xg [expr {$yt + 0.11}]
+}
+
+# Gate contacts of fingers not joined on metal1 are below M1.d's 0.09 um2 at l=0.5 um and
+# l=0.6 um, so their metal1 grows 0.2 um outward, away from the diffusion
+proc gate_pad {g i side} {
+  set x [gate_x $g $i]
+  set half [expr {([dict get $g l] - 0.04) / 2.0}]
+  if {$side eq "top"} {
+    set y [dict get $g top]
+    rect metal1 [expr {$x - $half}] [expr {$y - 0.08}] [expr {$x + $half}] [expr {$y + 0.12}]
+  } else {
+    set y [dict get $g bottom]
+    rect metal1 [expr {$x - $half}] [expr {$y - 0.12}] [expr {$x + $half}] [expr {$y + 0.08}]
+  }
 }
 
 # x of a net's trunk, and the width of via that fits it
@@ -235,7 +237,7 @@ proc trunk {net y} {
 # to its trunk. The right side climbs to metal4 just outside the channel, so the two sides
 # never meet on one layer. Vias are two cuts or more where the lane turns.
 proc lane {net x y side} {
-  global stack_x
+  global stack_x busy
   lassign [trunk $net $y] xt wt
   if {$side eq "east"} {
     rect metal2 $x [expr {$y - 0.2}] [expr {$xt + 0.2}] [expr {$y + 0.2}]
@@ -243,6 +245,7 @@ proc lane {net x y side} {
   } else {
     rect metal2 $x [expr {$y - 0.2}] [expr {$stack_x - 0.2}] [expr {$y + 0.2}]
     stack $stack_x $y 2 4 0.7
+    lappend busy $y
     rect metal4 $stack_x [expr {$y - 0.2}] [expr {$xt - 0.2}] [expr {$y + 0.2}]
     via 3 $xt $y $wt
   }
@@ -250,12 +253,29 @@ proc lane {net x y side} {
 
 # From a metal2 pad at x y up to a metal4 lane at height to, over the right side's devices
 proc climb {net x y to} {
+  global busy
   lassign [trunk $net $to] xt wt
+  lappend busy $to
   via 2 $x $y
   rect metal3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $to
   via 3 $x $to
   rect metal4 $x [expr {$to - 0.2}] [expr {$xt - 0.2}] [expr {$to + 0.2}]
   via 3 $xt $to $wt
+}
+
+# Nearest height from y, stepping by step, that keeps a metal4 lane clear of every one
+# already on the right side
+proc free_height {y step} {
+  global busy
+  for {set i 0} {$i < 400} {incr i} {
+    set candidate [snap [expr {$y + $i * $step}]]
+    set clear 1
+    foreach used $busy {
+      if {abs($candidate - $used) < 0.8} {set clear 0; break}
+    }
+    if {$clear} {return $candidate}
+  }
+  fail "no free metal4 height near $y"
 }
 
 # Wire a row: stripes gives the net of each source/drain stripe, slots the tracks of each
@@ -270,6 +290,8 @@ proc wire {g side stripes slots gate {body ""}} {
     set yt [dict get $g top]
     if {$nf > 1} {
       rect metal1 [gate_x $g 0] [expr {$yt - 0.08}] [gate_x $g [expr {$nf - 1}]] [expr {$yt + 0.08}]
+    } else {
+      gate_pad $g 0 top
     }
     set xg [gate_x $g [expr {$side eq "east" ? $nf - 1 : 0}]]
     via 1 $xg $yt
@@ -335,8 +357,9 @@ proc resistor {name x y {turn 0}} {
 }
 
 # Two resistors laid flat, one above the other from height y, in series: their far ends are
-# joined and their near ends, beside the channel, go to the two nets
-proc resistor_pair {a neta b netb side edge y} {
+# joined and their near ends, beside the channel, go to the two nets. On the right side the
+# near ends can climb instead, the lower one down and the upper one up, to free heights.
+proc resistor_pair {a neta b netb side edge y {route lane}} {
   set far {}
   set top $y
   foreach name [list $a $b] net [list $neta $netb] {
@@ -347,7 +370,12 @@ proc resistor_pair {a neta b netb side edge y} {
     lassign [resistor $name $xc $yc 90] east west
     set near [expr {$side eq "east" ? $east : $west}]
     lappend far {*}[expr {$side eq "east" ? $west : $east}]
-    lane $net [lindex $near 0] [lindex $near 1] $side
+    lassign $near xn yn
+    if {$route eq "climb"} {
+      climb $net $xn $yn [free_height $yn [expr {$name eq $a ? -0.05 : 0.05}]]
+    } else {
+      lane $net $xn $yn $side
+    }
     set top [expr {$top + $w + 1.5}]
   }
   lassign $far xa ya xb yb
@@ -393,6 +421,9 @@ run {
   set xr [expr {-$gap_left}]
   set xl [expr {$channel + $gap_right}]
 
+  # heights of the right side's metal4 lanes
+  set busy {}
+
   if {[fingers M1] ne [fingers M2]} {fail "M1 and M2 must have one size"}
   lassign [fingers M1] type wf1 l1 ng1
   if {$ng1 % 4} {fail "M1 needs a multiple of 4 fingers (two rows of two-finger units)"}
@@ -401,7 +432,7 @@ run {
   if {$wf3 != $wf4 || $l3 != $l4 || $ng3 % 2 || $ng4 % 2} {fail "M3 and M4 must share finger size and have even fingers"}
 }
 
-# --- right side, bottom to top: input pair, NMOS, Cx and Cb over them, Rc1 and Rc2 ---
+# --- right side, bottom to top: input pair, NMOS, Rls, Rg5a and Rg5b, Cx and Cb over them ---
 
 # Input pair, two rows of two-finger units, ABBA in the first row and its complement in the
 # second, a dummy at each end of a row. Every position holds A once and B once over the two
@@ -431,6 +462,7 @@ run {
     foreach side {top bottom} unit {A B} net {inp inn} {
       set yp [dict get $g $side]
       for {set i 0} {$i < $nf} {incr i} {
+        gate_pad $g $i $side
         if {[lindex $gates $i] eq $unit} {via 1 [gate_x $g $i] $yp}
       }
       lane $net [gate_x $g [expr {$nf - 2}]] $yp west
@@ -443,13 +475,29 @@ run {
   set nmos_bottom $y
 }
 
-# second stage, mirror with its cascodes, Cc_X switch, replica and hold
+# Second stage and mirror, bottom to top. M4c stands beside M6 with its replica Mrc beside
+# it at the same finger, and Mrm beside the mirror. Each far device's tracks pass over its
+# near neighbours on tracks those do not use.
 run {
   lassign [fingers M6] type wf l ng
   set m6 [mos M6 nmos $wf $l $ng $xl $y]
-  set m6_tracks [fill $m6 {VSS out}]
+  set m6_tracks {VSS {0 1} out {2 3 4}}
   wire $m6 west [alternate $ng VSS out] $m6_tracks g6 VSS
-  set y [expr {[dict get $m6 y2] + $row_gap}]
+
+  # M4c's tracks pass over M6 above its gate lane
+  lassign [fingers M4c] type wf l ng
+  set m4c [mos M4c nmos $wf $l $ng [expr {[dict get $m6 x2] + $row_gap}] $y]
+  if {[slot_y $m4c 7] - [dict get $m6 top] < 0.65} {fail "M4c's tracks run into M6's gate lane"}
+  wire $m4c west [alternate $ng x4 g6] {x4 {7 8} g6 {10 11}} vcas
+  bridge $m6 $m4c [dict get $m6 db]
+
+  lassign [fingers Mrc] type wf l ng
+  if {$ng != 1} {fail "Mrc is drawn as one finger"}
+  set g [mos Mrc nmos $wf $l 1 [expr {[dict get $m4c x2] + $row_gap}] $y]
+  wire $g west {vcas xr} {vcas {13} xr {14}} vcas
+  bridge $m4c $g [dict get $m4c db]
+  set right_x2 [dict get $g x2]
+  set y [expr {max([dict get $m6 y2], [dict get $m4c y2], [dict get $g y2]) + $row_gap}]
 
   # M3 and M4 in one row, alternate two-finger units
   set nf [expr {$ng3 + $ng4}]
@@ -458,35 +506,37 @@ run {
   set a [expr {$ng3 / 2}]
   set b [expr {$ng4 / 2}]
   while {$a + $b > 0} {
-    if {$a > 0} {lappend stripes x3 VSS; incr a -1}
+    if {$a > 0} {lappend stripes d3 VSS; incr a -1}
     if {$b > 0} {lappend stripes x4 VSS; incr b -1}
   }
-  wire $mirror west $stripes {VSS {0} x3 {1} x4 {2}} d2 VSS
-  set y [expr {[dict get $mirror y2] + $row_gap}]
+  wire $mirror west $stripes {VSS {0 1} d3 {2} x4 {3}} d3 VSS
 
-  # cascodes side by side on one gate; M4c's tracks pass over M3c
-  lassign [fingers M3c] type wf l ng
-  set near [mos M3c nmos $wf $l $ng $xl $y]
-  lassign [fingers M4c] type wf l ng
-  set far [mos M4c nmos $wf $l $ng [expr {[dict get $near x2] + $row_gap}] $y]
-  wire $near west [alternate $ng x3 d2] {x3 {0} d2 {1}} vcas
-  wire $far west [alternate $ng x4 g6] {x4 {2} g6 {3}} vcas
-  bridge $near $far [dict get $near db]
-  set y [expr {max([dict get $near y2], [dict get $far y2]) + $row_gap}]
+  # taller than the mirror, so its gate lane passes above the mirror's
+  lassign [fingers Mrm] type wf l ng
+  if {$ng != 1} {fail "Mrm is drawn as one finger"}
+  if {$wf < $wf3 + 0.6} {fail "Mrm's gate lane runs into the mirror's"}
+  set g [mos Mrm nmos $wf $l 1 [expr {[dict get $mirror x2] + $row_gap}] $y]
+  wire $g west {VSS xr} {xr {5} VSS {7}} xr
+  bridge $mirror $g [dict get $mirror db]
+  set right_x2 [expr {max($right_x2, [dict get $g x2])}]
+  set y [expr {max([dict get $mirror y2], [dict get $g y2]) + $row_gap}]
+  set small_y $y
 
   lassign [fingers Msn] type wf l ng
   set g [mos Msn nmos $wf $l $ng $xl $y]
   wire $g west [alternate $ng nx1 g6] {nx1 {1} g6 {3}} sel_a
+  set small_x2 [dict get $g x2]
   set y [expr {[dict get $g y2] + $row_gap}]
 
+  # Mr and Mh are too narrow for tracks inside their diffusion, so their stripes reach down
+  # to tracks below it
   lassign [fingers Mr] type wf l ng
   if {$ng != 1} {fail "Mr is drawn as one finger"}
-  set g [mos Mr nmos $wf $l 1 $xl $y]
+  set g [mos Mr nmos $wf $l 1 $xl $y top -1]
   tie $g 0 0
-  wire $g west {rep VSS} {VSS {0}} rep VSS
+  wire $g west {rep VSS} {VSS {-1}} rep VSS
   set y [expr {[dict get $g y2] + $row_gap}]
 
-  # too narrow for tracks, so its stripes reach down to tracks below it
   lassign [fingers Mh] type wf l ng
   if {$ng != 1} {fail "Mh is drawn as one finger"}
   set g [mos Mh nmos $wf $l 1 $xl $y top -2]
@@ -496,23 +546,33 @@ run {
   # substrate ties: the NMOS rings joined along the channel side
   set ring [expr {$xl + 0.15}]
   rect metal1 [expr {$ring - 0.08}] $nmos_bottom [expr {$ring + 0.08}] $nmos_top
+
+  # Rls upright above them, both ends straight into the channel
+  lassign [size Rls] type w l
+  set yc [expr {$nmos_top + $row_gap + $l / 2.0 + 0.43}]
+  lassign [resistor Rls [expr {$xl + 1.0 + $w / 2.0}] $yc] upper lower
+  lane d2 {*}$upper west
+  lane d3 {*}$lower west
+  set small_x2 [expr {max($small_x2, $xl + 1.0 + $w)}]
 }
 
 # Cx and Cb over the NMOS, top plates joined and dropped onto an out track of M6. Rx and
-# Rb stand beside them, each joined to its plate on metal5 at one end and climbing to a
-# spare track of the mirror row, and on to the channel, at the other.
+# Rb stand beside the widest row, each joined to its plate on metal5 at one end and climbing
+# to a spare track of the mirror row, and on to the channel, at the other. Rg5a and Rg5b lie
+# flat beside the small devices above the mirror and climb to free heights.
 run {
   set drop_x [expr {[stripe_x $m6 1] + 1.0}]
   set drop_y [slot_y $m6 [lindex [dict get $m6_tracks out] end]]
+  lappend busy $drop_y
   set cx [capacitor Cx $xl [expr {$drop_y + 1.2}]]
   set cb [capacitor Cb $xl [expr {[lindex $cx 3] + 1.0}]]
   rect metal6 [expr {$drop_x - 1.0}] [expr {$drop_y - 1.0}] [expr {$drop_x + 1.0}] [expr {[lindex $cb 1] + 2.0}]
   rect metal5 [expr {$drop_x - 0.6}] [expr {$drop_y - 0.6}] [expr {$drop_x + 0.6}] [expr {$drop_y + 0.6}]
   stack $drop_x $drop_y 2 6
 
-  set x [expr {max([lindex $cx 2], [lindex $cb 2]) + 1.5}]
-  set right_top [lindex $cb 3]
-  foreach name {Rx Rb} plate [list $cx $cb] net {nx1 g6} k {4 3} {
+  set x [expr {max([lindex $cx 2], [lindex $cb 2], $right_x2) + 1.5}]
+  set x_rx $x
+  foreach name {Rx Rb} plate [list $cx $cb] net {nx1 g6} k {4 6} {
     lassign [size $name] type w l
     set xc [expr {$x + $w / 2.0}]
     set yc [expr {([lindex $plate 1] + [lindex $plate 3]) / 2.0}]
@@ -524,13 +584,15 @@ run {
     stack $xp $yp 2 5
     climb $net {*}$lower [slot_y $mirror $k]
     set x [expr {$x + $w + 1.5}]
-    set right_top [expr {max($right_top, $yc + $l / 2.0 + 0.5)}]
   }
-  set y [expr {max($nmos_top, $right_top) + 1.5}]
-  resistor_pair Rc1 vcas Rc2 rep west $xl $y
+
+  # M5's gate filter beside the small devices, under Cb
+  lassign [size Rg5a] type w l
+  if {$small_x2 + 1.5 + $l + 0.86 > $x_rx - 1.0} {fail "Rg5a runs into Rx"}
+  resistor_pair Rg5a vbp Rg5b vb5 west [expr {$small_x2 + 1.5}] $small_y climb
 }
 
-# --- left side, bottom to top: M8 with the Cc_X switch's PMOS half, M5, M7, Rg7a and Rg7b ---
+# --- left side, bottom to top: M8 and M9 with the Cc_X switch's PMOS half, M5, M7, Rg7a and Rg7b ---
 # Rows are aligned on their right ring edge, which runs along the channel.
 
 proc left_row {name type wf l nf y {edge ""}} {
@@ -542,10 +604,18 @@ proc left_row {name type wf l nf y {edge ""}} {
 
 run {
   set y 0
+
+  # M8 and M9 share one row and its VDD stripes
+  if {[fingers M8] ne [fingers M9]} {fail "M8 and M9 must have one size"}
   lassign [fingers M8] type wf l ng
-  set m8 [left_row M8 pmos $wf $l $ng $y]
-  wire $m8 east [alternate $ng VDD vcas] {VDD {0} vcas {2}} vbp VDD
+  if {$ng % 2} {fail "M8 and M9 need even fingers"}
+  set m8 [left_row M8 pmos $wf $l [expr {2 * $ng}] $y]
+  set stripes [concat [alternate $ng VDD vcas] [lrange [alternate $ng VDD rep] 1 end]]
+  wire $m8 east $stripes {VDD {0} vcas {2} rep {4}} vbp VDD
+
+  # Msp's gate lane passes over M8's row, clear of M8's own gate lane
   lassign [fingers Msp] type wf l ng
+  if {$wf > [dict get $m8 w] - 0.6 && $wf < [dict get $m8 w] + 0.6} {fail "Msp's gate lane runs into M8's"}
   set msp [left_row Msp pmos $wf $l $ng $y [expr {[dict get $m8 x1] - $row_gap}]]
   wire $msp east [alternate $ng nx1 g6] {nx1 {1} g6 {3}} sel_a_n
   bridge $m8 $msp [dict get $m8 db]
@@ -553,7 +623,7 @@ run {
   set left_x1 [dict get $msp x1]
   set wells [list [list $left_x1 [expr {min([dict get $m8 y2], [dict get $msp y2])}] $y]]
 
-  foreach name {M5 M7} drain {tail out} gate {vbp vb7} {
+  foreach name {M5 M7} drain {tail out} gate {vb5 vb7} {
     lassign [fingers $name] type wf l ng
     set rows [expr {($ng + $row_fingers - 1) / $row_fingers}]
     for {set r 0} {$r < $rows} {incr r} {
@@ -578,63 +648,97 @@ run {
   }
 }
 
-# Cg7 over M5 and M7: a 2 x 2 array whose plates drop straight onto M7's straps in the
-# gap beside the channel, the bottom plate on a gate lane and the top plate on a VDD track.
-run {
-  lassign [size Cg7] type w l
-  set area [expr {$w * $l / 4.0}]
+# Gate capacitor over a group of PMOS rows: an nx x ny array of cap_cmim units from height
+# y, right-aligned on the rows, whose plates drop straight onto the rows' straps in the gap
+# beside the channel, the top plate on a VDD track of rows and the bottom plate on a gate
+# lane of gate_rows. Returns the array's top.
+proc gate_cap {name rows gate_rows nx ny y} {
+  global left_x1 xr
+  lassign [size $name] type w l
+  set area [expr {$w * $l / ($nx * $ny)}]
   set x1 [expr {$left_x1 + 1.0}]
   set x2 $xr
-  set uw [snap [expr {floor((($x2 - $x1 - 0.6) / 2.0 - 1.2) * 100) / 100.0}]]
+  set uw [snap [expr {min(30.0, floor((($x2 - $x1 - 0.6 * ($nx - 1)) / $nx - 1.2) * 100) / 100.0)}]]
   set ul [snap [expr {ceil($area / $uw * 100) / 100.0}]]
-  if {$uw > 30 || $ul > 30} {fail "Cg7 units of $uw x $ul um exceed the generator's 30 um"}
-  set cw [expr {2 * ($uw + 1.2) + 0.6}]
-  set ch [expr {2 * ($ul + 1.2) + 0.6}]
+  if {$ul > 30} {fail "$name: units of $uw x $ul um exceed the generator's 30 um"}
+  set cw [expr {$nx * ($uw + 1.2) + 0.6 * ($nx - 1)}]
+  set ch [expr {$ny * ($ul + 1.2) + 0.6 * ($ny - 1)}]
   set cx [expr {$x2 - $cw / 2.0}]
-  set cy [expr {[dict get [lindex $left_rows(M5) 0] y1] + $ch / 2.0 + 0.3}]
-  place Cg7 cap_cmim [list w $uw l $ul nx 2 ny 2] $cx $cy \
-    [list [expr {$cx - $cw / 2.0}] [expr {$cy - $ch / 2.0 - 0.3}] $x2 [expr {$cy + $ch / 2.0 + 0.3}]]
-  set cg7_top [expr {$cy + $ch / 2.0 + 0.3}]
 
-  # Metal4 at VDD between the rows and the bottom plate, so that M7's drain tracks face
-  # VDD rather than vb7, M7's own gate
-  foreach g [concat $left_rows(M5) $left_rows(M7)] {
+  # the tabs that join a column's bottom plates reach 0.3 um beyond it
+  set tab [expr {$ny > 1 ? 0.3 : 0}]
+  set cy [expr {$y + $ch / 2.0 + $tab}]
+  place $name cap_cmim [list w $uw l $ul nx $nx ny $ny] $cx $cy \
+    [list [expr {$cx - $cw / 2.0}] [expr {$cy - $ch / 2.0 - $tab}] $x2 [expr {$cy + $ch / 2.0 + $tab}]]
+  set columns {}
+  for {set i 0} {$i < $nx} {incr i} {lappend columns [expr {$cx - $cw / 2.0 + ($uw + 1.2) / 2.0 + $i * ($uw + 1.8)}]}
+  set centres {}
+  for {set i 0} {$i < $ny} {incr i} {lappend centres [expr {$cy - $ch / 2.0 + ($ul + 1.2) / 2.0 + $i * ($ul + 1.8)}]}
+
+  # Metal4 at VDD between the rows and the bottom plate, so that the drain tracks face
+  # VDD rather than the gate's own node
+  foreach g $rows {
     rect metal4 [expr {[dict get $g x1] + 0.3}] [dict get $g db] [expr {[dict get $g x2] - 0.3}] [dict get $g dt]
     stack [stripe_x $g 1] [slot_y $g 0] 2 4
   }
 
-  # columns joined: bottom plates on metal5, top plates on metal6
-  set col [expr {$uw / 2.0 + 0.9}]
-  rect metal5 [expr {$cx - 0.5}] [expr {$cy - $ch / 4.0 - 1.0}] [expr {$cx + 0.5}] [expr {$cy - $ch / 4.0 + 1.0}]
-  rect metal6 [expr {$cx - $col}] [expr {$cy + $ch / 4.0 - 1.0}] [expr {$cx + $col}] [expr {$cy + $ch / 4.0 + 1.0}]
-
-  # a VDD track under a top plate, then a gate lane under a bottom plate well away from it
-  proc under_plate {y margin} {
-    global cy ul
-    foreach row {-1 1} {
-      set centre [expr {$cy + $row * ($ul / 2.0 + 0.9)}]
-      if {abs($y - $centre) < $ul / 2.0 - $margin} {return 1}
+  # Columns joined: bottom plates on metal5, top plates on metal6 in the highest row. The
+  # bottom plates are bridged in every row, although one would do, because the rule script
+  # reads the 0.6 um between two wide plates as 0.59999 and reports it.
+  foreach left [lrange $columns 0 end-1] {
+    set gap [expr {$left + ($uw + 1.8) / 2.0}]
+    foreach centre $centres {
+      rect metal5 [expr {$gap - 0.5}] [expr {$centre - 1.0}] [expr {$gap + 0.5}] [expr {$centre + 1.0}]
     }
-    return 0
   }
+  set high [lindex $centres end]
+  rect metal6 [lindex $columns 0] [expr {$high - 1.0}] [lindex $columns end] [expr {$high + 1.0}]
+
+  # a VDD track under a top plate, and a gate lane under a bottom plate well away from it
+  set under {}
+  foreach g $rows {
+    lappend under [slot_y $g 0] 1.5 vdd
+  }
+  foreach g $gate_rows {
+    lappend under [dict get $g top] -0.3 gate
+  }
+  set found {}
+  foreach {yv mv kv} $under {
+    if {$kv ne "vdd" || ![under_plate $yv $mv $centres $ul]} continue
+    foreach {yg mg kg} $under {
+      if {$kg eq "gate" && [under_plate $yg $mg $centres $ul] && abs($yg - $yv) > 2.5} {
+        set found [list $yv $yg]
+        break
+      }
+    }
+    if {$found ne ""} break
+  }
+  if {$found eq ""} {fail "$name does not cover a VDD track and a gate lane of its rows"}
+  lassign $found yv yg
   set drop [expr {$xr / 2.0}]
-  set yv ""
-  set yg ""
-  foreach g $left_rows(M7) {
-    set y [slot_y $g 0]
-    if {$yv eq "" && [under_plate $y 1.5]} {set yv $y; continue}
-    set y [dict get $g top]
-    if {$yv ne "" && $yg eq "" && [under_plate $y -0.3] && abs($y - $yv) > 2.5} {set yg $y}
-  }
-  if {$yv eq "" || $yg eq ""} {fail "Cg7 does not cover a VDD track and a gate lane of M7"}
-  rect metal6 [expr {$cx + $col}] [expr {$yv - 1.0}] [expr {$drop + 0.7}] [expr {$yv + 1.0}]
+  rect metal6 [lindex $columns end] [expr {$yv - 1.0}] [expr {$drop + 0.7}] [expr {$yv + 1.0}]
   rect metal5 [expr {$drop - 0.6}] [expr {$yv - 0.6}] [expr {$drop + 0.6}] [expr {$yv + 0.6}]
   stack $drop $yv 2 6
   rect metal5 [expr {$x2 - 0.6}] [expr {$yg - 0.3}] [expr {$drop + 0.35}] [expr {$yg + 0.3}]
   stack $drop $yg 2 5
+  return [expr {$cy + $ch / 2.0 + $tab}]
+}
 
-  # M7's gate filter above it all
-  resistor_pair Rg7a vbp Rg7b vb7 east $xr [expr {max($pmos_top, $cg7_top) + 1.5}]
+proc under_plate {y margin centres ul} {
+  foreach centre $centres {
+    if {abs($y - $centre) < $ul / 2.0 - $margin} {return 1}
+  }
+  return 0
+}
+
+# Cg5 over M8, M9, Msp and M5, Cg7 over M7, then M7's gate filter above it all. The metal4
+# sheet over M8's row reaches over Msp as well.
+run {
+  set bottom [dict replace $m8 x1 [dict get $msp x1] dt [expr {max([dict get $m8 dt], [dict get $msp dt])}]]
+  set top [gate_cap Cg5 [concat [list $bottom] $left_rows(M5)] $left_rows(M5) 2 1 [dict get $m8 y1]]
+  # TopMetal1 of a column reaches 0.3 um beyond its plates, and TM1.b asks for 1.64 um
+  set top [gate_cap Cg7 $left_rows(M7) $left_rows(M7) 2 2 [expr {$top + 0.9}]]
+  resistor_pair Rg7a vbp Rg7b vb7 east $xr [expr {max($pmos_top, $top) + 1.5}]
 }
 
 # --- trunks, port labels, output ---
