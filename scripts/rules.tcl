@@ -31,6 +31,10 @@ namespace eval rules {
     # bound on the cells that the tie-distance search may open, per N+ area
     variable search_cells 200000
     variable tolerance 0.002
+
+    # Coordinates are on a 0.1 nm grid, but their differences carry float
+    # error, so a gap of exactly the rule's space must not read as less
+    variable grain 1e-6
 }
 
 # Rectangle list file: a dict of layer -> {x1 y1 x2 y2} ...
@@ -340,13 +344,14 @@ proc rules::strips {rectangles axis} {
 # Strips shrunk by half along their own axis, as rectangles; an interval
 # no longer than twice half is dropped
 proc rules::shrink_strips {strips axis half} {
+    variable grain
     set result {}
     foreach strip $strips {
         lassign $strip low high intervals
         foreach {start end} $intervals {
             set start [expr {$start + $half}]
             set end [expr {$end - $half}]
-            if {$end <= $start} continue
+            if {$end - $start <= $grain} continue
             lappend result [expr {$axis eq "x" ? [list $start $low $end $high] : [list $low $start $high $end]}]
         }
     }
@@ -377,6 +382,7 @@ proc rules::wide_parts {rectangles width} {
 # the rule's space.
 proc rules::wide_space {layout {report {}}} {
     variable wide_rules
+    variable grain
     set violations {}
     set lines {}
     set seen {}
@@ -407,7 +413,7 @@ proc rules::wide_space {layout {report {}}} {
                     continue
                 }
                 set pair [list $rule $a $b]
-                if {$overlap > $run && $gap < $space && ![dict exists $seen $pair]} {
+                if {$overlap > $run + $grain && $gap < $space - $grain && ![dict exists $seen $pair]} {
                     dict set seen $pair 1
                     lappend violations [list $layer $width $space $gap $overlap $a $b]
                 }

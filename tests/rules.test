@@ -113,6 +113,10 @@ test wide-10um-065 {10.5 um wide over 10.5 um at 0.65 um passes} -body {
     lindex [case_figures m1_wide105_gap065_run105] 2
 } -result 0
 
+test wide-exact-space {a gap of exactly the rule's space passes} -body {
+    lindex [case_figures m1_wide_gap_exact] 2
+} -result 0
+
 test wide-10um-narrower {9.5 um wide: only the 0.22 um rule applies, 0.5 um passes} -body {
     lindex [case_figures m1_wide95_gap05_run11] 2
 } -result 0
