@@ -7,6 +7,7 @@
 # make signoff    signoff run on signoff/tia.toml (several minutes)
 # make layout     the drawn core, build/layout/tia_opamp.gds and .mag
 # make rules      LU.b and wide-metal spacing measured on the drawn core
+# make extracted  after make signoff: the rows' benches simulated the extracted core
 
 SHELL := /bin/bash
 .SHELLFLAGS := -e -o pipefail -c
@@ -68,6 +69,19 @@ build/review/%.log: netlists
 
 signoff: netlists layout
 	signoff run signoff/tia.toml
+
+# signoff labels a row "on the schematic" while any block of the IP is, so this
+# reads the netlists of the last sign-off run: every run of the benches behind
+# bw_a, bw_b, pm_a, pm_b and settle_a must hold tia_opamp as Magic extracted it.
+EXTRACTED_RUNS := $(foreach b,ac stb settle,$(foreach c,tt slow_cold fast_hot,build/signoff/tia/spec/$(b)/$(c)/cells.spice))
+.PHONY: extracted
+extracted:
+	@for f in $(EXTRACTED_RUNS); do \
+	  test -f $$f || { echo "error: $$f is missing; run make signoff first" >&2; exit 1; }; \
+	  grep -q '^\* tia_opamp, extracted by Magic' $$f \
+	    || { echo "error: $$f does not hold the extracted tia_opamp" >&2; exit 1; }; \
+	done
+	@echo "extracted: ac, stb and settle ran on the extracted tia_opamp at tt, slow_cold and fast_hot"
 
 # Drawn core. Magic leaves the nSD and EXTBlock layers out of an rhigh, so they are added
 # to the GDS afterwards; a failed step leaves no GDS behind.

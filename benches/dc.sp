@@ -4,6 +4,12 @@ anklet-tia dc: transimpedance of each range, ratio, output offset and VCM
 .include lib/adc_load.spice
 .include lib/nodeset.spice
 
+* KLU and a longer iteration limit: with the extracted amplifier's 480
+* transistors and their mismatch, Newton from the nodesets needs more than
+* ngspice's 100 iterations on some samples, and the sweep's first point is
+* solved anew; KLU also halves the time of each solve
+.option klu itl1=1000 itl2=500
+
 vsup VDD 0 {vdd}
 vsup_adc VDDA 0 {vdd}
 vrange rng 0 0

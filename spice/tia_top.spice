@@ -12,6 +12,20 @@ xamp VDD VSS vbp VCM IIN OUT sel_a sel_a_n tia_opamp
 xfb VDD VSS IIN FBOUT sel_a sel_a_n sel_b sel_b_n tia_fbnet
 xctl VDD VSS RANGE sel_a sel_a_n sel_b sel_b_n tia_rangectl
 
+* Starting point of the operating point, near its value at 1.2 V and 27 C.
+* The whole IP has a zero-current state in the bias core and in the
+* amplifier's replica, and Newton from zero with gmin and source stepping
+* fails on some mismatch samples of the extracted amplifier; these only
+* start the iteration and do not hold the solution.
+.nodeset v(vbp)=0.70 v(vref)=0.31 v(VCM)=0.31
+.nodeset v(xamp.tail)=0.76 v(xamp.g6)=0.51 v(xamp.nb)=0.51 v(xamp.d2)=0.46
+.nodeset v(xamp.d3)=0.31 v(xamp.x4)=0.29 v(xamp.vcas)=0.59 v(xamp.xr)=0.29
+.nodeset v(xamp.rep)=0.53 v(xamp.vb5)=0.70 v(xamp.vb7)=0.70
+.nodeset v(xbias.d1)=0.28 v(xbias.d2)=0.31 v(xbias.d5)=0.29 v(xbias.n5)=0.16
+.nodeset v(xbias.nc)=0.57 v(xbias.ng)=0.155 v(xbias.ns)=0.05 v(xbias.p3)=0.75
+.nodeset v(xbias.s1)=0.21 v(xbias.s2)=0.10 v(xbias.vbm)=0.76 v(xbias.vcp)=0.31
+.nodeset v(xbias.y)=0.76 v(xvcm.d1)=0.33 v(xvcm.inp)=0.31 v(xvcm.tail)=0.65
+
 * estimated wire loads between the blocks
 xcw_vbp vbp VSS cparasitic C=40f
 xcw_vcm VCM VSS cparasitic C=15f
