@@ -6,6 +6,17 @@ failing case worked by hand, and each now has a test or a run that covers it.
 Results name the run that produced them; a miss is shown as a miss and is on
 the open list in ``signoff/pending``.
 
+The runs named below are these, all on the same commit:
+
+- *sign-off*: ``signoff run signoff/tia.toml``, the whole IP with the core
+  amplifier extracted from its layout and the other blocks on schematic
+  transistors, at tt, slow_cold and fast_hot;
+- *review*: ``make review``, the block benches at the same corners, with
+  ccx_switch, opamp_ol and headroom on the schematic core;
+- *crossings*: ``signoff run signoff/crossings.toml``, on schematic
+  transistors at the five crossings listed in the crossings note;
+- *core*: ``signoff run signoff/tia_opamp.toml``, the drawn core alone.
+
 Findings on the plan
 --------------------
 
@@ -26,22 +37,23 @@ Findings on the plan
      - The shared ADC load (``benches/lib/adc_load.spice``) is a transmission
        gate of 0.5 um devices into 2 pF of cap_cmim. Every bench of the IP
        loads OUT with it, and tran reads track on the 2 pF.
-     - ``make review``, adc_switch: at most 723 Ohm from 0.2 to 0.9 V at
-       slow_cold (329 Ohm at tt, 224 Ohm at fast_hot). tran meets track at
-       every corner (0.93% at worst, fast_hot).
+     - review, adc_switch: at most 723 Ohm from 0.2 to 0.9 V at slow_cold
+       (329 Ohm at tt, 224 Ohm at fast_hot). sign-off: tran meets track at
+       every corner (1.01% at worst, fast_hot).
    * - 2
      - The phase-margin budget did not close: about 50 degrees in range A once
        the second pole was counted.
      - would miss pm_a and pm_b
-     - Rz and the bias resistor are rhigh like Rf. The compensation was sized
+     - Rz and the bias resistor are rhigh like Rf. The compensation is sized
        by the loop margin with the real feedback network at fast_hot, so Rz is
        larger than the plan's zero placement and p2 and p3 form a complex
        pair (see the tia_opamp schematic notes).
-     - stb at every corner, zero and full-scale input: worst 62.9 degrees
-       (range A) and 67.6 degrees (range B), both at fast_hot, crossovers 58
-       and 35 MHz, so the 60-degree ledger holds. ``make review``, opamp_ol:
-       p2 = p3 = 247 MHz and z = 69 MHz in range A at tt, from the
-       op-point model, which the deck compares with the AC phase.
+     - sign-off, stb at every corner, zero and full-scale input: worst
+       66.7 degrees (range A) and 69.0 degrees (range B), both at fast_hot,
+       crossovers 78 and 37 MHz, so the 60-degree ledger holds. review,
+       opamp_ol: p2 = p3 = 244 MHz and z = 44 MHz in range A at tt, GBW
+       278 MHz, from the op-point model, which the deck compares with the AC
+       phase.
    * - 3
      - A short-channel transmission gate for Cc_X has a dead band at
        slow_cold, which pulls the zero into the loop band.
@@ -49,46 +61,48 @@ Findings on the plan
      - The switch sits on M6's gate side and uses l = 1 um devices, shorter
        than the plan's 10 um because a 10 um switch of that resistance would
        put tens of pF on M6's gate.
-     - ``make review``, ccx_switch: at most 566 Ohm at slow_cold against
-       Rz_X = 4.74 kOhm (ratio 0.12, limit 0.33). ac in range A meets bw_a
-       at slow_cold with 20.7 MHz, the tightest row of this cut.
+     - review, ccx_switch: at most 2943 Ohm at slow_cold against
+       Rz_X = 10.8 kOhm (ratio 0.27, limit 0.33), after the resize of
+       finding 18. sign-off: bw_a at slow_cold is 29.0 MHz.
    * - 4
      - VCM tracks temperature only if the bias resistor and the string are one
        material.
      - would miss track, bw_a and settle_a at slow_cold
      - The beta multiplier runs in weak inversion with an rhigh Rs, and the
        string uses the same rhigh unit.
-     - dc prints vcm_v in every run: 0.312 V at tt in the sign-off run;
-       0.240 V at slow_cold and 0.356 V at fast_hot from ``signoff sim``
-       of dc at those corners, Over the 30 mismatch samples of the
-       sign-off run it spans 0.303 to 0.328 V at tt, 0.229 to 0.255 V at
-       slow_cold and 0.346 to 0.374 V at fast_hot. M5's headroom at full scale is left for the
-       crossings run, which is on the open list.
+     - sign-off, dc prints vcm_v in every run: 0.312 V at tt, 0.237 V at
+       slow_cold and 0.383 V at fast_hot. Over the 30 mismatch samples it
+       spans 0.308 to 0.320 V at tt, 0.234 to 0.246 V at slow_cold and
+       0.379 to 0.393 V at fast_hot. review, headroom: M5 keeps at least
+       238 mV of Vds - Vdsat at full scale; crossings: the least of any core
+       device is 54.3 mV (ff_wcs).
    * - 5
      - The plan had no CI time budget; a long start-up ramp with the ADC
        clocked could time out.
      - would miss the CI aim
      - tran is 22.4 us of simulated time with the ADC at 5 MHz, and the slow
        start-up ramp is 100 us with the ADC clock held.
-     - Recorded in the notes (bench and sign-off run times): tran takes
-       40 s at slow_cold, the whole sign-off run 65 s of wall time.
+     - Recorded in the notes (bench and sign-off run times). With the
+       extracted core the sign-off run takes 10.5 minutes of wall time, most
+       of it in start-up's six ramps and tran.
    * - 6
      - The first change from B to A kicks M6's gate because Cc_X holds 0 V.
      - glitch, nothing sticks
      - Cc_X's free plate is held at the M6 replica voltage while it is out.
-     - tran at every corner prints the glitch on OUT and the recovery of
-       the ADC samples for each change. The glitch is 0.16 to 0.57 V for a
-       few tens of ns, from the switches' charge injection, and the first
-       track phase after every change is already within 1% of full scale
-       (recovery 150 ns, the first track end).
+     - sign-off, tran at every corner prints the glitch on OUT and the
+       recovery of the ADC samples for each change. The worst glitch is
+       62.9, 54.9 and 81.7 mV at tt, slow_cold and fast_hot, from the Cc_X
+       switch's charge, and the first track phase after every change is
+       already within 1% of full scale (recovery 150 ns, the first track
+       end).
    * - 7
      - Make-before-break was judged at the logic threshold, not at the
        feedback gate's threshold.
      - minor at rest
      - The late enables are read back from the driven nets through two more
        inverters.
-     - tran prints the summing-node excursion of each change: 13 to
-       69 mV, the largest at slow_cold from B to A at full scale. The
+     - sign-off, tran prints the summing-node excursion of each change:
+       7 to 75 mV, the largest at slow_cold from B to A at full scale. The
        logic bench that checks the order of the enables is not built yet
        and is on the open list.
    * - 8
@@ -96,21 +110,22 @@ Findings on the plan
      - minor
      - settle takes Z_A of the corner from a .dc in the same deck and steps
        0.4 V over it, printing step_v.
-     - settle at every corner prints step_v = 0.400 V and ts_a_ns,
-       worst 51.1 ns at slow_cold. The tcltest suite checks the settling
+     - sign-off, settle at every corner prints step_v = 0.400 V and ts_a_ns,
+       worst 42.0 ns at slow_cold. The tcltest suite checks the settling
        measurement on first-order steps of known answer.
    * - 9
      - The start-up budget equalled the row.
      - minor
      - Budget 10 us against the 20 us row.
-     - startup at every corner, both ramps: worst 8.6 us at fast_hot
-       (100 us ramp), inside the 10 us budget.
+     - sign-off, startup at every corner over six ramps (finding 17):
+       worst 2.29 us at slow_cold (1 us ramp); crossings: worst 1.73 us.
+       Both inside the 10 us budget.
    * - 10
      - The noise budget used typical values at the hot corner.
      - minor
      - Each term is budgeted at fast_hot.
-     - noise at every corner: worst 0.67 pA/rtHz at fast_hot. VCM's
-       own noise is 12.8 nV/rtHz at fast_hot (``make review``, vcm_noise).
+     - sign-off, noise at every corner: worst 0.66 pA/rtHz at fast_hot.
+       VCM's own noise is 12.4 nV/rtHz at fast_hot (review, vcm_noise).
 
 Cases from the second review
 ----------------------------
@@ -131,19 +146,140 @@ Cases from the second review
        configuration names only LVS. A core whose wiring costs 5% of
        bandwidth would pass.
      - would hide a missed binding row
-     - The drawn core's configuration of kind analog must run ac, stb, settle
-       and model on the whole IP with the extracted tia_opamp, held to the same
-       limits. ratio and noise stay on the schematic.
-     - Not built yet: on the open list as ``extracted_core_rows``.
+     - tia_opamp has its layout key in the sign-off of the whole IP, so ac,
+       stb, settle and every other bench of the IP simulate the extracted
+       core against the specification's limits; ratio and noise run on the
+       same netlist. The drawn core's own configuration holds DRC, LVS and a
+       row on the core alone.
+     - sign-off: every row met at every corner on the extracted core (bw_a
+       29.0 MHz at slow_cold, pm_a 66.7 degrees at fast_hot). signoff prints
+       these rows "on the schematic" while the other blocks are schematic;
+       ``make extracted`` in CI checks that each run of ac, stb and settle
+       held the extracted core, and the label is a tool item on the open
+       list. core: DRC and LVS pass. The model row is not built yet.
    * - 12
      - A bias that never starts on the slow ramp passes startup, because the
        final level is taken from the end of the same run.
      - would hide a dead IP
      - The startup bench takes its level from a separate operating point that
-       must draw at least 0.2 mA, and fails if either ramp ends more than
-       5 mV from it. It reports the slower ramp.
-     - startup passes at every corner with the operating point drawing
-       0.67 to 2.41 mA. The check did fire during bring-up: an operating
+       must draw at least 0.2 mA, and fails if any ramp ends more than
+       5 mV from it. It reports the slowest ramp.
+     - sign-off: startup passes at every corner with the operating point
+       drawing 0.90 to 3.34 mA; the bench now reports the slowest of six
+       ramps. The check did fire during bring-up: an operating
        point that ngspice had reached by its transient fallback read 0 mA,
        and the bench failed instead of passing (see the notes on the
        operating point of the whole IP).
+
+Findings on the first cut
+-------------------------
+
+The first cut, on schematic transistors, was reviewed before the core was
+drawn. Each finding below was mended or answered on the schematic, and the
+figures are from the runs named at the top.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by, and result
+   * - 13
+     - At fast_hot the first-stage mirror and its cascode sat about 40 mV
+       inside triode (M6's gate carried both), and the open-loop gain fell
+       to 55.0 dB.
+     - margin, grows with extraction and mismatch
+     - The diode side's cascode M3c was removed and M3 is a plain diode; the
+       mirror (90u/0.75u) and the cascode M4c run in weak inversion, M4c's
+       gate comes from a replica of its own stack fed by M8, and M6
+       (72u/0.3u) takes its gate voltage from its threshold (see the notes
+       on the stack headroom and the cascode bias). The headroom bench
+       prints Vds - Vdsat of the pair, tail, mirror, cascode, M6, M7 and the
+       multiplier's devices at rest and at full scale.
+     - review, headroom: the least over the core is 77.1, 68.8 and 77.7 mV at
+       tt, slow_cold and fast_hot (M4 at fast_hot 77.7 mV, M4c 98.0 mV);
+       crossings: at least 54.3 mV (ff_wcs), a row there. The open-loop gain
+       stays under its 60 dB budget (core: 58.1, 57.2 and 56.9 dB on the
+       extracted core), on the open list after three recorded attempts;
+       the ratio and track rows it serves are met.
+   * - 14
+     - The multiplier's 6x device MN2 ran with 1.8 kT/q of Vds at fast_hot.
+     - margin, every current and VCM rest on it
+     - MN1's gate is level-shifted below its drain by a quarter-size diode
+       and six rhigh units, so MN1 and MN2 get about 4.6 kT/q more drain room
+       at every corner (see the note on the pair's headroom).
+     - review, headroom: MN1 and MN2 have 10.8 and 10.1 kT/q at tt, 16.8 and
+       15.6 at slow_cold, 7.5 and 7.1 at fast_hot; crossings: at least 5.86
+       (MN2 at ff_wcs), rows there.
+   * - 15
+     - The damping claim was contradicted by the runs: pm_a 62.9 to
+       88.5 degrees.
+     - a false claim
+     - Not made true. The bias follows T/R, but the pair runs in moderate
+       inversion, so gm1 Rf moves by 1.3 times; a constant-gm bias for the
+       tail would break the tail's headroom at fast_hot and need its own
+       start-up, so none was added. The README states the measured spread and
+       its cause (see the note on the damping spread).
+     - sign-off: pm_a 66.7 to 89.3 degrees, pm_b 69.0 to 89.3 degrees;
+       crossings: pm_a at least 68.4 degrees. The model's per-corner fit is
+       not built yet.
+   * - 16
+     - bw_a at slow_cold had 3.7% of margin, set by Rf_A Cf_A.
+     - would miss a binding row once extracted
+     - M6 shortened and run at 1.4 times the current (0.47 mW more), the Cc_X
+       switch cut to its budget, then Cf_A, Cc_X and Rz_X re-centred (see the
+       note on range A's margin).
+     - sign-off, on the extracted core: bw_a 29.0 MHz at slow_cold, pm_a at
+       least 66.7 degrees at every corner; crossings: pm_a at least
+       68.4 degrees. The stretch row (30 MHz) misses at slow_cold by 3.4%.
+   * - 17
+     - The start-up bench missed the worst ramp (16.8 us for a 50 us ramp at
+       ss, 1.08 V, 85 C), and vref moved with the supply.
+     - the recorded 10 us budget was unsupported
+     - The bench runs six ramps (1, 10, 30, 50, 100 and 300 us) with the ADC
+       clock held and reports the slowest. MP3 is cascoded and MP1 to MP3
+       are 2 um long, and tia_vcmbuf's bypass timer keeps the filter bypassed
+       until the supply is near its final level (see the notes on the ramps,
+       the supply sensitivity and the bypass timer).
+     - sign-off: at most 2.29 us (slow_cold); crossings: at most 1.73 us.
+       review, bias_start: vref moves 1.37, 1.72 and 1.20% from 1.08 V to
+       1.32 V at tt, slow_cold and fast_hot, against 2.54, 3.24 and 4.87%
+       before.
+   * - 18
+     - The Cc_X switch was larger than its budget (Ron 0.12 of Rz_X) and
+       kicked OUT by 0.16 to 0.57 V at each range change.
+     - glitch, nothing sticks
+     - The switch is now 8u and 4u at l = 1 um, near its resistance budget at
+       slow_cold (see the note on the Cc_X switch). tran reads the glitch as
+       what leaves the span between the old and new levels.
+     - review, ccx_switch: Ron 0.27 of Rz_X at slow_cold. tran, read the new
+       way on the schematic: the worst glitch went from 468, 252 and 565 mV
+       (first-cut switch) to 111, 60 and 135 mV at tt, slow_cold and
+       fast_hot; sign-off, on the extracted core: 62.9, 54.9 and 81.7 mV.
+   * - 19
+     - The kit's analog pad adds about 0.26 pF to the photodiode, which takes
+       pm_a toward its limit.
+     - margin in real use
+     - stb adds 0.26 pF (the pad cell's clamps and diodes, see the note on
+       the pad capacitance) beside the photodiode for two more range A cases
+       and prints the worse margin.
+     - sign-off: pm_a with the pad 76.9, 87.3 and 64.1 degrees at tt,
+       slow_cold and fast_hot; crossings: at least 65.7 degrees
+       (fast_hot_low), a row there.
+
+Lesser findings on the first cut:
+
+- stb.sp read ``$level > 0`` as output redirection; it now uses ``gt``.
+- The power bench stops with an error if the IP draws less than 0.2 mA, so a
+  bias that is off can't pass as low power.
+- Range B noise at 100 kHz is 1.08 pA/rtHz at fast_hot (sign-off, noise),
+  from the bias's flicker noise through VCM; it is printed and not judged, as
+  the specification states noise at 1 MHz.
+- vcm_noise now runs on tia_bias itself. ccx_switch still biases the core from
+  a T/R stand-in, since it reads the switch's resistance at M6's gate voltage
+  alone; the whole-IP benches carry the real bias.
+- The README and the Makefile give the same sign-off time.
+- The tia_opamp schematic's comments give the design's own reasons.

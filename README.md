@@ -24,7 +24,7 @@ anklet-tia is a two-range transimpedance amplifier on IHP SG13G2 for the optical
 | tia_top | `spice/tia_top.spice`, written by hand | VDD VSS IIN OUT RANGE |
 | tia_bias | `xschem/tia_bias.sch` | VDD VSS vbp vref |
 | tia_vcmbuf | `xschem/tia_vcmbuf.sch` | VDD VSS vbp vref vcm fb |
-| tia_opamp | `xschem/tia_opamp.sch`, typed out by `scripts/gen_tia_opamp.tcl` | VDD VSS vbp inp inn out sel_a sel_a_n |
+| tia_opamp | `xschem/tia_opamp.sch`, typed out by `scripts/gen_tia_opamp.tcl`; drawn by `layout/tia_opamp.tcl` | VDD VSS vbp inp inn out sel_a sel_a_n |
 | tia_fbnet | `xschem/tia_fbnet.sch` | VDD VSS inn out sel_a sel_a_n sel_b sel_b_n |
 | tia_rangectl | `rtl/tia_rangectl.sv`, with its gate netlist `spice/tia_rangectl.spice` written by hand | VDD VSS range_select sel_a sel_a_n sel_b sel_b_n |
 
@@ -32,44 +32,62 @@ tia_vcmbuf has one port more than a plain follower: fb, its inverting input. tia
 
 ## Results
 
-Every figure below comes from `signoff run signoff/tia.toml` on schematic transistors (no block is drawn yet), with the kit's corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). The ratio row is the worst of 30 mismatch samples at each corner.
+Every figure below is from one `signoff run signoff/tia.toml` on this commit, with the kit's corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). The core amplifier tia_opamp is simulated from its drawn layout as Magic extracts it; tia_bias, tia_vcmbuf, tia_fbnet and the range control's kit cells are schematic transistors. ratio and noise_b, which the specification states on schematic transistors, run on the same netlist as the other rows. The ratio row is the worst of 30 mismatch samples at each corner.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| bw_a, range A -3 dB bandwidth (MHz) | at least 20 | 33.3 | 20.7 | 54.8 |
-| bw_b, range B -3 dB bandwidth (MHz) | at least 5 | 14.0 | 8.42 | 24.2 |
-| pm_a, range A loop phase margin (deg) | at least 55 | 77.9 | 88.5 | 62.9 |
-| pm_b, range B loop phase margin (deg) | at least 55 | 80.5 | 89.6 | 67.6 |
-| ratio, Z_B / Z_A, worst of 30 samples | 9.7 to 10.3 | 9.858 | 9.856 | 9.863 |
-| noise_b, range B input noise at 1 MHz (pA/rtHz) | at most 1 | 0.51 | 0.39 | 0.67 |
-| settle_a, range A 1% settling of 0.4 V (ns) | at most 70 | 33.4 | 51.1 | 31.0 |
-| power (mW) | at most 2.8 at tt | 1.60 | | |
+| bw_a, range A -3 dB bandwidth (MHz) | at least 20 | 45.9 | 29.0 | 75.3 |
+| bw_b, range B -3 dB bandwidth (MHz) | at least 5 | 15.7 | 9.48 | 26.9 |
+| pm_a, range A loop phase margin (deg) | at least 55 | 79.9 | 89.3 | 66.7 |
+| pm_b, range B loop phase margin (deg) | at least 55 | 80.1 | 89.3 | 69.0 |
+| ratio, Z_B / Z_A, worst of 30 samples | 9.7 to 10.3 | 10.164 | 10.163 | 10.164 |
+| noise_b, range B input noise at 1 MHz (pA/rtHz) | at most 1 | 0.51 | 0.40 | 0.66 |
+| settle_a, range A 1% settling of 0.4 V (ns) | at most 70 | 27.2 | 42.0 | 24.4 |
+| power (mW) | at most 2.8 at tt | 2.12 | | |
 | za_typ, range A transimpedance (kOhm) | 9.7 to 10.3 at tt | 9.99 | | |
-| track, plateau error on the ADC's 2 pF (% of full scale) | at most 2 | 0.86 | 0.72 | 0.93 |
-| pm_buf, VCM follower loop phase margin (deg) | at least 55 | 74.5 | 78.2 | 71.1 |
-| startup, time to rest after the supply ramp (us) | at most 20 | 7.1 | 2.3 | 8.6 |
-| bw_a_stretch (MHz), printed only | at least 30 | 33.3 | 20.7 | 54.8 |
-| bw_b_stretch (MHz), printed only | at least 8 | 14.0 | 8.42 | 24.2 |
+| track, plateau error on the ADC's 2 pF (% of full scale) | at most 2 | 0.84 | 0.72 | 1.01 |
+| pm_buf, VCM follower loop phase margin (deg) | at least 55 | 74.6 | 78.3 | 70.8 |
+| startup, time to rest, slowest of six supply ramps (us) | at most 20 | 1.26 | 2.29 | 0.37 |
+| bw_a_stretch (MHz), printed only | at least 30 | 45.9 | 29.0 (missed) | 75.3 |
+| bw_b_stretch (MHz), printed only | at least 8 | 15.7 | 9.48 | 26.9 |
 
-The specification binds both bandwidths, both margins and range A settling to extracted transistors. Until the core is drawn they are judged on the schematic, and the open list holds the extracted runs. The model, the range control's bench and its flow are not built yet, so their rows are open. `signoff/pending` lists every open item with its reason.
+Every row of the specification that has a bench is met at every corner; the range A stretch row misses at slow_cold by 3.4%. signoff prints these rows as "met on the schematic", because the blocks other than the core are schematic; `make extracted`, which CI runs after the sign-off, checks that every run of ac, stb and settle held the extracted core, and `signoff/pending` carries the label as a tool item. The model, the range control's bench and its flow are not built yet, so their rows are open. `signoff/pending` lists every open item with its reason.
+
+Figures of the same run that no row judges: VCM 0.312 V at tt (0.237 V at slow_cold, 0.383 V at fast_hot, from dc); pm_a with the kit's analog pad (0.26 pF) added to the photodiode 76.9, 87.3 and 64.1 degrees; the worst range-change glitch on OUT, counted outside the span between the old and new levels, 62.9, 54.9 and 81.7 mV, with the ADC samples back within 1% of full scale at the first track end after each change (150 ns).
+
+### The drawn core
+
+`layout/tia_opamp.tcl` draws tia_opamp in Magic from the kit's own devices: the compensation network and its switch, a common-centroid input pair (two rows of ABBA units and their complement, dummies at the row ends), the mirror with its replica beside it, guard rings tied to VSS, VDD and the pair's tail, and every port labelled on metal. It measures 134.2 um x 65.9 um, 8872 um2, with 1252 fF of wiring capacitance. `signoff run signoff/tia_opamp.toml` passes the kit's DRC deck and LVS and catches its planted fault (the pair's inputs swapped in the script); its own row, the core's open-loop gain at its real load against a 60 dB budget, misses (58.1, 57.2 and 56.9 dB at tt, slow_cold and fast_hot) and is on the open list after three recorded attempts. Our rule script measures two of the kit's rules on the same GDS (`make rules`): the farthest N+ active area lies 6.5 um from a substrate tie (LU.b, at most 20 um), and no wide-metal spacing is violated.
+
+![tia_opamp layout](doc/tia_opamp-layout.png)
+
+### Crossings
+
+`signoff run signoff/crossings.toml` runs the blocks at five corners that the specification's ranges allow besides the locked three (ss at 1.08 V and 85 C, ff at 1.32 V and -40 C, ff at 1.08 V and 85 C, ss with bcs passives and ff with wcs passives), on schematic transistors, and passes. Its worst figures are pm_a 68.4 degrees and pm_a with the pad 65.7 degrees (ff, 1.08 V, 85 C), 54.3 mV of Vds - Vdsat for the core amplifier's tightest device, and a start-up of 1.73 us. `doc/notes/crossings.md` holds every crossing figure with its command.
 
 ## Running it
 
-The project needs the IHP SG13G2 kit under `PDK_ROOT`, xschem, ngspice, tclsh and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything still failing is on the open list.
+The project needs the IHP SG13G2 kit under `PDK_ROOT`, xschem, ngspice, Magic, tclsh, a Python with KLayout's module (`PYTHON_EXE`, for the drawn core's GDS post-step and its picture) and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything still failing is on the open list.
 
 ```
 make && make tran     # netlists, then the whole-IP transient at tt with its figures
-make test             # tcltest suite of the measurement scripts
+make layout           # the drawn core, build/layout/tia_opamp.gds
+make rules            # LU.b and wide-metal spacing measured on the drawn core
+make test             # tcltest suite of the measurement and rule scripts
 ```
 
-`make signoff` runs the whole sign-off (about a minute on 8 cores), `make review` runs the block benches of the design review at every corner, and `.ci/run` is what CI runs.
+`make signoff` builds the core and runs the whole sign-off of the IP (about 10 minutes on 8 cores, most of it start-up and tran on the extracted core), `make extracted` then reads its run folders, `make review` runs the block benches of the design review at every corner, and `.ci/run` is what CI runs: every configuration in `signoff/`, the rule script and the tests.
 
 ## How the design works
 
-The beta multiplier runs its NMOS pair in weak inversion over an rhigh resistor, so the unit bias current goes as UT/R and VCM, taken from a string of the same rhigh unit, is proportional to absolute temperature and set by a ratio (0.24 V cold, 0.31 V at tt, 0.36 V hot). Every gm in the IP follows the same rhigh as Rf, so when rhigh moves from 0.65 to 1.46 of its typical value the loop's damping stays close to constant and only the bandwidth scales with 1/R.
+The beta multiplier runs its NMOS pair in weak inversion over an rhigh resistor, so the unit bias current goes as UT/R, and VCM, taken from a string of the same rhigh unit, is proportional to absolute temperature and set by a ratio (0.237 V at slow_cold, 0.312 V at tt, 0.383 V at fast_hot). The pair's diode is level-shifted by a quarter-size diode and a resistor of the same unit, so both devices keep at least 5.86 kT/q of drain voltage at every corner and crossing. tia_vcmbuf buffers VCM behind a filter, with a timer that bypasses the filter for the first 18 to 72 us after power-up.
+
+The amplifier is a PMOS pair (200u/0.6u) into an NMOS mirror whose output device is cascoded, with the cascode's gate set by a replica of its own stack, then an NMOS common-source stage M6 on a PMOS load M7. M5's and M7's gates reach vbp through rhigh and cap_cmim filters. Every device of the core keeps at least 50 mV of Vds - Vdsat at every corner and crossing (the headroom bench of `make review`).
+
+The loop's damping is not constant over the corners. The bias current follows T/R, but the pair runs in moderate inversion, where its gm follows the current rather than 1/R, so gm1 Rf moves by 1.3 times and the photodiode's capacitance does not follow the cap_cmim corner. pm_a runs from 66.7 degrees at fast_hot to 89.3 at slow_cold. The compensation is sized at both ends: the margin at ff and 85 C sets Cc and Rz, and bw_a at slow_cold sets Cf_A, which the overdamped loop there can afford (`doc/notes/tia_opamp-damping-spread.md`).
 
 The feedback gates sit on the summing-node side, where the voltage stays at VCM. TG_A is ten unit gates and TG_B one, so Ron_B = 10 Ron_A and the ratio (10 U + Ron_B)/(U + Ron_A) stays at 10 at every corner; the feedback resistors are one rhigh unit for Rf_A and ten of the same unit for Rf_B.
 
-The Miller compensation switches with the range. Cc_B with its nulling resistor Rz_B is always in place, and Cc_X with Rz_X joins it in range A through a long-channel switch on M6's gate side, whose free plate is held at the replica of M6's gate voltage while it is out. The range control is make-before-break: an enable turns on at once and the old one turns off only after the new one has been read back from its driven net, so the loop is never open during a change and Cc_X is in place whenever range A's feedback is.
+The Miller compensation switches with the range. Cc_B with its nulling resistor Rz_B is always in place, and Cc_X with Rz_X joins it in range A through a 1 um switch on M6's gate side, sized so that its resistance at slow_cold is about a quarter of Rz_X and its charge on M6's gate is small; Cc_X's free plate is held at a replica of M6's gate voltage while it is out. The range control is make-before-break: an enable turns on at once and the old one turns off only after the new one has been read back from its driven net, so the loop is never open during a change and Cc_X is in place whenever range A's feedback is.
 
 More detail is in `doc/design_review.rst` (the review's findings and the runs that cover them) and `doc/notes/` (each design failure met, with its cause and fix).

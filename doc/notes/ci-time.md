@@ -1,6 +1,8 @@
 # Bench and sign-off run times
 
-Each bench was run alone at slow_cold with `signoff sim signoff/tia.toml BENCH --corner slow_cold --samples 0` on an otherwise idle 8-core machine. The times are wall seconds of the whole command, kit loading included.
+## On the schematic core
+
+Each bench was run alone at slow_cold with `signoff sim signoff/tia.toml BENCH --corner slow_cold --samples 0 --schematic` on an otherwise idle 8-core machine, before the core was drawn. The times are wall seconds of the whole command, kit loading included.
 
 | Bench | Seconds |
 |---|---|
@@ -11,7 +13,24 @@ Each bench was run alone at slow_cold with `signoff sim signoff/tia.toml BENCH -
 | settle | 3.4 |
 | power | 2.2 |
 | tran | 39.8 |
-| startup | 6.7 |
+| startup, two ramps | 6.7 |
+| startup, six ramps | 46 |
 | buf_stb | 1.8 |
 
-The whole `signoff run signoff/tia.toml`, with the 90 mismatch samples of dc for the ratio row, took 65 s of wall time on the same machine. tran dominates, so the 30-minute aim leaves room for the drawn core, the model and the planted faults that later work adds.
+## With the extracted core
+
+The extracted tia_opamp has one transistor for each finger, about 480 in all, and every run of the whole IP slows by ten to twenty times. The seconds below are each run's own, read from the times its deck and log were written in `build/signoff/tia/spec/` after one `signoff run signoff/tia.toml`, with eight runs sharing the 8 cores, so they are longer than a run alone:
+
+| Bench | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| ac | 24 | 26 | 12 |
+| stb | 81 | 76 | 32 |
+| dc, one mismatch sample | 18 | 16 | |
+| noise | 3 | 19 | 4 |
+| settle | 31 | 24 | 35 |
+| power | 15 | | |
+| tran | 310 | 318 | 301 |
+| startup, six ramps | 302 | 363 | 271 |
+| buf_stb | 6 | 7 | 5 |
+
+The whole `signoff run signoff/tia.toml`, with the 90 mismatch samples of dc and the planted Rf_A fault, took 10 min 28 s of wall time (63 min of CPU). startup and tran at the three corners are six of the eight cores for five to six minutes, so the run cannot get much shorter by more cores. CI_TIME_PLACEHOLDER
