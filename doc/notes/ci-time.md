@@ -33,4 +33,6 @@ The extracted tia_opamp has one transistor for each finger, about 480 in all, an
 | startup, six ramps | 302 | 363 | 271 |
 | buf_stb | 6 | 7 | 5 |
 
-The whole `signoff run signoff/tia.toml`, with the 90 mismatch samples of dc and the planted Rf_A fault, took 10 min 28 s of wall time (63 min of CPU). startup and tran at the three corners are six of the eight cores for five to six minutes, so the run cannot get much shorter by more cores. CI_TIME_PLACEHOLDER
+The whole `signoff run signoff/tia.toml`, with the 90 mismatch samples of dc and the planted Rf_A fault, took 10 min 28 s of wall time (63 min of CPU). startup and tran at the three corners are six of the eight cores for five to six minutes, so the run cannot get much shorter by more cores. In the CI run below, the tia run spent 633 s on its rows, `signoff run signoff/crossings.toml` took 83 s for its rows and `signoff run signoff/tia_opamp.toml` about 30 s with its DRC, LVS, extraction and planted fault.
+
+The whole `.ci/run`, on a fresh clone with an empty HOME (build, layout, tests, rule script, `make -j8 review`, the three sign-off runs and `make extracted`), took 13 min 4 s of wall time (75 min of CPU), inside the 30-minute aim.
