@@ -74,8 +74,8 @@ Findings on the plan
        slow_cold and 0.383 V at fast_hot. Over the 30 mismatch samples it
        spans 0.308 to 0.320 V at tt, 0.234 to 0.246 V at slow_cold and
        0.379 to 0.393 V at fast_hot. review, headroom: M5 keeps at least
-       238 mV of Vds - Vdsat at full scale; crossings: the least of any core
-       device is 54.3 mV (ff_wcs).
+       238 mV of Vds - Vdsat at full scale; crossings: the least over the
+       devices that the headroom row reads is 54.3 mV (ff_wcs).
    * - 5
      - The plan had no CI time budget; a long start-up ramp with the ADC
        clocked could time out.

@@ -13,10 +13,9 @@ xfb VDD VSS IIN FBOUT sel_a sel_a_n sel_b sel_b_n tia_fbnet
 xctl VDD VSS RANGE sel_a sel_a_n sel_b sel_b_n tia_rangectl
 
 * Starting point of the operating point, near its value at 1.2 V and 27 C.
-* The whole IP has a zero-current state in the bias core and in the
-* amplifier's replica, and Newton from zero with gmin and source stepping
-* fails on some mismatch samples of the extracted amplifier; these only
-* start the iteration and do not hold the solution.
+* The bias core has a zero-current state, and with the extracted amplifier
+* ngspice's gmin and source stepping fail on some mismatch samples; these
+* start the iteration near the solution and do not hold it.
 .nodeset v(vbp)=0.70 v(vref)=0.31 v(VCM)=0.31
 .nodeset v(xamp.tail)=0.76 v(xamp.g6)=0.51 v(xamp.nb)=0.51 v(xamp.d2)=0.46
 .nodeset v(xamp.d3)=0.31 v(xamp.x4)=0.29 v(xamp.vcas)=0.59 v(xamp.xr)=0.29

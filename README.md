@@ -82,7 +82,7 @@ make test             # tcltest suite of the measurement and rule scripts
 
 The beta multiplier runs its NMOS pair in weak inversion over an rhigh resistor, so the unit bias current goes as UT/R, and VCM, taken from a string of the same rhigh unit, is proportional to absolute temperature and set by a ratio (0.237 V at slow_cold, 0.312 V at tt, 0.383 V at fast_hot). The pair's diode is level-shifted by a quarter-size diode and a resistor of the same unit, so both devices keep at least 5.86 kT/q of drain voltage at every corner and crossing. tia_vcmbuf buffers VCM behind a filter, with a timer that bypasses the filter for the first 18 to 72 us after power-up.
 
-The amplifier is a PMOS pair (200u/0.6u) into an NMOS mirror whose output device is cascoded, with the cascode's gate set by a replica of its own stack, then an NMOS common-source stage M6 on a PMOS load M7. M5's and M7's gates reach vbp through rhigh and cap_cmim filters. Every device of the core keeps at least 50 mV of Vds - Vdsat at every corner and crossing (the headroom bench of `make review`).
+The amplifier is a PMOS pair (200u/0.6u) into an NMOS mirror whose output device is cascoded, with the cascode's gate set by a replica of its own stack, then an NMOS common-source stage M6 on a PMOS load M7. M5's and M7's gates reach vbp through rhigh and cap_cmim filters. The pair, tail, mirror, cascode, M6, M7 and the bias devices M8 and M9 keep at least 50 mV of Vds - Vdsat at rest and at full scale, at every corner (the headroom bench of `make review`: 68.8 mV at least, slow_cold) and crossing (54.3 mV at least).
 
 The loop's damping is not constant over the corners. The bias current follows T/R, but the pair runs in moderate inversion, where its gm follows the current rather than 1/R, so gm1 Rf moves by 1.3 times and the photodiode's capacitance does not follow the cap_cmim corner. pm_a runs from 66.7 degrees at fast_hot to 89.3 at slow_cold. The compensation is sized at both ends: the margin at ff and 85 C sets Cc and Rz, and bw_a at slow_cold sets Cf_A, which the overdamped loop there can afford (`doc/notes/tia_opamp-damping-spread.md`).
 
