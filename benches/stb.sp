@@ -36,17 +36,25 @@ end
 let vsupply = v(VDD)
 set vsupply = "$&vsupply"
 
-* each range at zero and full-scale input, into loop_RANGE_INPUT.txt
-foreach level 0 $vsupply
+* each case at zero and full-scale input, into loop_CASE_INPUT.txt: range A
+* (case a), range B (case b), and range A with the pad switched in (a_pad)
+foreach case 0 1 2
+  let in_range_b = $case eq 1
+  let with_pad = $case eq 2
+  if in_range_b
+    set range = b
+    set level = $vsupply
+    set full_scale = 4u
+  else
+    set range = a
+    set level = 0
+    set full_scale = 40u
+  end
+  if with_pad
+    set range = a_pad
+    alter cpad c = 0.26p
+  end
   foreach share 0 1
-    let in_range_b = $level gt 0
-    if in_range_b
-      set range = b
-      set full_scale = 4u
-    else
-      set range = a
-      set full_scale = 40u
-    end
     let at_full_scale = $share
     if at_full_scale
       set input = full
@@ -70,26 +78,6 @@ foreach level 0 $vsupply
     let t = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
     wrdata loop_{$range}_{$input}.txt t
   end
-end
-
-* range A with the pad, into loop_a_pad_0.txt (zero input) and loop_a_pad_1.txt (full scale)
-alter vrange dc = 0
-alter cpad c = 0.26p
-foreach share 0 1
-  let current = 40u * $share
-  alter iph dc = $&current
-  alter iinj acmag = 0
-  alter vinj acmag = 1
-  ac dec 40 10k 10g
-  let tv = -v(OUT)/v(FBOUT)
-  set vplot = $curplot
-  alter vinj acmag = 0
-  alter iinj acmag = 1
-  ac dec 40 10k 10g
-  let i1 = -i(vinj)
-  let ti = (1 - i1)/i1
-  let t = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
-  wrdata loop_a_pad_{$share}.txt t
 end
 .endc
 .end
