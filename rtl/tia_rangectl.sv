@@ -3,6 +3,9 @@
 // during a change. Each enable turns on at once and turns off only after the other enable has
 // been read back high through two inverters from its driven net. The whole path is built from
 // kit cells so that synthesis keeps the cross-coupled pair and the read-back delay.
+
+`timescale 1ns / 1ps
+
 module tia_rangectl (
     input  logic range_select,
     output logic sel_a,
