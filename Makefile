@@ -8,6 +8,8 @@
 # make layout     the drawn core, build/layout/tia_opamp.gds and .mag
 # make rules      LU.b and wide-metal spacing measured on the drawn core
 # make extracted  after make signoff: the rows' benches simulated the extracted core
+# make logic      kit cells for the range control's bench (needs the model's build/model/tia_amp.osdi)
+# make flow       the range control through the stock OpenROAD flow, with its timing at both corners
 
 SHELL := /bin/bash
 .SHELLFLAGS := -e -o pipefail -c
@@ -114,3 +116,42 @@ rules: $(LAYOUT_DIR)/tia_opamp.gds
 
 clean:
 	rm -rf build
+
+# Range control bench. Icarus can't read the kit's cell file as installed, so
+# the four cells that tia_rangectl uses are cut out of it into build/logic.
+KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v
+LOGIC_CELLS := sg13g2_inv_1 sg13g2_inv_2 sg13g2_inv_8 sg13g2_nand2_1
+
+.PHONY: logic
+logic: build/logic/kit_cells.v
+	@for tool in iverilog vvp ngspice; do \
+	  command -v $$tool >/dev/null || { echo "error: $$tool is not installed" >&2; exit 1; }; done
+	@test -f build/model/tia_amp.osdi || { echo "error: build/model/tia_amp.osdi is missing; run make model" >&2; exit 1; }
+
+build/logic/kit_cells.v: $(KIT_VERILOG)
+	@mkdir -p $(dir $@)
+	awk -v list="$(LOGIC_CELLS)" -f scripts/cut_cells.awk $< > $@.tmp || { rm -f $@.tmp; exit 1; }
+	@mv $@.tmp $@
+
+# Range control through the stock OpenROAD flow (FLOW_HOME), then our own
+# timing of both loop cuts at the slow and fast corners. The flow's make lvs
+# fails as installed, so it is not run.
+FLOW_WORK := build/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/tia_rangectl/base
+FLOW_LIBS := $(FLOW_HOME)/platforms/ihp-sg13g2/lib
+
+.PHONY: flow
+flow:
+	@test -n "$(FLOW_HOME)" && test -f "$(FLOW_HOME)/Makefile" \
+	  || { echo "error: FLOW_HOME does not hold the OpenROAD flow ($(FLOW_HOME))" >&2; exit 1; }
+	@for tool in openroad yosys; do \
+	  command -v $$tool >/dev/null || { echo "error: $$tool is not installed" >&2; exit 1; }; done
+	rm -rf $(FLOW_WORK) && mkdir -p $(FLOW_WORK)
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath flow/config.mk) WORK_HOME=$(abspath $(FLOW_WORK)) \
+	  NUM_CORES=2 > $(FLOW_WORK)/flow.log 2>&1 \
+	  || { tail -20 $(FLOW_WORK)/flow.log >&2; echo "error: the flow stopped, see $(FLOW_WORK)/flow.log" >&2; exit 1; }
+	FLOW_RESULTS=$(FLOW_RESULTS) FLOW_SDC=flow/constraint.sdc \
+	  SLOW_LIB=$(FLOW_LIBS)/sg13g2_stdcell_slow_1p08V_125C.lib FAST_LIB=$(FLOW_LIBS)/sg13g2_stdcell_fast_1p32V_m40C.lib \
+	  openroad -no_init -exit scripts/flow_sta.tcl > $(FLOW_WORK)/sta.log 2>&1 \
+	  || { cat $(FLOW_WORK)/sta.log >&2; echo "error: timing of the routed design failed" >&2; exit 1; }
+	@grep '^slack ' $(FLOW_WORK)/sta.log > $(FLOW_WORK)/sta.txt
