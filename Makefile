@@ -8,6 +8,7 @@
 # make layout     the drawn core, build/layout/tia_opamp.gds and .mag
 # make rules      LU.b and wide-metal spacing measured on the drawn core
 # make extracted  after make signoff: the rows' benches simulated the extracted core
+# make model      the Verilog-A model, build/model/tia_amp.osdi
 
 SHELL := /bin/bash
 .SHELLFLAGS := -e -o pipefail -c
@@ -111,6 +112,18 @@ rules: $(LAYOUT_DIR)/tia_opamp.gds
 	  /^wide_space_violations = / { seen++; if ($$3 != 0) bad = bad " " $$3 " wide-spacing violations" } \
 	  END { if (seen != 2) { print "error: the rule script printed " seen " of its 2 figures" > "/dev/stderr"; exit 1 } \
 	        if (bad != "") { print "error:" bad > "/dev/stderr"; exit 1 } }' $(LAYOUT_DIR)/rules.log
+
+# Verilog-A model of the IP, compiled for ngspice's OSDI
+MODEL_DIR := build/model
+
+.PHONY: model
+model: $(MODEL_DIR)/tia_amp.osdi
+
+$(MODEL_DIR)/tia_amp.osdi: model/tia_amp.va
+	@command -v openvaf >/dev/null || { echo "error: openvaf is not installed" >&2; exit 1; }
+	@mkdir -p $(MODEL_DIR)
+	openvaf $< -o $@ || { rm -f $@; echo "error: openvaf failed on $<" >&2; exit 1; }
+	@test -s $@ || { echo "error: openvaf wrote no $@" >&2; exit 1; }
 
 clean:
 	rm -rf build
