@@ -3,7 +3,8 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-// Defaults are the tt fit of `signoff sim signoff/tia.toml model --corner tt`.
+// Defaults are the fit at tt, from `signoff sim signoff/tia.toml model --corner tt`
+// on the extracted tia_opamp.
 
 module tia_amp(vdd, vss, iin, out, sel_a, sel_b);
     inout vdd, vss, iin, out;
@@ -17,39 +18,40 @@ module tia_amp(vdd, vss, iin, out, sel_a, sel_b);
     electrical mid_a, mid_b;
 
     // amplifier, range A (Cc_B and Cc_X) and range B (Cc_B alone)
-    parameter real a0_a = 800 from (1:inf);
-    parameter real gbw_a = 270e6 from (0:inf);
-    parameter real p2_a = 400e6 from (0:inf);
-    parameter real z_a = 600e6 from (-inf:inf) exclude 0;
-    parameter real a0_b = 800 from (1:inf);
-    parameter real gbw_b = 540e6 from (0:inf);
-    parameter real p2_b = 400e6 from (0:inf);
-    parameter real z_b = 600e6 from (-inf:inf) exclude 0;
+    parameter real a0_a = 577.667 from (1:inf);
+    parameter real gbw_a = 2.48983e+08 from (0:inf);
+    parameter real p2_a = 8.0091e+07 from (0:inf);
+    parameter real z_a = 3.54314e+07 from (-inf:inf) exclude 0;
+    parameter real a0_b = 577.689 from (1:inf);
+    parameter real gbw_b = 4.5636e+08 from (0:inf);
+    parameter real p2_b = 7.20459e+07 from (0:inf);
+    parameter real z_b = 4.55436e+07 from (-inf:inf) exclude 0;
 
     // slew: tail current into the Miller capacitance of each range
-    parameter real itail = 40e-6 from (0:inf);
-    parameter real cc_a = 1.0e-12 from (0:inf);
-    parameter real cc_b = 0.45e-12 from (0:inf);
+    parameter real itail = 0.000266891 from (0:inf);
+    parameter real cc_a = 9.75e-13 from (0:inf);
+    parameter real cc_b = 5.54036e-13 from (0:inf);
 
-    // output reach, input capacitance, common mode
-    parameter real vout_low = 0.05;
-    parameter real vout_high = 1.10;
-    parameter real cin = 0.3e-12 from [0:inf);
-    parameter real vcm = 0.312;
+    // output reach, input capacitance, common mode, output resistance, supply current
+    parameter real vout_low = 0.0540492;
+    parameter real vout_high = 1.19998;
+    parameter real cin = 6.68133e-13 from [0:inf);
+    parameter real vcm = 0.311328;
     parameter real rout = 10 from (0:inf);
+    parameter real idd = 0.00176309 from [0:inf);
 
     // feedback network: Rf, Cf and the gate's on-resistance of each range
-    parameter real rf_a = 9.5e3 from (0:inf);
-    parameter real cf_a = 0.33e-12 from [0:inf);
-    parameter real ron_a = 0.5e3 from (0:inf);
-    parameter real rf_b = 95e3 from (0:inf);
-    parameter real cf_b = 0.145e-12 from [0:inf);
-    parameter real ron_b = 5e3 from (0:inf);
+    parameter real rf_a = 9927.44 from (0:inf);
+    parameter real cf_a = 3.03381e-13 from [0:inf);
+    parameter real ron_a = 73.5641 from (0:inf);
+    parameter real rf_b = 99279.4 from (0:inf);
+    parameter real cf_b = 1.23166e-13 from [0:inf);
+    parameter real ron_b = 735.638 from (0:inf);
     parameter real goff = 1e-12 from (0:inf);
 
     // input-referred voltage noise: white density and 1/f coefficient (V^2 at 1 Hz)
-    parameter real en_white = 4e-9 from [0:inf);
-    parameter real en_flicker = 1e-12 from [0:inf);
+    parameter real en_white = 1.28986e-08 from [0:inf);
+    parameter real en_flicker = 1.74358e-10 from [0:inf);
 
     // sharpness of the clamps and of the gate enables
     parameter real vsoft = 10e-3 from (0:inf);
@@ -80,6 +82,9 @@ module tia_amp(vdd, vss, iin, out, sel_a, sel_b);
 
     analog begin
         vsupply = V(vdd, vss);
+
+        // supply current at rest, falling to zero with the supply
+        I(vdd, vss) <+ idd * tanh(vsupply / 0.1);
 
         // gate enables, smooth in the select voltage so that both can be on together
         on_a = 0.5 * (1 + tanh((V(sel_a, vss) - 0.5 * vsupply) / vsel_width));

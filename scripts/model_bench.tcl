@@ -1,0 +1,278 @@
+# Model bench at one corner: block benches, the model's fit, and the model
+# against the transistors in the whole-IP benches
+#
+# Runs from the project's root as signoff's command bench, with SIGNOFF_DIR,
+# SIGNOFF_HEADER and SIGNOFF_NETLIST set. The kit's OSDI devices come from
+# signoff's start-up file, which ngspice finds through SPICE_USERINIT_DIR.
+
+source [file join [file dirname [info script]] model_fit.tcl]
+
+namespace eval bench {
+    variable root [pwd]
+    variable osdi [file join [pwd] build model tia_amp.osdi]
+    variable model_top [file join [pwd] benches model tia_top_model.spice]
+    variable transistor_top [file join [pwd] spice tia_top.spice]
+}
+
+# photodiode of the whole-IP benches
+set photodiode_c 1.5e-12
+set photodiode_r 10e6
+
+# A deck for this corner: the bench's title, signoff's header and cells, then
+# the bench with its includes made absolute. With a model file, tia_top is
+# the model's and the model is loaded.
+proc bench::deck {source folder {model ""}} {
+    variable osdi
+    variable model_top
+    variable transistor_top
+    if {![file readable $source]} {
+        error "no bench deck $source"
+    }
+    set channel [open $source]
+    set lines [split [read $channel] \n]
+    close $channel
+    set text [list [lindex $lines 0]]
+    if {$model ne ""} {
+        lappend text ".control" "pre_osdi $osdi" ".endc"
+    }
+    lappend text ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"
+    if {$model ne ""} {
+        lappend text ".include $model"
+    }
+    foreach line [lrange $lines 1 end] {
+        if {[regexp -nocase {^\.include\s+(\S+)\s*$} $line -> path]} {
+            set path [file normalize [file join [file dirname $source] [string trim $path {"'}]]]
+            if {$model ne "" && $path eq $transistor_top} {
+                set path $model_top
+            }
+            set line ".include $path"
+        }
+        lappend text $line
+    }
+    file mkdir $folder
+    set channel [open [file join $folder run.sp] w]
+    puts $channel [join $text \n]
+    close $channel
+}
+
+# Runs a deck in its folder; a non-zero exit or an error line in its log fails
+proc bench::simulate {folder} {
+    set log [file join $folder run.log]
+    set code [catch {exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"} message]
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    if {$code} {
+        error "ngspice failed in $folder: [string trim $message]; see $log"
+    }
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error\b|fatal\b)|aborted|timestep too small|no such command|unable to open} $line]
+                && ![regexp {^\s*Error: no such vector index} $line]} {
+            error "ngspice in $folder: [string trim $line]; see $log"
+        }
+    }
+    return $text
+}
+
+# A figure printed by ngspice's print or echo as "name = number"
+proc bench::printed {text name where} {
+    if {![regexp -line "^$name\\s*=\\s*(\\S+)\\s*\$" $text -> value]
+            || ![string is double -strict $value]} {
+        error "$where printed no number for $name"
+    }
+    return $value
+}
+
+# Runs a post script on a folder and reads one of its figures
+proc bench::post {script folder name args} {
+    variable root
+    if {[catch {exec env SIGNOFF_DIR=$folder [info nameofexecutable] [file join $root scripts $script] {*}$args 2>@1} output]} {
+        error "$script on $folder failed: $output"
+    }
+    printed $output $name $script
+}
+
+proc bench::run {name source {model ""}} {
+    set folder [file join $::env(SIGNOFF_DIR) $name]
+    file delete -force $folder
+    deck $source $folder $model
+    list $folder [simulate $folder]
+}
+
+proc bench::table {folder file} {
+    measure::read_table [file join $folder $file]
+}
+
+# .model card of the fitted parameters
+proc bench::model_card {path parameters} {
+    set channel [open $path w]
+    puts $channel "* tia_amp parameters fitted at $::env(SIGNOFF_CORNER)"
+    puts $channel ".model tiamod tia_amp"
+    dict for {name value} $parameters {
+        puts $channel "+ $name=[format %.6g $value]"
+    }
+    close $channel
+}
+
+# Loop gain of the model in range A from its closed-loop response: the
+# amplifier's gain across its ports times Yf/(Yf + Yin), with Yf the range A
+# branch and Yin the photodiode and the model's input capacitance. The
+# switched-off branch's picosiemens are left out.
+proc bench::model_loop {table parameters} {
+    set pi [expr {acos(-1)}]
+    lassign [fit::complex_column $table vout] frequencies out_re out_im
+    lassign [fit::complex_column $table vin] - in_re in_im
+    dict with parameters {}
+    set real {}
+    set imaginary {}
+    foreach f $frequencies ore $out_re oim $out_im ire $in_re iim $in_im {
+        set w [expr {2 * $pi * $f}]
+        set gain [fit::cdiv [list [expr {-$ore}] [expr {-$oim}]] [list $ire $iim]]
+        set zf [fit::cdiv [list $rf_a 0.0] [list 1.0 [expr {$w * $rf_a * $cf_a}]]]
+        set yf [fit::cdiv {1.0 0.0} [list [expr {[lindex $zf 0] + $ron_a}] [lindex $zf 1]]]
+        set total [list [expr {[lindex $yf 0] + 1.0 / $::photodiode_r}] \
+            [expr {[lindex $yf 1] + $w * ($::photodiode_c + $cin)}]]
+        lassign [fit::cmul $gain [fit::cdiv $yf $total]] re im
+        lappend real $re
+        lappend imaginary $im
+    }
+    measure::loop_margin $frequencies $real $imaginary
+}
+
+measure::main {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
+        if {![info exists env($name)] || $env($name) eq ""} {
+            error "$name is not set; the model bench runs under signoff"
+        }
+    }
+    foreach path [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $bench::osdi] {
+        if {![file readable $path]} {
+            error "missing file $path"
+        }
+    }
+    if {![info exists env(SPICE_USERINIT_DIR)]
+            || ![file readable [file join $env(SPICE_USERINIT_DIR) .spiceinit]]} {
+        error "no .spiceinit under SPICE_USERINIT_DIR, so ngspice would load none of the kit's devices"
+    }
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not installed"
+    }
+    set here $env(SIGNOFF_DIR)
+    set benches [file join $bench::root benches]
+
+    # block benches
+    lassign [bench::run amp_ol [file join $benches model amp_ol.sp]] amp_folder -
+    lassign [bench::run amp_slew [file join $benches model amp_slew.sp]] slew_folder -
+    lassign [bench::run fbnet [file join $benches model fbnet_ac.sp]] fbnet_folder -
+
+    # feedback network of each range
+    set through [bench::table $fbnet_folder fbnet_through.txt]
+    set input [bench::table $fbnet_folder fbnet_input.txt]
+    set parameters [dict create]
+    foreach range {a b} {
+        lassign [fit::complex_column $through y_$range] frequencies y_re y_im
+        lassign [fit::complex_column $through mid_$range] - mid_re mid_im
+        set branch [fit::feedback $frequencies $y_re $y_im $mid_re $mid_im]
+        dict set parameters rf_$range [dict get $branch rf]
+        dict set parameters cf_$range [dict get $branch cf]
+        dict set parameters ron_$range [dict get $branch ron]
+        set shunt_$range [expr {[fit::capacitance $frequencies [lindex [fit::complex_column $input y_$range] 2] 10e6]
+            - [fit::capacitance $frequencies $y_im 10e6]}]
+    }
+
+    # amplifier: input capacitance, then the gain around each range's crossover
+    set rest [measure::read_levels [file join $amp_folder amp_rest.txt] {vcm out supply}]
+    foreach range {a b} {
+        set table [bench::table $amp_folder amp_ol_$range.txt]
+        lassign [fit::complex_column $table gain] frequencies gain_re gain_im
+        set cin_$range [fit::capacitance $frequencies [lindex [fit::complex_column $table yin] 2] 10e6]
+        set crossover [fit::crossover $frequencies $gain_re $gain_im \
+            [dict get $parameters ron_$range] [dict get $parameters rf_$range] [dict get $parameters cf_$range] \
+            [expr {$photodiode_c + [set cin_$range] + [set shunt_$range]}] $photodiode_r]
+        set amplifier [fit::amplifier $frequencies $gain_re $gain_im [expr {$crossover / 2}] [expr {$crossover * 2}]]
+        foreach key {a0 gbw p2 z} {
+            dict set parameters ${key}_$range [dict get $amplifier $key]
+        }
+        set fit_$range [dict merge $amplifier [dict create fc $crossover]]
+    }
+    dict set parameters cin [expr {$cin_a + $shunt_a}]
+    dict set parameters vcm [dict get $rest vcm]
+    dict set parameters idd [expr {[dict get $rest supply] * 1e-3}]
+
+    # slew and reach: the tail current from range A's slew over the drawn Cc, and
+    # range B's Cc so that its slew is met as well
+    set times [dict get [measure::read_levels [file join $slew_folder amp_slew_times.txt] {fall rise end}]]
+    foreach range {a b} {
+        set table [bench::table $slew_folder amp_slew_$range.txt]
+        set t [measure::column $table time]
+        set v [measure::column $table v(out)]
+        set falling [fit::slew $t $v [dict get $times fall] [expr {[dict get $times rise] - 0.2e-9}]]
+        set rising [fit::slew $t $v [dict get $times rise] [dict get $times end]]
+        set slew_$range [expr {0.5 * ([dict get $falling rate] + [dict get $rising rate])}]
+        if {$range eq "a"} {
+            dict set parameters vout_low [dict get $falling final]
+            dict set parameters vout_high [dict get $rising final]
+        }
+    }
+    set cc_a 0.975e-12
+    dict set parameters itail [expr {$slew_a * $cc_a}]
+    dict set parameters cc_a $cc_a
+    dict set parameters cc_b [expr {$slew_a * $cc_a / $slew_b}]
+
+    # input noise
+    set table [bench::table $amp_folder amp_noise.txt]
+    set noise [fit::noise [measure::column $table frequency] [measure::column $table en] 1e5 1e7]
+    dict set parameters en_white [dict get $noise white]
+    dict set parameters en_flicker [dict get $noise flicker]
+
+    set card [file join $here tia_amp.params.spice]
+    bench::model_card $card $parameters
+
+    # the model in the whole-IP benches
+    lassign [bench::run model_ac [file join $benches ac.sp] $card] - text
+    set bw_a_model [bench::printed $text bw_a_mhz "the model's ac"]
+    set bw_b_model [bench::printed $text bw_b_mhz "the model's ac"]
+    lassign [bench::run model_loop [file join $benches model model_loop.sp] $card] loop_folder -
+    set margins {}
+    foreach input {zero full} {
+        lappend margins [bench::model_loop [bench::table $loop_folder loop_a_$input.txt] $parameters]
+    }
+    set pm_a_model [dict get [measure::worst $margins pm min] pm]
+    lassign [bench::run model_settle [file join $benches settle.sp] $card] settle_folder -
+    set settle_a_model [bench::post settle_post.tcl $settle_folder ts_a_ns]
+
+    # the transistors in the same benches
+    lassign [bench::run ac [file join $benches ac.sp]] - text
+    set bw_a [bench::printed $text bw_a_mhz "the transistors' ac"]
+    set bw_b [bench::printed $text bw_b_mhz "the transistors' ac"]
+    lassign [bench::run stb [file join $benches stb.sp]] stb_folder -
+    set pm_a [bench::post loop_post.tcl $stb_folder pm_a_deg pm_a=a_zero,a_full]
+    lassign [bench::run settle [file join $benches settle.sp]] settle_folder -
+    set settle_a [bench::post settle_post.tcl $settle_folder ts_a_ns]
+
+    set error {{model reference} {expr {100.0 * abs($model - $reference) / $reference}}}
+    measure::figure bw_a_err_pct [apply $error $bw_a_model $bw_a]
+    measure::figure bw_a_model_mhz $bw_a_model
+    measure::figure bw_a_mhz $bw_a
+    measure::figure bw_b_err_pct [apply $error $bw_b_model $bw_b]
+    measure::figure bw_b_model_mhz $bw_b_model
+    measure::figure bw_b_mhz $bw_b
+    measure::figure pm_a_err_deg [expr {abs($pm_a_model - $pm_a)}]
+    measure::figure pm_a_model_deg $pm_a_model
+    measure::figure pm_a_deg $pm_a
+    measure::figure settle_a_err_pct [apply $error $settle_a_model $settle_a]
+    measure::figure settle_a_model_ns $settle_a_model
+    measure::figure settle_a_ns $settle_a
+
+    # fitted parameters, and how well the two-pole form holds around each crossover
+    dict for {name value} $parameters {
+        measure::figure param_$name $value
+    }
+    foreach range {a b} {
+        measure::figure fit_fc_${range}_mhz [expr {[dict get [set fit_$range] fc] / 1e6}]
+        measure::figure fit_rms_${range}_db [dict get [set fit_$range] rms_db]
+        measure::figure fit_rms_${range}_deg [dict get [set fit_$range] rms_deg]
+    }
+    measure::figure slew_a_v_per_us [expr {$slew_a / 1e6}]
+    measure::figure slew_b_v_per_us [expr {$slew_b / 1e6}]
+}
