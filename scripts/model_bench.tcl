@@ -7,9 +7,14 @@
 
 source [file join [file dirname [info script]] model_fit.tcl]
 
+if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
+    puts stderr "error: SIGNOFF_DIR is not set; the model bench runs under signoff"
+    exit 1
+}
+
 namespace eval bench {
     variable root [pwd]
-    variable osdi [file join [pwd] build model tia_amp.osdi]
+    variable osdi [file join $::env(SIGNOFF_DIR) tia_amp.osdi]
     variable model_top [file join [pwd] benches model tia_top_model.spice]
     variable transistor_top [file join [pwd] spice tia_top.spice]
 }
@@ -165,65 +170,8 @@ measure::main {
     lassign [bench::run amp_slew [file join $benches model amp_slew.sp]] slew_folder -
     lassign [bench::run fbnet [file join $benches model fbnet_ac.sp]] fbnet_folder -
 
-    # feedback network of each range
-    set through [bench::table $fbnet_folder fbnet_through.txt]
-    set input [bench::table $fbnet_folder fbnet_input.txt]
-    set parameters [dict create]
-    foreach range {a b} {
-        lassign [fit::complex_column $through y_$range] frequencies y_re y_im
-        lassign [fit::complex_column $through mid_$range] - mid_re mid_im
-        set branch [fit::feedback $frequencies $y_re $y_im $mid_re $mid_im]
-        dict set parameters rf_$range [dict get $branch rf]
-        dict set parameters cf_$range [dict get $branch cf]
-        dict set parameters ron_$range [dict get $branch ron]
-        set shunt_$range [expr {[fit::capacitance $frequencies [lindex [fit::complex_column $input y_$range] 2] 10e6]
-            - [fit::capacitance $frequencies $y_im 10e6]}]
-    }
-
-    # amplifier: input capacitance, then the gain around each range's crossover
-    set rest [measure::read_levels [file join $amp_folder amp_rest.txt] {vcm out supply}]
-    foreach range {a b} {
-        set table [bench::table $amp_folder amp_ol_$range.txt]
-        lassign [fit::complex_column $table gain] frequencies gain_re gain_im
-        set cin_$range [fit::capacitance $frequencies [lindex [fit::complex_column $table yin] 2] 10e6]
-        set crossover [fit::crossover $frequencies $gain_re $gain_im \
-            [dict get $parameters ron_$range] [dict get $parameters rf_$range] [dict get $parameters cf_$range] \
-            [expr {$photodiode_c + [set cin_$range] + [set shunt_$range]}] $photodiode_r]
-        set amplifier [fit::amplifier $frequencies $gain_re $gain_im [expr {$crossover / 2}] [expr {$crossover * 2}]]
-        foreach key {a0 gbw p2 z} {
-            dict set parameters ${key}_$range [dict get $amplifier $key]
-        }
-        set fit_$range [dict merge $amplifier [dict create fc $crossover]]
-    }
-    dict set parameters cin [expr {$cin_a + $shunt_a}]
-    dict set parameters vcm [dict get $rest vcm]
-    dict set parameters idd [expr {[dict get $rest supply] * 1e-3}]
-
-    # slew and reach: the tail current from range A's slew over the drawn Cc, and
-    # range B's Cc so that its slew is met as well
-    set times [dict get [measure::read_levels [file join $slew_folder amp_slew_times.txt] {fall rise end}]]
-    foreach range {a b} {
-        set table [bench::table $slew_folder amp_slew_$range.txt]
-        set t [measure::column $table time]
-        set v [measure::column $table v(out)]
-        set falling [fit::slew $t $v [dict get $times fall] [expr {[dict get $times rise] - 0.2e-9}]]
-        set rising [fit::slew $t $v [dict get $times rise] [dict get $times end]]
-        set slew_$range [expr {0.5 * ([dict get $falling rate] + [dict get $rising rate])}]
-        if {$range eq "a"} {
-            dict set parameters vout_low [dict get $falling final]
-            dict set parameters vout_high [dict get $rising final]
-        }
-    }
-    set cc_a 0.975e-12
-    dict set parameters itail [expr {$slew_a * $cc_a}]
-    dict set parameters cc_a $cc_a
-    dict set parameters cc_b [expr {$slew_a * $cc_a / $slew_b}]
-
-    # input noise
-    set table [bench::table $amp_folder amp_noise.txt]
-    set noise [fit::noise [measure::column $table frequency] [measure::column $table en] 1e5 1e7]
-    dict set parameters en_white [dict get $noise white]
-    dict set parameters en_flicker [dict get $noise flicker]
+    set fitted [fit::blocks $amp_folder $slew_folder $fbnet_folder $photodiode_c $photodiode_r]
+    set parameters [dict get $fitted parameters]
 
     set card [file join $here tia_amp.params.spice]
     bench::model_card $card $parameters
@@ -269,10 +217,10 @@ measure::main {
         measure::figure param_$name $value
     }
     foreach range {a b} {
-        measure::figure fit_fc_${range}_mhz [expr {[dict get [set fit_$range] fc] / 1e6}]
-        measure::figure fit_rms_${range}_db [dict get [set fit_$range] rms_db]
-        measure::figure fit_rms_${range}_deg [dict get [set fit_$range] rms_deg]
+        set amplifier [dict get $fitted fit_$range]
+        measure::figure fit_fc_${range}_mhz [expr {[dict get $amplifier fc] / 1e6}]
+        measure::figure fit_rms_${range}_db [dict get $amplifier rms_db]
+        measure::figure fit_rms_${range}_deg [dict get $amplifier rms_deg]
+        measure::figure slew_${range}_v_per_us [expr {[dict get $fitted slew_$range] / 1e6}]
     }
-    measure::figure slew_a_v_per_us [expr {$slew_a / 1e6}]
-    measure::figure slew_b_v_per_us [expr {$slew_b / 1e6}]
 }

@@ -52,14 +52,12 @@ proc fit::complex_column {table name} {
 }
 
 # Gain log error of the two-pole form against the data, magnitude (neper) and
-# phase (rad) in turn, phase wrapped to the nearest turn
+# phase (rad) in turn, phase wrapped to the nearest turn, each point weighted
 proc fit::residuals {a0 gbw p2 z points} {
-    variable pi
     set result {}
-    foreach {f measured} $points {
+    foreach {f measured weight} $points {
         set ratio [cdiv [two_pole $a0 $gbw $p2 $z $f] $measured]
-        set phase [carg $ratio]
-        lappend result [expr {log([cabs $ratio])}] $phase
+        lappend result [expr {$weight * log([cabs $ratio])}] [expr {$weight * [carg $ratio]}]
     }
     return $result
 }
@@ -195,12 +193,13 @@ proc fit::amplifier_values {params bounds} {
 # positive and real at low frequency
 #
 # A0 is the gain at the lowest frequency. GBW, p2 and z come from a
-# Levenberg-Marquardt fit of log gain over the band low to high, around the
-# loop's crossover; p2 is held between low/4 and 100 high, and z is fitted as
-# 1/z, so that it may come out negative, as a right-half-plane zero does. The
-# fit starts from four points and keeps the best. Returns a dict: a0 gbw p2 z
-# rms_db rms_deg iterations.
-proc fit::amplifier {frequencies real imaginary low high {iterations 200}} {
+# Levenberg-Marquardt fit of log gain over the band low to high; p2 is held
+# between low/4 and 100 high, and z is fitted as 1/z, so that it may come out
+# negative, as a right-half-plane zero does. weights, one for each frequency,
+# set how much each point counts (all 1 if empty). The fit starts from four
+# points and keeps the best. Returns a dict: a0 gbw p2 z rms_db rms_deg
+# iterations, the rms errors unweighted over the band.
+proc fit::amplifier {frequencies real imaginary low high {weights {}} {iterations 200}} {
     variable pi
     set count [llength $frequencies]
     if {$count < 10 || [llength $real] != $count || [llength $imaginary] != $count} {
@@ -215,13 +214,20 @@ proc fit::amplifier {frequencies real imaginary low high {iterations 200}} {
         error "fit: low-frequency gain $a0 is not above 1"
     }
 
+    if {[llength $weights] == 0} {
+        set weights [lrepeat $count 1.0]
+    } elseif {[llength $weights] != $count} {
+        error "fit: [llength $weights] weights for $count frequencies"
+    }
     set points {}
-    foreach f $frequencies re $real im $imaginary {
+    set plain {}
+    foreach f $frequencies re $real im $imaginary weight $weights {
         if {$f >= $low && $f <= $high} {
-            lappend points $f [list $re $im]
+            lappend points $f [list $re $im] $weight
+            lappend plain $f [list $re $im] 1.0
         }
     }
-    if {[llength $points] < 16} {
+    if {[llength $points] < 24} {
         error "fit: fewer than 8 points between $low and $high Hz"
     }
     set bounds [list [expr {$low / 4.0}] [expr {100.0 * $high}]]
@@ -244,7 +250,7 @@ proc fit::amplifier {frequencies real imaginary low high {iterations 200}} {
     }
 
     lassign [amplifier_values [dict get $best params] $bounds] gbw p2 z
-    set r [residuals $a0 $gbw $p2 $z $points]
+    set r [residuals $a0 $gbw $p2 $z $plain]
     set n [expr {[llength $r] / 2}]
     set sum_db 0.0
     set sum_deg 0.0
@@ -375,10 +381,10 @@ proc fit::slew {times values start stop} {
     dict create rate [expr {0.6 * abs($swing) / $span}] final $final begin $begin
 }
 
-# Crossover frequency of the loop that an amplifier gain closes through a
-# feedback branch (ron in series with rf || cf) into a summing node with
-# capacitance cin and resistance rin to ground
-proc fit::crossover {frequencies real imaginary ron rf cf cin rin} {
+# Loop gain that an amplifier gain closes through a feedback branch (ron in
+# series with rf || cf) into a summing node with capacitance cin and
+# resistance rin to ground, as lists of real and imaginary parts
+proc fit::loop_gain {frequencies real imaginary ron rf cf cin rin} {
     variable pi
     set loop_re {}
     set loop_im {}
@@ -391,5 +397,99 @@ proc fit::crossover {frequencies real imaginary ron rf cf cin rin} {
         lappend loop_re $tr
         lappend loop_im $ti
     }
-    dict get [measure::loop_margin $frequencies $loop_re $loop_im] fc
+    list $loop_re $loop_im
+}
+
+# Weights for the amplifier fit: how much a relative error of the gain moves
+# the closed-loop response, as a share of its low-frequency value. That is
+# |1/(1 + T)| times |T/(1 + T)| times the branch's own roll-off, which is
+# largest between the closed loop's bandwidth and the crossover.
+proc fit::closed_loop_weights {frequencies loop_re loop_im rf cf} {
+    variable pi
+    set weights {}
+    foreach f $frequencies tr $loop_re ti $loop_im {
+        set one_plus [list [expr {1 + $tr}] $ti]
+        set sensitivity [expr {1.0 / [cabs $one_plus]}]
+        set closed [expr {[cabs [list $tr $ti]] * $sensitivity}]
+        set branch [expr {1.0 / hypot(1.0, 2 * $pi * $f * $rf * $cf)}]
+        lappend weights [expr {$sensitivity * $closed * $branch}]
+    }
+    return $weights
+}
+
+proc fit::table {folder file} {
+    measure::read_table [file join $folder $file]
+}
+
+# Every parameter of the model from the block benches' outputs in their
+# folders, with the photodiode that the whole-IP benches put on IIN. Returns a
+# dict: parameters, fit_a and fit_b (the amplifier fits with their crossover
+# fc), slew_a and slew_b (V/s).
+proc fit::blocks {amp_folder slew_folder fbnet_folder photodiode_c photodiode_r} {
+    # feedback network of each range
+    set through [table $fbnet_folder fbnet_through.txt]
+    set input [table $fbnet_folder fbnet_input.txt]
+    set parameters [dict create]
+    foreach range {a b} {
+        lassign [fit::complex_column $through y_$range] frequencies y_re y_im
+        lassign [fit::complex_column $through mid_$range] - mid_re mid_im
+        set branch [fit::feedback $frequencies $y_re $y_im $mid_re $mid_im]
+        dict set parameters rf_$range [dict get $branch rf]
+        dict set parameters cf_$range [dict get $branch cf]
+        dict set parameters ron_$range [dict get $branch ron]
+        set shunt_$range [expr {[fit::capacitance $frequencies [lindex [fit::complex_column $input y_$range] 2] 10e6]
+            - [fit::capacitance $frequencies $y_im 10e6]}]
+    }
+
+    # amplifier: input capacitance, then the gain from a tenth of each range's
+    # crossover to four times it, weighted by its effect on the closed loop
+    set rest [measure::read_levels [file join $amp_folder amp_rest.txt] {vcm out supply}]
+    foreach range {a b} {
+        set table [table $amp_folder amp_ol_$range.txt]
+        lassign [fit::complex_column $table gain] frequencies gain_re gain_im
+        set cin_$range [fit::capacitance $frequencies [lindex [fit::complex_column $table yin] 2] 10e6]
+        set rf [dict get $parameters rf_$range]
+        set cf [dict get $parameters cf_$range]
+        lassign [fit::loop_gain $frequencies $gain_re $gain_im [dict get $parameters ron_$range] $rf $cf \
+            [expr {$photodiode_c + [set cin_$range] + [set shunt_$range]}] $photodiode_r] loop_re loop_im
+        set crossover [dict get [measure::loop_margin $frequencies $loop_re $loop_im] fc]
+        set weights [fit::closed_loop_weights $frequencies $loop_re $loop_im $rf $cf]
+        set amplifier [fit::amplifier $frequencies $gain_re $gain_im [expr {$crossover / 10}] \
+            [expr {$crossover * 4}] $weights]
+        foreach key {a0 gbw p2 z} {
+            dict set parameters ${key}_$range [dict get $amplifier $key]
+        }
+        set fit_$range [dict merge $amplifier [dict create fc $crossover]]
+    }
+    dict set parameters cin [expr {$cin_a + $shunt_a}]
+    dict set parameters vcm [dict get $rest vcm]
+    dict set parameters idd [expr {[dict get $rest supply] * 1e-3}]
+
+    # slew and reach: the tail current from range A's slew over the drawn Cc_B
+    # and Cc_X (0.975 pF at typical), and range B's Cc so that its slew is met too
+    set times [dict get [measure::read_levels [file join $slew_folder amp_slew_times.txt] {fall rise end}]]
+    foreach range {a b} {
+        set table [table $slew_folder amp_slew_$range.txt]
+        set t [measure::column $table time]
+        set v [measure::column $table v(out)]
+        set falling [fit::slew $t $v [dict get $times fall] [expr {[dict get $times rise] - 0.2e-9}]]
+        set rising [fit::slew $t $v [dict get $times rise] [dict get $times end]]
+        set slew_$range [expr {0.5 * ([dict get $falling rate] + [dict get $rising rate])}]
+        if {$range eq "a"} {
+            dict set parameters vout_low [dict get $falling final]
+            dict set parameters vout_high [dict get $rising final]
+        }
+    }
+    set cc_a 0.975e-12
+    dict set parameters itail [expr {$slew_a * $cc_a}]
+    dict set parameters cc_a $cc_a
+    dict set parameters cc_b [expr {$slew_a * $cc_a / $slew_b}]
+
+    # input noise
+    set table [table $amp_folder amp_noise.txt]
+    set noise [fit::noise [measure::column $table frequency] [measure::column $table en] 1e5 1e7]
+    dict set parameters en_white [dict get $noise white]
+    dict set parameters en_flicker [dict get $noise flicker]
+
+    dict create parameters $parameters fit_a $fit_a fit_b $fit_b slew_a $slew_a slew_b $slew_b
 }
