@@ -19,13 +19,13 @@ module tia_amp(vdd, vss, iin, out, sel_a, sel_b);
 
     // amplifier, range A (Cc_B and Cc_X) and range B (Cc_B alone)
     parameter real a0_a = 577.667 from (1:inf);
-    parameter real gbw_a = 2.48983e+08 from (0:inf);
-    parameter real p2_a = 8.0091e+07 from (0:inf);
-    parameter real z_a = 3.54314e+07 from (-inf:inf) exclude 0;
+    parameter real gbw_a = 2.43784e+08 from (0:inf);
+    parameter real p2_a = 8.0773e+07 from (0:inf);
+    parameter real z_a = 3.59771e+07 from (-inf:inf) exclude 0;
     parameter real a0_b = 577.689 from (1:inf);
-    parameter real gbw_b = 4.5636e+08 from (0:inf);
-    parameter real p2_b = 7.20459e+07 from (0:inf);
-    parameter real z_b = 4.55436e+07 from (-inf:inf) exclude 0;
+    parameter real gbw_b = 4.57489e+08 from (0:inf);
+    parameter real p2_b = 7.26196e+07 from (0:inf);
+    parameter real z_b = 4.56186e+07 from (-inf:inf) exclude 0;
 
     // slew: tail current into the Miller capacitance of each range
     parameter real itail = 0.000266891 from (0:inf);
