@@ -112,7 +112,7 @@ module tia_amp(vdd, vss, iin, out, sel_a, sel_b);
         // the state stops at the output's reach, so it does not wind up
         I(x, vss) <+ 1e-2 * (softplus(xv - vout_high, vsoft) - softplus(vout_low - xv, vsoft));
 
-        // second pole and its left-half-plane zero: (1 + s tau_z) / (1 + s tau_p)
+        // second pole and the zero: (1 + s tau_z) / (1 + s tau_p)
         lagv = V(lag, vss);
         I(lag, vss) <+ 1e-3 * (lagv - xv);
         I(lag, vss) <+ 1e-3 * tau_p * ddt(lagv);
@@ -123,7 +123,7 @@ module tia_amp(vdd, vss, iin, out, sel_a, sel_b);
         vq = clamp(V(lead, vss), vout_low, vout_high, vsoft);
         I(out, vss) <+ (V(out, vss) - vq) / rout;
 
-        // input capacitance of the pair
+        // input capacitance of the pair and the gates
         I(iin, vss) <+ cin * ddt(V(iin, vss));
 
         // feedback network of each range behind its gate

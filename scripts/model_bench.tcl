@@ -1,9 +1,7 @@
-# Model bench at one corner: block benches, the model's fit, and the model
-# against the transistors in the whole-IP benches
-#
-# Runs from the project's root as signoff's command bench, with SIGNOFF_DIR,
-# SIGNOFF_HEADER and SIGNOFF_NETLIST set. The kit's OSDI devices come from
-# signoff's start-up file, which ngspice finds through SPICE_USERINIT_DIR.
+# Model bench at one corner: block benches, fit, model against transistors
+
+# ngspice finds the kit's OSDI devices only through signoff's start-up file,
+# which SPICE_USERINIT_DIR points to, so the decks run with signoff's environment.
 
 source [file join [file dirname [info script]] model_fit.tcl]
 
