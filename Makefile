@@ -8,8 +8,9 @@
 # make layout     the drawn core, build/layout/tia_opamp.gds and .mag
 # make rules      LU.b and wide-metal spacing measured on the drawn core
 # make extracted  after make signoff: the rows' benches simulated the extracted core
-# make logic      kit cells for the range control's bench (needs the model's build/model/tia_amp.osdi)
+# make logic      kit cells and the model for the range control's bench
 # make flow       the range control through the stock OpenROAD flow, with its timing at both corners
+# make model      the Verilog-A model, build/model/tia_amp.osdi
 
 SHELL := /bin/bash
 .SHELLFLAGS := -e -o pipefail -c
@@ -114,8 +115,17 @@ rules: $(LAYOUT_DIR)/tia_opamp.gds
 	  END { if (seen != 2) { print "error: the rule script printed " seen " of its 2 figures" > "/dev/stderr"; exit 1 } \
 	        if (bad != "") { print "error:" bad > "/dev/stderr"; exit 1 } }' $(LAYOUT_DIR)/rules.log
 
-clean:
-	rm -rf build
+# Verilog-A model of the IP, compiled for ngspice's OSDI
+MODEL_DIR := build/model
+
+.PHONY: model
+model: $(MODEL_DIR)/tia_amp.osdi
+
+$(MODEL_DIR)/tia_amp.osdi: model/tia_amp.va
+	@command -v openvaf >/dev/null || { echo "error: openvaf is not installed" >&2; exit 1; }
+	@mkdir -p $(MODEL_DIR)
+	openvaf $< -o $@ || { rm -f $@; echo "error: openvaf failed on $<" >&2; exit 1; }
+	@test -s $@ || { echo "error: openvaf wrote no $@" >&2; exit 1; }
 
 # Range control bench. Icarus can't read the kit's cell file as installed, so
 # the four cells that tia_rangectl uses are cut out of it into build/logic.
@@ -123,10 +133,9 @@ KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_std
 LOGIC_CELLS := sg13g2_inv_1 sg13g2_inv_2 sg13g2_inv_8 sg13g2_nand2_1
 
 .PHONY: logic
-logic: build/logic/kit_cells.v
+logic: build/logic/kit_cells.v $(MODEL_DIR)/tia_amp.osdi
 	@for tool in iverilog vvp ngspice; do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not installed" >&2; exit 1; }; done
-	@test -f build/model/tia_amp.osdi || { echo "error: build/model/tia_amp.osdi is missing; run make model" >&2; exit 1; }
 
 build/logic/kit_cells.v: $(KIT_VERILOG)
 	@mkdir -p $(dir $@)
@@ -155,3 +164,6 @@ flow:
 	  openroad -no_init -exit scripts/flow_sta.tcl > $(FLOW_WORK)/sta.log 2>&1 \
 	  || { cat $(FLOW_WORK)/sta.log >&2; echo "error: timing of the routed design failed" >&2; exit 1; }
 	@grep '^slack ' $(FLOW_WORK)/sta.log > $(FLOW_WORK)/sta.txt
+
+clean:
+	rm -rf build
