@@ -75,8 +75,8 @@ signoff: netlists layout
 
 # signoff labels a row "on the schematic" while any block of the IP is, so this
 # reads the netlists of the last sign-off run: every run of the benches behind
-# bw_a, bw_b, pm_a, pm_b and settle_a must hold tia_opamp as Magic extracted it.
-EXTRACTED_RUNS := $(foreach b,ac stb settle,$(foreach c,tt slow_cold fast_hot,build/signoff/tia/spec/$(b)/$(c)/cells.spice))
+# bw_a, bw_b, pm_a, pm_b, settle_a and model_bw_a must hold tia_opamp as Magic extracted it.
+EXTRACTED_RUNS := $(foreach b,ac stb settle model,$(foreach c,tt slow_cold fast_hot,build/signoff/tia/spec/$(b)/$(c)/cells.spice))
 .PHONY: extracted
 extracted:
 	@for f in $(EXTRACTED_RUNS); do \
@@ -84,7 +84,7 @@ extracted:
 	  grep -q '^\* tia_opamp, extracted by Magic' $$f \
 	    || { echo "error: $$f does not hold the extracted tia_opamp" >&2; exit 1; }; \
 	done
-	@echo "extracted: ac, stb and settle ran on the extracted tia_opamp at tt, slow_cold and fast_hot"
+	@echo "extracted: ac, stb, settle and model ran on the extracted tia_opamp at tt, slow_cold and fast_hot"
 
 # Drawn core. Magic leaves the nSD and EXTBlock layers out of an rhigh, so they are added
 # to the GDS afterwards; a failed step leaves no GDS behind.
