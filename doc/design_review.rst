@@ -102,9 +102,13 @@ Findings on the plan
      - The late enables are read back from the driven nets through two more
        inverters.
      - sign-off, tran prints the summing-node excursion of each change:
-       7 to 75 mV, the largest at slow_cold from B to A at full scale. The
-       logic bench that checks the order of the enables is not built yet
-       and is on the open list.
+       7 to 75 mV, the largest at slow_cold from B to A at full scale.
+       sign-off, logic: the RTL with kit cell delays, in Icarus beside the
+       model, makes 26 checks over four range changes (the new enable first,
+       the old one only after the read-back of the new driven net, one range
+       at rest, the output at the new level) with 0 failures. The planted
+       fault that reads range B's late enable ahead of its driver gives 3
+       failures and is caught.
    * - 8
      - The settle step was not 0.4 V at every corner.
      - minor
@@ -154,9 +158,11 @@ Cases from the second review
      - sign-off: every row met at every corner on the extracted core (bw_a
        29.0 MHz at slow_cold, pm_a 66.7 degrees at fast_hot). signoff prints
        these rows "on the schematic" while the other blocks are schematic;
-       ``make extracted`` in CI checks that each run of ac, stb and settle
-       held the extracted core, and the label is a tool item on the open
-       list. core: DRC and LVS pass. The model row is not built yet.
+       signoff's note says that the other blocks have no layout, and
+       ``make extracted`` in CI checks that each run of ac, stb, settle and
+       model held the extracted core. core: DRC and LVS pass. sign-off,
+       model: the model fitted at each corner is 3.77, 4.25 and 2.14% off
+       the extracted transistors' bw_a at tt, slow_cold and fast_hot.
    * - 12
      - A bias that never starts on the slow ramp passes startup, because the
        final level is taken from the end of the same run.
@@ -224,8 +230,12 @@ figures are from the runs named at the top.
        start-up, so none was added. The README states the measured spread and
        its cause (see the note on the damping spread).
      - sign-off: pm_a 66.7 to 89.3 degrees, pm_b 69.0 to 89.3 degrees;
-       crossings: pm_a at least 68.4 degrees. The model's per-corner fit is
-       not built yet.
+       crossings: pm_a at least 68.4 degrees. sign-off, model: the model is
+       fitted again at each corner and nothing is carried between them. Its
+       range A amplifier has GBW 244, 171 and 339 MHz and its feedback
+       Rf_A 9.93, 14.4 and 6.52 kOhm at tt, slow_cold and fast_hot, and its
+       pm_a is 77.0, 87.4 and 64.1 degrees against the transistors' 79.9,
+       89.3 and 66.7.
    * - 16
      - bw_a at slow_cold had 3.7% of margin, set by Rf_A Cf_A.
      - would miss a binding row once extracted

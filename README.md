@@ -32,28 +32,34 @@ tia_vcmbuf has one port more than a plain follower: fb, its inverting input. tia
 
 ## Results
 
-Every figure below is from one `signoff run signoff/tia.toml` on this commit, with the kit's corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). The core amplifier tia_opamp is simulated from its drawn layout as Magic extracts it; tia_bias, tia_vcmbuf, tia_fbnet and the range control's kit cells are schematic transistors. ratio and noise_b, which the specification states on schematic transistors, run on the same netlist as the other rows. The ratio row is the worst of 30 mismatch samples at each corner.
+Every figure below is from one `signoff run signoff/tia.toml` on this commit, with the kit's corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). It ends with SIGNOFF PASS. The source column says what each row simulates. *Extracted* means the core amplifier tia_opamp as Magic extracts it from its layout, with tia_bias, tia_vcmbuf, tia_fbnet and the range control's kit cells as schematic transistors; ratio and noise_b, which the specification states on schematic transistors, run on the same netlist as the other rows. The ratio row is the worst of 30 mismatch samples at each corner.
 
-| Row | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| bw_a, range A -3 dB bandwidth (MHz) | at least 20 | 45.9 | 29.0 | 75.3 |
-| bw_b, range B -3 dB bandwidth (MHz) | at least 5 | 15.7 | 9.48 | 26.9 |
-| pm_a, range A loop phase margin (deg) | at least 55 | 79.9 | 89.3 | 66.7 |
-| pm_b, range B loop phase margin (deg) | at least 55 | 80.1 | 89.3 | 69.0 |
-| ratio, Z_B / Z_A, worst of 30 samples | 9.7 to 10.3 | 10.164 | 10.163 | 10.164 |
-| noise_b, range B input noise at 1 MHz (pA/rtHz) | at most 1 | 0.51 | 0.40 | 0.66 |
-| settle_a, range A 1% settling of 0.4 V (ns) | at most 70 | 27.2 | 42.0 | 24.4 |
-| power (mW) | at most 2.8 at tt | 2.12 | | |
-| za_typ, range A transimpedance (kOhm) | 9.7 to 10.3 at tt | 9.99 | | |
-| track, plateau error on the ADC's 2 pF (% of full scale) | at most 2 | 0.84 | 0.72 | 1.01 |
-| pm_buf, VCM follower loop phase margin (deg) | at least 55 | 74.6 | 78.3 | 70.8 |
-| startup, time to rest, slowest of six supply ramps (us) | at most 20 | 1.26 | 2.29 | 0.37 |
-| bw_a_stretch (MHz), printed only | at least 30 | 45.9 | 29.0 (missed) | 75.3 |
-| bw_b_stretch (MHz), printed only | at least 8 | 15.7 | 9.48 | 26.9 |
+| Row | Limit | Source | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| bw_a, range A -3 dB bandwidth (MHz) | at least 20 | extracted | 45.9 | 29.0 | 75.3 |
+| bw_b, range B -3 dB bandwidth (MHz) | at least 5 | extracted | 15.7 | 9.48 | 26.9 |
+| pm_a, range A loop phase margin (deg) | at least 55 | extracted | 79.9 | 89.3 | 66.7 |
+| pm_b, range B loop phase margin (deg) | at least 55 | extracted | 80.1 | 89.3 | 69.0 |
+| ratio, Z_B / Z_A, worst of 30 samples | 9.7 to 10.3 | extracted | 10.164 | 10.163 | 10.164 |
+| noise_b, range B input noise at 1 MHz (pA/rtHz) | at most 1 | extracted | 0.51 | 0.40 | 0.66 |
+| settle_a, range A 1% settling of 0.4 V (ns) | at most 70 | extracted | 27.2 | 42.0 | 24.4 |
+| power (mW) | at most 2.8 at tt | extracted | 2.12 | | |
+| za_typ, range A transimpedance (kOhm) | 9.7 to 10.3 at tt | extracted | 9.99 | | |
+| track, plateau error on the ADC's 2 pF (% of full scale) | at most 2 | extracted | 0.84 | 0.72 | 1.01 |
+| pm_buf, VCM follower loop phase margin (deg) | at least 55 | extracted | 74.6 | 78.3 | 70.8 |
+| startup, time to rest, slowest of six supply ramps (us) | at most 20 | extracted | 1.26 | 2.29 | 0.37 |
+| model_bw_a, model against transistors on bw_a (%) | at most 10 | model, fitted at the corner, against extracted | 3.77 | 4.25 | 2.14 |
+| logic_bench, failures of the range control's bench | 0 | RTL in Icarus with the model | 0 of 26 checks | | |
+| logic_unknown, outputs unknown after power-up | 0 | RTL in Icarus | 0 | | |
+| flow_violations, routing and antenna | 0 | OpenROAD flow | 0 | | |
+| flow_slack_slow, worst slack at the slow Liberty corner (ns) | at least 0 | OpenROAD flow, 5% derate | 0.372 | | |
+| flow_slack_fast, worst slack at the fast Liberty corner (ns) | at least 0 | OpenROAD flow, 5% derate | 0.182 | | |
+| bw_a_stretch (MHz), printed only | at least 30 | extracted | 45.9 | 29.0 (missed) | 75.3 |
+| bw_b_stretch (MHz), printed only | at least 8 | extracted | 15.7 | 9.48 | 26.9 |
 
-Every row of the specification that has a bench is met at every corner; the range A stretch row misses at slow_cold by 3.4%. signoff prints these rows as "met on the schematic", because the blocks other than the core are schematic; `make extracted`, which CI runs after the sign-off, checks that every run of ac, stb and settle held the extracted core, and `signoff/pending` carries the label as a tool item. The model, the range control's bench and its flow are not built yet, so their rows are open. `signoff/pending` lists every open item with its reason.
+Every row of the specification is met at every corner, and the three planted faults of this configuration are caught. The range A stretch row misses at slow_cold by 3.4%. signoff prints the transistor rows as "met on the schematic" and notes that tia_bias, tia_vcmbuf, tia_fbnet and the kit cells have no layout, which is so. `make extracted`, which CI runs after the sign-off, checks that every run of ac, stb, settle and model held the extracted core. `signoff/pending` lists every open item with its reason.
 
-Figures of the same run that no row judges: VCM 0.312 V at tt (0.237 V at slow_cold, 0.383 V at fast_hot, from dc); pm_a with the kit's analog pad (0.26 pF) added to the photodiode 76.9, 87.3 and 64.1 degrees; the worst range-change glitch on OUT, counted outside the span between the old and new levels, 62.9, 54.9 and 81.7 mV, with the ADC samples back within 1% of full scale at the first track end after each change (150 ns).
+Figures of the same run that no row judges: VCM 0.312 V at tt (0.237 V at slow_cold, 0.383 V at fast_hot, from dc); pm_a with the kit's analog pad (0.26 pF) added to the photodiode 76.9, 87.3 and 64.1 degrees; the worst range-change glitch on OUT, counted outside the span between the old and new levels, 62.9, 54.9 and 81.7 mV, with the ADC samples back within 1% of full scale at the first track end after each change (150 ns). The model's other errors at tt, slow_cold and fast_hot: bw_b 2.57, 2.86 and 1.59%; pm_a 2.8, 1.9 and 2.6 degrees low; settle_a 1.4, 0.3 and 8.7%.
 
 ### The drawn core
 
@@ -65,18 +71,28 @@ Figures of the same run that no row judges: VCM 0.312 V at tt (0.237 V at slow_c
 
 `signoff run signoff/crossings.toml` runs the blocks at five corners that the specification's ranges allow besides the locked three (ss at 1.08 V and 85 C, ff at 1.32 V and -40 C, ff at 1.08 V and 85 C, ss with bcs passives and ff with wcs passives), on schematic transistors, and passes. Its worst figures are pm_a 68.4 degrees and pm_a with the pad 65.7 degrees (ff, 1.08 V, 85 C), 54.3 mV of Vds - Vdsat for the core amplifier's tightest device, and a start-up of 1.73 us. `doc/notes/crossings.md` holds every crossing figure with its command.
 
+### The model
+
+`model/tia_amp.va` is a Verilog-A model of the whole IP between IIN and OUT, compiled with OpenVAF by `make model`: a two-pole amplifier with its left-half-plane zero whose compensation follows sel_a, a slew limit of the tail current over Cc, soft output clamps at the levels the transistors reach, Rf, Cf and the gate's Ron of each range behind smooth enables, and white and 1/f input noise. The bench `model` fits it at each corner from block runs of the extracted core and the schematic feedback network (`benches/model/`, `scripts/model_fit.tcl`), then runs it in the same ac and settle decks as the transistors. The amplifier is fitted around the loop crossover, where it sets the closed loop, because the core's higher poles are a complex pair that a real p2 and a zero can only follow over a narrow band. `doc/notes/tia_amp-model.md` has the equations, the fitted parameters of every corner and the comparison. The model carries the long records of `make records` (`doc/records.md`).
+
+### The range control
+
+The bench `logic` runs `rtl/tia_rangectl.sv` in Icarus inside ngspice through d_cosim, with the kit's four cells cut out of its Verilog at build time and given delays from its typical Liberty, and drives the model's enables. At each of four range changes it checks that the new enable rises first, that the old one falls only after the new driven net has been read back high, that exactly one range is on at rest and that the model's output reaches the new range's level; one change holds the new enable low for 5 ns so that the wait is seen. The same bench holds range_select at each level from time zero with every net unknown and counts unknown outputs. The bench `flow` takes the range control through the kit's stock OpenROAD flow (`flow/config.mk`, `flow/constraint.sdc`, `make flow`) at the slow and fast Liberty corners with a 5% derate, the paths from range_select bounded at 2 ns. The notes `tia_rangectl-logic-bench.md` and `tia_rangectl-flow.md` give the details.
+
 ## Running it
 
-The project needs the IHP SG13G2 kit under `PDK_ROOT`, xschem, ngspice, Magic, tclsh, a Python with KLayout's module (`PYTHON_EXE`, for the drawn core's GDS post-step and its picture) and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything still failing is on the open list.
+The project needs the IHP SG13G2 kit under `PDK_ROOT`, xschem, ngspice, Magic, tclsh, OpenVAF, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `FLOW_HOME`, a Python with KLayout's module (`PYTHON_EXE`, for the drawn core's GDS post-step and its picture) and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything still failing is on the open list.
 
 ```
 make && make tran     # netlists, then the whole-IP transient at tt with its figures
 make layout           # the drawn core, build/layout/tia_opamp.gds
 make rules            # LU.b and wide-metal spacing measured on the drawn core
-make test             # tcltest suite of the measurement and rule scripts
+make model logic      # the Verilog-A model, and the kit cells of the range control's bench
+make flow             # the range control through the stock OpenROAD flow
+make test             # tcltest suite of the measurement, fit, logic, flow and rule scripts
 ```
 
-`make signoff` builds the core and runs the whole sign-off of the IP (about 10 minutes on 8 cores, most of it start-up and tran on the extracted core), `make extracted` then reads its run folders, `make review` runs the block benches of the design review at every corner, and `.ci/run` is what CI runs: every configuration in `signoff/`, the rule script and the tests.
+`make signoff` builds the core and runs the whole sign-off of the IP (about 15 minutes on 8 cores, most of it start-up, tran and the model's fit on the extracted core), `make extracted` then reads its run folders, `make review` runs the block benches of the design review at every corner, `make records` runs the long records on the model, and `.ci/run` is what CI runs: every configuration in `signoff/`, the rule script and the tests.
 
 ## How the design works
 
