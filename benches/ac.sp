@@ -18,6 +18,8 @@ xadc VDDA 0 OUT track reset adc_load
 
 .control
 save v(OUT) v(VDD) i(vsup)
+set wr_singlescale
+set wr_vecnames
 op
 let op_supply_ma = -i(vsup)*1e3
 if op_supply_ma < 0.2
@@ -33,11 +35,13 @@ alter iph dc = 0
 ac dec 40 10k 1g
 let rel = db(v(OUT)) - db(v(OUT)[0])
 meas ac f3_a_zero when rel=-3 fall=1
+wrdata ac_a_zero.txt v(OUT)
 set f3_a_zero = "$&f3_a_zero"
 alter iph dc = 40u
 ac dec 40 10k 1g
 let rel = db(v(OUT)) - db(v(OUT)[0])
 meas ac f3_a_full when rel=-3 fall=1
+wrdata ac_a_full.txt v(OUT)
 set f3_a_full = "$&f3_a_full"
 
 * range B
@@ -46,11 +50,13 @@ alter iph dc = 0
 ac dec 40 10k 1g
 let rel = db(v(OUT)) - db(v(OUT)[0])
 meas ac f3_b_zero when rel=-3 fall=1
+wrdata ac_b_zero.txt v(OUT)
 set f3_b_zero = "$&f3_b_zero"
 alter iph dc = 4u
 ac dec 40 10k 1g
 let rel = db(v(OUT)) - db(v(OUT)[0])
 meas ac f3_b_full when rel=-3 fall=1
+wrdata ac_b_full.txt v(OUT)
 set f3_b_full = "$&f3_b_full"
 
 let bw_a_zero_mhz = $f3_a_zero/1e6

@@ -362,4 +362,109 @@ test tran-truncated {a run cut short fails} -body {
     lindex [post tran_post.tcl $folder] 0
 } -result 1
 
+# overload recovery
+
+test overload-known {recovery after a full-scale pulse and an overload, from known decays} -body {
+    set folder [fresh overload_known]
+    cases::overload_run $folder 10e-9 200e-9 20e-9
+    lassign [post overload_post.tcl $folder] code output
+    list $code [expr {abs([figure $output recover_full_ns] - 46.05) < 0.5}] \
+        [expr {abs([figure $output recover_over_ns] - 308.3) < 0.5}] \
+        [expr {abs([figure $output recover_extra_ns] - 262.3) < 1}] \
+        [figure $output out_peak_v] [figure $output summing_peak_mv]
+} -result {0 1 1 1 1.2 300}
+
+test overload-faster-than-full {an overload that recovers faster than the full-scale pulse reads a negative extra} -body {
+    set folder [fresh overload_fast]
+    cases::overload_run $folder 40e-9 0 5e-9
+    lassign [post overload_post.tcl $folder] code output
+    list $code [expr {abs([figure $output recover_full_ns] - 184.2) < 1}] \
+        [expr {[figure $output recover_extra_ns] < -150}]
+} -result {0 1 1}
+
+test overload-stuck {an output that stays at the rail after the overload fails} -body {
+    set folder [fresh overload_stuck]
+    cases::overload_run $folder 10e-9 10e-6 20e-9
+    lassign [post overload_post.tcl $folder] code output
+    list $code [string match "*outside*" $output]
+} -result {1 1}
+
+test overload-full-unsettled {a full-scale pulse still decaying when the overload starts fails} -body {
+    set folder [fresh overload_slow]
+    cases::overload_run $folder 1e-6 200e-9 20e-9
+    lassign [post overload_post.tcl $folder] code output
+    list $code [string match "*outside*" $output]
+} -result {1 1}
+
+test overload-missing-levels {a run folder without its levels fails} -body {
+    set folder [fresh overload_nolevels]
+    cases::overload_run $folder 10e-9 200e-9 20e-9
+    file delete [file join $folder overload_levels.txt]
+    lassign [post overload_post.tcl $folder] code output
+    list $code [string match "*no levels file*" $output]
+} -result {1 1}
+
+test overload-garbled-data {a garbled row in the waveform fails} -body {
+    set folder [fresh overload_garbled]
+    cases::overload_run $folder 10e-9 200e-9 20e-9
+    set channel [open [file join $folder overload.txt] a]
+    puts $channel "1.2e-05 nan 0.3"
+    close $channel
+    lassign [post overload_post.tcl $folder] code output
+    list $code [string match "*not a number*" $output]
+} -result {1 1}
+
+# pulse train record
+
+test train-range-b-worse {planted edge errors, range B's the larger} -body {
+    set folder [fresh train_b]
+    cases::train_run $folder 12 {a 0.5 b 2.0}
+    lassign [post train_post.tcl $folder] code output
+    list $code [figure $output pulses_a] [figure $output err_a_worst_pct] [figure $output err_a_edge_pct] \
+        [figure $output err_b_worst_pct] [figure $output err_worst_pct]
+} -result {0 12 0.5 0.5 2 2}
+
+test train-range-a-worse {planted edge errors, range A's the larger} -body {
+    set folder [fresh train_a]
+    cases::train_run $folder 12 {a 2.0 b 0.5}
+    lassign [post train_post.tcl $folder] code output
+    list $code [figure $output err_a_worst_pct] [figure $output err_b_worst_pct] [figure $output err_worst_pct]
+} -result {0 2 0.5 2}
+
+test train-gain-error {a 1% gain error reads as a mean and no edge error} -body {
+    set folder [fresh train_gain]
+    cases::train_run $folder 12 {a 0 b 0} 1.0
+    lassign [post train_post.tcl $folder] code output
+    list $code [expr {[figure $output err_a_worst_pct] == 1}] [expr {[figure $output err_b_mean_pct] > 0.05}] \
+        [expr {[figure $output err_b_sigma_pct] > 0.05}] [figure $output err_a_edge_pct]
+} -result {0 1 1 1 1}
+
+test train-inverted-track {a track signal of the wrong sense fails} -body {
+    set folder [fresh train_inverted]
+    cases::train_run $folder 12 {a 0 b 0} 0 1
+    lassign [post train_post.tcl $folder] code output
+    list $code [string match "*does not track*" $output]
+} -result {1 1}
+
+test train-short {a run with fewer pulses than the deck makes fails} -body {
+    set folder [fresh train_short]
+    cases::train_run $folder 12 {a 0 b 0}
+    set channel [open [file join $folder train_levels.txt] r]
+    set text [read $channel]
+    close $channel
+    set channel [open [file join $folder train_levels.txt] w]
+    puts $channel [string map {"pulses 12" "pulses 13"} $text]
+    close $channel
+    lassign [post train_post.tcl $folder] code output
+    list $code [string match "*holds 12 pulses, the deck makes 13*" $output]
+} -result {1 1}
+
+test train-missing-range {a run folder without range B's data fails} -body {
+    set folder [fresh train_missing]
+    cases::train_run $folder 12 {a 0 b 0}
+    file delete [file join $folder train_b.txt]
+    lassign [post train_post.tcl $folder] code output
+    list $code [string match "*no data file*train_b.txt*" $output]
+} -result {1 1}
+
 cleanupTests

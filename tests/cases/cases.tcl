@@ -258,3 +258,85 @@ proc cases::gds {path structures {cut 0}} {
     puts -nonewline $channel $data
     close $channel
 }
+
+# Overload bench run in range B: rest 0.3 V, a 0.4 V full-scale pulse that
+# decays with tau_full after its release at 3 us, then an overload held at
+# 1.2 V that stays there for delay after its release at 8 us before it decays
+# with tau_over. The summing node dips 0.3 V below VCM during the overload.
+proc cases::overload_run {folder tau_full delay tau_over {end 12e-6}} {
+    set rest 0.3
+    set release_full 3.0005e-6
+    set release_over 8.0005e-6
+    set rows {}
+    for {set i 0} {$i * 0.5e-9 <= $end + 1e-15} {incr i} {
+        set t [expr {$i * 0.5e-9}]
+        set summing $rest
+        if {$t < 1e-6} {
+            set v $rest
+        } elseif {$t < $release_full} {
+            set v [expr {$rest + 0.4}]
+        } elseif {$t < 6e-6} {
+            set v [expr {$rest + 0.4 * exp(-($t - $release_full) / $tau_full)}]
+        } elseif {$t < $release_over + $delay} {
+            set v 1.2
+            if {$t < $release_over} {
+                set summing [expr {$rest - 0.3}]
+            }
+        } else {
+            set v [expr {$rest + 0.9 * exp(-($t - $release_over - $delay) / $tau_over)}]
+        }
+        lappend rows [list $t $v $summing]
+    }
+    write [file join $folder overload.txt] " time v(out) v(iin)" $rows
+    set channel [open [file join $folder overload_levels.txt] w]
+    puts $channel "vcm $rest rest $rest zb 1e5 full_scale 4e-6 release_full $release_full end_full 6e-6 release_over $release_over"
+    close $channel
+}
+
+# Train record of both ranges on a 50 ns grid: a 1 us pulse every 4 us, its
+# heights cycling through 20%, 50% and 100% of full scale. Each track end holds
+# the level of its input, plus a gain error (offset, in percent) and
+# edge_error (a share of full scale in percent) on each sample that follows an
+# edge. The hold phase after it carries a further 5% step.
+proc cases::train_run {folder pulses errors {offset 0} {invert 0}} {
+    set vdd 1.2
+    set vcm 0.3
+    set z {a 1e4 b 1e5}
+    set full {a 40e-6 b 4e-6}
+    set heights {0.2 0.5 1.0}
+    set step 50e-9
+    set count [expr {round($pulses * 4e-6 / $step)}]
+    foreach which {a b} {
+        set span [expr {[dict get $full $which] * [dict get $z $which]}]
+        set edge_error [dict get $errors $which]
+        set rows {}
+        set held $vcm
+        set previous 0
+        for {set i 0} {$i <= $count} {incr i} {
+            set t [expr {$i * $step}]
+            set slot [expr {int($t / 4e-6)}]
+            set within [expr {$t - $slot * 4e-6}]
+            set stim [expr {$within > 1.1505e-6 && $within < 2.1505e-6
+                ? [lindex $heights [expr {$slot % 3}]] : 0.0}]
+            set phase [expr {$i % 4}]
+            set track [expr {($phase == 1 || $phase == 2) ? $vdd : 0.0}]
+            if {$invert} {
+                set track [expr {$vdd - $track}]
+            }
+            if {$phase == 2} {
+                set held [expr {$vcm + $stim * $span * (1 + $offset / 100.0)}]
+                if {abs($stim - $previous) > 1e-6} {
+                    set held [expr {$held + $edge_error / 100.0 * $span}]
+                }
+                set previous $stim
+            }
+            # the switch's step when it opens, which must not be read as the sample
+            set sampled [expr {$phase == 1 ? $vcm + $stim * $span : $phase == 2 ? $held : $held + 0.05 * $span}]
+            lappend rows [list $t $sampled $stim $track]
+        }
+        write [file join $folder train_$which.txt] " time v(xadc.samp) v(stim) v(track)" $rows
+    }
+    set channel [open [file join $folder train_levels.txt] w]
+    puts $channel "vdd $vdd rest_a $vcm rest_b $vcm za 1e4 zb 1e5 fs_a 40e-6 fs_b 4e-6 period 200e-9 track_end 100e-9 first 1e-6 pulses $pulses pulse_period 4e-6"
+    close $channel
+}
