@@ -8,6 +8,11 @@
 # make layout     the drawn core, build/layout/tia_opamp.gds and .mag
 # make rules      LU.b and wide-metal spacing measured on the drawn core
 # make extracted  after make signoff: the rows' benches simulated the extracted core
+# make datasheet  every datasheet bench at every corner, into build/ds
+# make plots      the datasheet's plots from RUN (default build/ds)
+# make offset     output offset before trim over dc's mismatch samples
+# make area       the drawn core's area and the other blocks' estimates
+# make records    long records on the Verilog-A model, beside the transistors (make records-train, -ranges, -overload)
 
 SHELL := /bin/bash
 .SHELLFLAGS := -e -o pipefail -c
@@ -111,6 +116,97 @@ rules: $(LAYOUT_DIR)/tia_opamp.gds
 	  /^wide_space_violations = / { seen++; if ($$3 != 0) bad = bad " " $$3 " wide-spacing violations" } \
 	  END { if (seen != 2) { print "error: the rule script printed " seen " of its 2 figures" > "/dev/stderr"; exit 1 } \
 	        if (bad != "") { print "error:" bad > "/dev/stderr"; exit 1 } }' $(LAYOUT_DIR)/rules.log
+
+# Datasheet runs, one folder each: build/ds/BENCH-CORNER. dc runs its 30
+# mismatch samples, which give the offset's mean and spread.
+DATASHEET_BENCHES := ac stb dc noise noise_spectrum settle power supply overload tran startup buf_stb
+DATASHEET_DIR := build/ds
+DATASHEET_RUNS := $(foreach bench,$(DATASHEET_BENCHES),$(foreach corner,$(CORNERS),$(DATASHEET_DIR)/$(bench)-$(corner).log))
+
+.PHONY: datasheet
+datasheet: $(DATASHEET_RUNS)
+
+# --corner puts power and za_typ, which the specification holds at tt only, at
+# the other corners too, where signoff reports them missed and exits 1. Only
+# that is let through.
+TT_ONLY_ROWS := power za_typ
+empty :=
+space := $(empty) $(empty)
+
+$(DATASHEET_DIR)/%.log: | netlists $(LAYOUT_DIR)/tia_opamp.gds
+	@mkdir -p $(DATASHEET_DIR)
+	@echo "signoff sim signoff/tia.toml $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) -j 1 --out $(DATASHEET_DIR)/$*"
+	@status=0; signoff sim signoff/tia.toml $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) \
+	  -j 1 --out $(DATASHEET_DIR)/$* > $@.tmp || status=$$?; \
+	if [ $$status -ne 0 ]; then \
+	  others=$$(grep '^row ' $@.tmp | grep -v '^row [a-z_0-9]*, met ' \
+	    | grep -v -E '^row ($(subst $(space),|,$(TT_ONLY_ROWS))), missed .* at (slow_cold|fast_hot)$$' || true); \
+	  if [ "$(word 2,$(subst -, ,$*))" = tt ] || [ -n "$$others" ] || ! grep -q '^row .*, missed ' $@.tmp; then \
+	    cat $@.tmp >&2; echo "error: $* failed" >&2; exit 1; fi; \
+	fi
+	@grep -q '^$(word 1,$(subst -, ,$*)) $(word 2,$(subst -, ,$*)): [a-z_0-9]*=' $@.tmp \
+	  || { cat $@.tmp >&2; echo "error: $* printed no figures" >&2; exit 1; }
+	@mv $@.tmp $@
+
+# Output offset before trim over dc's mismatch samples: mean and standard
+# deviation of each range's offset_X_mv, from the samples' own logs.
+OFFSET_SAMPLES := 30
+
+.PHONY: offset
+offset:
+	@for corner in $(CORNERS); do \
+	  logs=$$(ls $(DATASHEET_DIR)/dc-$$corner/spec/dc/$${corner}_sample_*/run.log 2>/dev/null); \
+	  for range in a b; do \
+	    cat $$logs /dev/null | awk -v corner=$$corner -v range=$$range -v expected=$(OFFSET_SAMPLES) \
+	      '$$1 == "offset_" range "_mv" && $$2 == "=" { n++; sum += $$3; squares += $$3 * $$3 } \
+	       END { if (n != expected) { print "error: " n " offset_" range "_mv values at " corner ", not " expected "; run make datasheet first" > "/dev/stderr"; exit 1 } \
+	             mean = sum / n; printf "offset_%s %s: mean %.3f mV, standard deviation %.3f mV over %d samples\n", range, corner, mean, sqrt((squares - n * mean * mean) / (n - 1)), n }'; \
+	  done; \
+	done
+
+# Plots need matplotlib, which the machine does not have: install it from PyPI
+# into a virtual environment outside the repository and name its python here.
+PLOT_PYTHON ?= $(HOME)/.venvs/plot/bin/python
+RUN ?= $(DATASHEET_DIR)
+
+.PHONY: plots
+plots:
+	@test -x "$(PLOT_PYTHON)" || { echo "error: no $(PLOT_PYTHON); make one with python3 -m venv and pip install matplotlib, or set PLOT_PYTHON" >&2; exit 1; }
+	$(PLOT_PYTHON) scripts/plots.py $(RUN) doc
+
+# The drawn core's size is Magic's own, from the layout run's log.
+STDCELL_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
+
+.PHONY: area
+area: netlists $(LAYOUT_DIR)/tia_opamp.gds
+	@size=$$(sed -n 's/^tia_opamp: \([0-9.]*\) x \([0-9.]*\) um$$/\1x\2/p' $(LAYOUT_DIR)/magic.log); \
+	  test -n "$$size" || { echo "error: $(LAYOUT_DIR)/magic.log gives no size of tia_opamp" >&2; exit 1; }; \
+	  $(TCLSH) scripts/area.tcl $(STDCELL_LEF) tia_opamp $$size $(CELLS:%=$(NETLIST_DIR)/%.spice) spice/tia_rangectl.spice
+
+# Records on the Verilog-A model at tt, each followed by the transistor bench
+# that covers the same event, if there is one. The pulse trains take about
+# half an hour; make -j3 records runs the three side by side.
+MODEL_OSDI := build/model/tia_amp.osdi
+RECORDS_DIR := build/records
+RECORDS := train ranges overload
+TRANSISTOR_BENCH_ranges := tran
+TRANSISTOR_BENCH_overload := overload
+
+.PHONY: records $(RECORDS:%=records-%)
+records: $(RECORDS:%=records-%)
+
+$(RECORDS:%=records-%): records-%: | netlists $(LAYOUT_DIR)/tia_opamp.gds
+	@test -f $(MODEL_OSDI) || { echo "error: no $(MODEL_OSDI); run make model first" >&2; exit 1; }
+	@mkdir -p $(RECORDS_DIR)
+	signoff sim records/records.toml $* --corner tt -j 1 --out $(RECORDS_DIR)/$* > $(RECORDS_DIR)/$*.log
+	@grep -q '^$* tt: [a-z_0-9]*=' $(RECORDS_DIR)/$*.log \
+	  || { cat $(RECORDS_DIR)/$*.log >&2; echo "error: the model's $* record printed no figures" >&2; exit 1; }
+	$(if $(TRANSISTOR_BENCH_$*),signoff sim signoff/tia.toml $(TRANSISTOR_BENCH_$*) --corner tt -j 1 \
+	  --out $(RECORDS_DIR)/$*-transistors > $(RECORDS_DIR)/$*-transistors.log)
+	$(if $(TRANSISTOR_BENCH_$*),@grep -q '^$(TRANSISTOR_BENCH_$*) tt: [a-z_0-9]*=' $(RECORDS_DIR)/$*-transistors.log \
+	  || { cat $(RECORDS_DIR)/$*-transistors.log >&2; echo "error: the transistors' $(TRANSISTOR_BENCH_$*) bench printed no figures" >&2; exit 1; })
+	@echo "== $* on the Verilog-A model"; grep '^$* tt: ' $(RECORDS_DIR)/$*.log
+	$(if $(TRANSISTOR_BENCH_$*),@echo "== $* on transistors"; grep '^$(TRANSISTOR_BENCH_$*) tt: ' $(RECORDS_DIR)/$*-transistors.log)
 
 clean:
 	rm -rf build

@@ -107,7 +107,7 @@ def new_figure(rows=1):
 
 def save(figure, path):
     figure.tight_layout()
-    figure.savefig(path, dpi=90)
+    figure.savefig(path, dpi=80)
     plt.close(figure)
     print(f"plots: wrote {path} ({path.stat().st_size // 1024} kB)")
 
@@ -204,7 +204,7 @@ def plot_startup(run, outdir, corner="tt"):
         start = levels[f"t90_{ramp}us"]
         axis.plot([(t - start) * 1e6 for t in times], values, label=f"{ramp} us ramp")
     axis.axhline(levels["level"], color="black", linewidth=0.8, linestyle=":")
-    axis.set_xlim(-5, 10)
+    axis.set_xlim(-4, 6)
     axis.set_xlabel(f"time after VDD reaches 90% (us), {corner}")
     axis.set_ylabel("OUT (V)")
     axis.grid(True, alpha=0.3)
