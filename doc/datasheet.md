@@ -18,7 +18,7 @@ Each table names the bench that made its figures. A bench BENCH at corner CORNER
 |---|---|---|
 | VDD | supply | 1.2 V, from 1.08 V to 1.32 V |
 | VSS | supply | ground |
-| IIN | analog input | photodiode cathode, held at VCM; the photocurrent flows out of the pin |
+| IIN | analog input | photodiode cathode, held at VCM, with the photocurrent flowing out of the pin |
 | OUT | analog output | VCM + I Z, into the ADC's sampling switch and 2 pF |
 | RANGE | digital input | low selects range A, high selects range B, CMOS levels of VDD |
 
@@ -39,9 +39,9 @@ VCM comes from a string of the same rhigh unit in the bias generator and is prop
 
 ### Range changes
 
-RANGE can change while the IP runs. The range control turns the new range's feedback gate on at once and turns the old one off only after it has read the new enable back from its driven net, so the loop is never open. The Miller capacitor Cc_X follows range A's enable. Its free plate is held at a replica of M6's gate voltage while it is out, so switching it in costs only a small kick.
+RANGE can change while the IP runs. The range control turns the new range's feedback gate on at once and turns the old one off only after it has read the new enable back from its driven net, so the loop is never open. The Miller capacitor Cc_X follows range A's enable. Its free plate is held at a replica of M6's gate voltage while it is out, so it joins the loop already charged.
 
-A change shows on OUT as a short glitch outside the span between the old and the new level. The tran bench makes four changes with the ADC clocked at 5 MHz, at rest and at range B's full scale, and the table gives the largest excursion of OUT past that span and of IIN from VCM.
+A change shows on OUT as a short glitch outside the span between the old and the new level, most of it from the charge of Cc_X's switch. The tran bench makes four changes with the ADC clocked at 5 MHz, at rest and at range B's full scale, and the table gives the largest excursion of OUT past that span and of IIN from VCM.
 
 | Change | Glitch on OUT, tt | slow_cold | fast_hot | IIN excursion, tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|
