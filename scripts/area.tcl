@@ -1,11 +1,6 @@
 # Area of the drawn core and estimates for the schematic blocks
 #
 # usage: tclsh scripts/area.tcl LEF DRAWN_CELL WIDTHxHEIGHT NETLIST...
-#
-# A block's device area is the sum of its transistors' gate stripes with
-# their source and drain contacts, its rhigh bodies and its MIM plates, plus
-# the LEF size of each standard cell. The drawn core's layout area over its
-# own device area gives the factor that the other blocks are scaled by.
 
 # source and drain contact length added to every gate stripe, um
 set contact_um 0.48
@@ -53,6 +48,9 @@ proc read_lef_sizes {path} {
 }
 
 # Device area of every subcircuit in a netlist, in um2
+#
+# Gate stripes with their source and drain contacts, resistor bodies, MIM
+# plates and the LEF size of each standard cell. Wire loads take no area.
 proc netlist_areas {path cells} {
     if {![file readable $path]} {
         error "area: no netlist $path"
@@ -127,6 +125,7 @@ proc main {argv} {
     if {![dict exists $areas $drawn]} {
         error "area: no netlist holds the drawn cell $drawn"
     }
+    # the drawn core's layout over its own device area scales the others
     set drawn_area [expr {$width * $height}]
     set factor [expr {$drawn_area / [dict get $areas $drawn]}]
     puts [format "%s_device_um2 = %.1f" $drawn [dict get $areas $drawn]]

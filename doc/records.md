@@ -10,7 +10,7 @@ The records are benches of their own configuration, `records/records.toml`, whic
 | Range changes | `make records-ranges` | the same for ranges, then `signoff sim signoff/tia.toml tran --corner tt -j 1 --out build/records/ranges-transistors` |
 | Overload | `make records-overload` | the same for overload, then `signoff sim signoff/tia.toml overload --corner tt -j 1 --out build/records/overload-transistors` |
 
-The figures below are from these commands, run on this commit with the model as compiled from its fitted tt defaults.
+The figures below are from these commands, run on this commit with the model compiled from its fitted tt defaults.
 
 ## Pulse train
 
