@@ -69,15 +69,15 @@ Figures of the same run that no row judges: VCM 0.312 V at tt (0.237 V at slow_c
 
 ### Crossings
 
-`signoff run signoff/crossings.toml` runs the blocks at five corners that the specification's ranges allow besides the locked three (ss at 1.08 V and 85 C, ff at 1.32 V and -40 C, ff at 1.08 V and 85 C, ss with bcs passives and ff with wcs passives), on schematic transistors, and passes. Its worst figures are pm_a 68.4 degrees and pm_a with the pad 65.7 degrees (ff, 1.08 V, 85 C), 54.3 mV of Vds - Vdsat for the core amplifier's tightest device, and a start-up of 1.73 us. `doc/notes/crossings.md` holds every crossing figure with its command.
+`signoff run signoff/crossings.toml` runs the blocks at five corners that the specification's ranges allow besides the locked three (ss at 1.08 V and 85 C, ff at 1.32 V and -40 C, ff at 1.08 V and 85 C, ss with bcs passives and ff with wcs passives), on schematic transistors, and passes. Its worst figures are pm_a 68.4 degrees and pm_a with the pad 65.7 degrees (ff, 1.08 V, 85 C), 54.3 mV of Vds - Vdsat for the core amplifier's tightest device, and a start-up of 1.73 us. The note "Crossings of the supply, temperature and process ranges" holds every crossing figure with its command.
 
 ### The model
 
-`model/tia_amp.va` is a Verilog-A model of the whole IP between IIN and OUT, compiled with OpenVAF by `make model`: a two-pole amplifier with its left-half-plane zero whose compensation follows sel_a, a slew limit of the tail current over Cc, soft output clamps at the levels the transistors reach, Rf, Cf and the gate's Ron of each range behind smooth enables, and white and 1/f input noise. The bench `model` fits it at each corner from block runs of the extracted core and the schematic feedback network (`benches/model/`, `scripts/model_fit.tcl`), then runs it in the same ac and settle decks as the transistors. The amplifier is fitted around the loop crossover, where it sets the closed loop, because the core's higher poles are a complex pair that a real p2 and a zero can only follow over a narrow band. `doc/notes/tia_amp-model.md` has the equations, the fitted parameters of every corner and the comparison. The model carries the long records of `make records` (`doc/records.md`).
+`model/tia_amp.va` is a Verilog-A model of the whole IP between IIN and OUT, compiled with OpenVAF by `make model`: a two-pole amplifier with its left-half-plane zero whose compensation follows sel_a, a slew limit of the tail current over Cc, soft output clamps at the levels the transistors reach, Rf, Cf and the gate's Ron of each range behind smooth enables, and white and 1/f input noise. The bench `model` fits it at each corner from block runs of the extracted core and the schematic feedback network (`benches/model/`, `scripts/model_fit.tcl`), then runs it in the same ac and settle decks as the transistors. The amplifier is fitted around the loop crossover, where it sets the closed loop, because the core's higher poles are a complex pair that a real p2 and a zero can only follow over a narrow band. The note "Verilog-A model of the IP" has the equations, the fitted parameters of every corner and the comparison. The model carries the long records of `make records`, which "Long records on the model" gives with the transistor runs beside them.
 
 ### The range control
 
-The bench `logic` runs `rtl/tia_rangectl.sv` in Icarus inside ngspice through d_cosim, with the kit's four cells cut out of its Verilog at build time and given delays from its typical Liberty, and drives the model's enables. At each of four range changes it checks that the new enable rises first, that the old one falls only after the new driven net has been read back high, that exactly one range is on at rest and that the model's output reaches the new range's level; one change holds the new enable low for 5 ns so that the wait is seen. The same bench holds range_select at each level from time zero with every net unknown and counts unknown outputs. The bench `flow` takes the range control through the kit's stock OpenROAD flow (`flow/config.mk`, `flow/constraint.sdc`, `make flow`) at the slow and fast Liberty corners with a 5% derate, the paths from range_select bounded at 2 ns. The notes `tia_rangectl-logic-bench.md` and `tia_rangectl-flow.md` give the details.
+The bench `logic` runs `rtl/tia_rangectl.sv` in Icarus inside ngspice through d_cosim, with the kit's four cells cut out of its Verilog at build time and given delays from its typical Liberty, and drives the model's enables. At each of four range changes it checks that the new enable rises first, that the old one falls only after the new driven net has been read back high, that exactly one range is on at rest and that the model's output reaches the new range's level; one change holds the new enable low for 5 ns so that the wait is seen. The same bench holds range_select at each level from time zero with every net unknown and counts unknown outputs. The bench `flow` takes the range control through the kit's stock OpenROAD flow (`flow/config.mk`, `flow/constraint.sdc`, `make flow`) at the slow and fast Liberty corners with a 5% derate, the paths from range_select bounded at 2 ns. The notes "Range control bench" and "Range control through the OpenROAD flow" give the details.
 
 ## Running it
 
@@ -100,10 +100,10 @@ The beta multiplier runs its NMOS pair in weak inversion over an rhigh resistor,
 
 The amplifier is a PMOS pair (200u/0.6u) into an NMOS mirror whose output device is cascoded, with the cascode's gate set by a replica of its own stack, then an NMOS common-source stage M6 on a PMOS load M7. M5's and M7's gates reach vbp through rhigh and cap_cmim filters. The pair, tail, mirror, cascode, M6, M7 and the bias devices M8 and M9 keep at least 50 mV of Vds - Vdsat at rest and at full scale, at every corner (the headroom bench of `make review`: 68.8 mV at least, slow_cold) and crossing (54.3 mV at least).
 
-The loop's damping is not constant over the corners. The bias current follows T/R, but the pair runs in moderate inversion, where its gm follows the current rather than 1/R, so gm1 Rf moves by 1.3 times and the photodiode's capacitance does not follow the cap_cmim corner. pm_a runs from 66.7 degrees at fast_hot to 89.3 at slow_cold. The compensation is sized at both ends: the margin at ff and 85 C sets Cc and Rz, and bw_a at slow_cold sets Cf_A, which the overdamped loop there can afford (`doc/notes/tia_opamp-damping-spread.md`).
+The loop's damping is not constant over the corners. The bias current follows T/R, but the pair runs in moderate inversion, where its gm follows the current rather than 1/R, so gm1 Rf moves by 1.3 times and the photodiode's capacitance does not follow the cap_cmim corner. pm_a runs from 66.7 degrees at fast_hot to 89.3 at slow_cold. The compensation is sized at both ends: the margin at ff and 85 C sets Cc and Rz, and bw_a at slow_cold sets Cf_A, which the overdamped loop there can afford (the note "Loop damping over the corners").
 
 The feedback gates sit on the summing-node side, where the voltage stays at VCM. TG_A is ten unit gates and TG_B one, so Ron_B = 10 Ron_A and the ratio (10 U + Ron_B)/(U + Ron_A) stays at 10 at every corner; the feedback resistors are one rhigh unit for Rf_A and ten of the same unit for Rf_B.
 
 The Miller compensation switches with the range. Cc_B with its nulling resistor Rz_B is always in place, and Cc_X with Rz_X joins it in range A through a 1 um switch on M6's gate side, sized so that its resistance at slow_cold is about a quarter of Rz_X and its charge on M6's gate is small; Cc_X's free plate is held at a replica of M6's gate voltage while it is out. The range control is make-before-break: an enable turns on at once and the old one turns off only after the new one has been read back from its driven net, so the loop is never open during a change and Cc_X is in place whenever range A's feedback is.
 
-More detail is in `doc/design_review.rst` (the review's findings and the runs that cover them) and `doc/notes/` (each design failure met, with its cause and fix).
+More detail is in the datasheet (for a designer who integrates the IP), the design review (its findings and the runs that cover them) and the design notes (each design failure met, with its cause and fix), all under `doc/`.

@@ -84,16 +84,16 @@ Each row holds at every corner unless it names one. "Extracted core" means the r
 | track, plateau error on the ADC's 2 pF | at most 2% of full scale | 0.84 | 0.72 | 1.01 | tran | extracted core |
 | pm_buf, VCM buffer loop phase margin | at least 55 deg | 74.6 | 78.3 | 70.8 | buf_stb | extracted core |
 | startup, time to rest | at most 20 us | 1.26 | 2.29 | 0.37 | startup | extracted core |
-| model_bw_a, model against transistors on bw_a | at most 10% | not built yet | not built yet | not built yet | model | Verilog-A model |
-| logic_bench, failures of the range control's bench | 0 at tt | not built yet | | | logic | RTL |
-| logic_unknown, outputs unknown after power-up | 0 at tt | not built yet | | | logic | RTL |
-| flow_violations, routing and antenna violations | 0 at tt | not built yet | | | flow | layout of tia_rangectl |
-| flow_slack_slow, worst slack at the slow Liberty corner | at least 0 ns | not built yet | | | flow | layout of tia_rangectl |
-| flow_slack_fast, worst slack at the fast Liberty corner | at least 0 ns | not built yet | | | flow | layout of tia_rangectl |
+| model_bw_a, model against transistors on bw_a | at most 10% | 3.77 | 4.25 | 2.14 | model | Verilog-A model, fitted at the corner, against the extracted core |
+| logic_bench, failures of the range control's bench | 0 at tt | 0 of 26 checks | | | logic | RTL with kit cells, beside the model |
+| logic_unknown, outputs unknown after power-up | 0 at tt | 0 | | | logic | RTL with kit cells |
+| flow_violations, routing and antenna violations | 0 at tt | 0 | | | flow | routed layout of tia_rangectl |
+| flow_slack_slow, worst slack at the slow Liberty corner | at least 0 ns | 0.372 | | | flow | routed layout of tia_rangectl, 5% derate |
+| flow_slack_fast, worst slack at the fast Liberty corner | at least 0 ns | 0.182 | | | flow | routed layout of tia_rangectl, 5% derate |
 | bw_a_stretch, stretch goal | at least 30 MHz | 45.9 | 29.0 (missed) | 75.3 | ac | extracted core |
 | bw_b_stretch, stretch goal | at least 8 MHz | 15.7 | 9.48 | 26.9 | ac | extracted core |
 
-Every row with a bench is met at every corner. The range A stretch goal misses at slow_cold by 3.4%. The model, the range control's bench and its flow are not built yet, so their rows are open.
+Every row is met at every corner. The range A stretch goal misses at slow_cold by 3.4%. The transistor rows are from the single-bench runs above. The rows of the model, the logic and the flow are from the benches model, logic and flow of `signoff run signoff/tia.toml`, which gives the same transistor figures and ends with SIGNOFF PASS.
 
 ## Transimpedance, offset and power
 
@@ -197,6 +197,23 @@ The supply bench changes VDD alone (the ADC's own supply stays put) with no phot
 | Range B at 1 kHz, 100 kHz, 1 MHz, 10 MHz (dB) | -35.4, -46.6, -30.6, -7.5 | -33.9, -46.4, -26.6, -7.7 | -36.2, -44.8, -35.0, -10.1 |
 
 At low frequency OUT follows VCM, which moves by about 17 mV per volt of supply, and OUT - VCM hardly moves. A converter that takes its zero from a dark sample removes this. In range B the rejection falls to about -8 dB at 10 MHz, near range B's bandwidth, where its loop has little gain left to reject the supply. Supply noise near 10 MHz must be filtered before it reaches VDD when range B is in use.
+
+## Behavioural model
+
+`model/tia_amp.va` models the IP between IIN and OUT for system simulation, and `make model` compiles it with OpenVAF for ngspice. Its ports are vdd, vss, iin, out, sel_a and sel_b, where sel_a and sel_b are the range enables that tia_rangectl drives. The defaults are the fit at tt. The bench model fits it again at each corner from block runs and compares it with the transistors in the same decks:
+
+| Figure, model against transistors | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| bw_a (MHz) | 47.7 / 45.9 | 30.2 / 29.0 | 76.9 / 75.3 |
+| bw_b (MHz) | 16.1 / 15.7 | 9.75 / 9.48 | 27.3 / 26.9 |
+| pm_a (deg) | 77.0 / 79.9 | 87.4 / 89.3 | 64.1 / 66.7 |
+| settle_a (ns) | 26.8 / 27.2 | 41.9 / 42.0 | 22.3 / 24.4 |
+
+The model is 2 to 5% fast in bandwidth. It carries no charge from the Cc_X switch, so it misses most of the range-change glitch at rest (0.06 mV against 61 mV at tt), and its white-plus-1/f noise reads 18 nV/rtHz at 1 MHz against the transistors' 14 nV/rtHz. The long records on it (pulse trains, range changes and overload) are in "Long records on the model", with the transistor runs beside them where one covers the same event.
+
+## Range control timing
+
+tia_rangectl is 14 kit cells with no clock. Routed by the stock OpenROAD flow, every path from RANGE meets a 2 ns bound at the slow Liberty corner (1.08 V, 125 C) with 0.80 ns to spare and at the fast one with 1.46 ns, with a 5% derate. The worst slack of the flow's rows, 0.372 ns slow and 0.182 ns fast, is the minimum-delay check. A RANGE edge may come at any time. The first track phase that ends after a change already holds the new level within 1% of full scale (see Range changes).
 
 ## Area
 
