@@ -15,7 +15,10 @@ The runs named below are these, all on the same commit:
   ccx_switch, opamp_ol and headroom on the schematic core;
 - *crossings*: ``signoff run signoff/crossings.toml``, on schematic
   transistors at the five crossings listed in the crossings note;
-- *core*: ``signoff run signoff/tia_opamp.toml``, the drawn core alone.
+- *core*: ``signoff run signoff/tia_opamp.toml``, the drawn core alone;
+- *datasheet*: ``make datasheet``, single-bench runs of the whole IP at the
+  same three corners, with the core extracted;
+- *records*: ``make records``, long runs of the Verilog-A model at tt.
 
 Findings on the plan
 --------------------
@@ -293,3 +296,15 @@ Lesser findings on the first cut:
   alone; the whole-IP benches carry the real bias.
 - The README and the Makefile give the same sign-off time.
 - The tia_opamp schematic's comments give the design's own reasons.
+- Range A's input noise at 1 kHz is 82 pA/rtHz at tt and 123 pA/rtHz at
+  fast_hot (datasheet, noise_spectrum), flicker noise of the bias through
+  VCM. No row judges it, and the datasheet gives the spectrum.
+- Range B's supply rejection falls to -7.5 dB at 10 MHz at tt (datasheet,
+  supply), near its bandwidth. The datasheet asks for a filtered supply.
+- Three times full scale in range B pulls IIN 0.62 V below VCM at slow_cold,
+  0.38 V below ground (datasheet, overload). The loop recovers in 334 ns; the
+  junctions on IIN are forward biased meanwhile, which the datasheet states.
+- The Verilog-A model carries no charge of the Cc_X switch, so it shows
+  0.06 and 0.34 mV of glitch at rest against 61 and 63 mV on transistors
+  (records, ranges). Its bandwidth is 2 to 5% high at every corner
+  (sign-off, model).

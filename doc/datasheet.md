@@ -156,7 +156,7 @@ The overload bench runs range B with the ADC switch held closed. It applies 4 uA
 | Highest OUT during the overload | 1.20 V | 1.08 V | 1.21 V |
 | Largest excursion of IIN from VCM | 307 mV | 620 mV | 15.3 mV |
 
-At fast_hot 12 uA is not an overload, since Z_B is 65.7 kOhm and OUT only reaches 1.17 V. At the other corners OUT stops at the supply, the loop opens and the photocurrent pulls IIN down, by 0.62 V at slow_cold, which takes IIN below ground. After the release OUT stays at the supply while Rf_B charges IIN back to VCM (about 240 ns at slow_cold), and only then does the loop close and OUT settle.
+At fast_hot 12 uA is not an overload, since Z_B is 65.7 kOhm and OUT only reaches 1.17 V. At the other corners OUT stops at the supply, the loop opens and the photocurrent pulls IIN down, by 0.62 V at slow_cold, which takes IIN 0.38 V below ground and forward biases the photodiode and the junctions on IIN by that much. After the release OUT stays at the supply while Rf_B charges IIN back to VCM (about 240 ns at slow_cold), and only then does the loop close and OUT settle.
 
 ## Noise
 
