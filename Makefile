@@ -4,7 +4,7 @@
 # make test       tcltest suite of the measurement scripts
 # make tran       whole-IP transient at tt, printing its figures
 # make review     block benches of the design review at every corner
-# make signoff    the drawn core, then signoff run on signoff/tia.toml (about 15 minutes on 8 cores)
+# make signoff    the drawn core, then signoff run on signoff/tia.toml (about 11 minutes on 8 cores)
 # make layout     the drawn core, build/layout/tia_opamp.gds and .mag
 # make rules      LU.b and wide-metal spacing measured on the drawn core
 # make extracted  after make signoff: the rows' benches simulated the extracted core

@@ -86,8 +86,10 @@ Findings on the plan
      - tran is 22.4 us of simulated time with the ADC at 5 MHz, and the slow
        start-up ramp is 100 us with the ADC clock held.
      - Recorded in the notes (bench and sign-off run times). With the
-       extracted core the sign-off run takes 10.5 minutes of wall time, most
-       of it in start-up's six ramps and tran.
+       extracted core, the model's fit and the range control's flow, the rows
+       of the sign-off take 630 s, most of it in start-up's six ramps, tran
+       and the model bench, and the whole CI run on a fresh clone 13 min
+       19 s.
    * - 6
      - The first change from B to A kicks M6's gate because Cc_X holds 0 V.
      - glitch, nothing sticks

@@ -94,7 +94,7 @@ make test             # tcltest suite of the measurement, fit, logic, flow and r
 
 `make datasheet` runs every bench of the datasheet at every corner into `build/ds`, and `make offset`, `make area` and `make plots RUN=build/ds` take its figures and plots from there. The plots need matplotlib, which the machine lacks; we install it from PyPI into a virtual environment outside the repository (`python3 -m venv ~/.venvs/plot && ~/.venvs/plot/bin/pip install matplotlib`) and pass its python as `PLOT_PYTHON`.
 
-`make signoff` builds the core and runs the whole sign-off of the IP (about 15 minutes on 8 cores, most of it start-up, tran and the model's fit on the extracted core), `make extracted` then reads its run folders, `make review` runs the block benches of the design review at every corner, `make records` runs the long records on the model, and `.ci/run` is what CI runs: every configuration in `signoff/`, the rule script and the tests.
+`make signoff` builds the core and runs the whole sign-off of the IP (about 11 minutes on 8 cores, most of it start-up, tran and the model's fit on the extracted core), `make extracted` then reads its run folders, `make review` runs the block benches of the design review at every corner, `make records` runs the long records on the model, and `.ci/run` is what CI runs: every configuration in `signoff/`, the rule script and the tests.
 
 ## How the design works
 

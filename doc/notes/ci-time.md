@@ -36,3 +36,17 @@ The extracted tia_opamp has one transistor for each finger, about 480 in all, an
 The whole `signoff run signoff/tia.toml`, with the 90 mismatch samples of dc and the planted Rf_A fault, took 10 min 28 s of wall time (63 min of CPU). startup and tran at the three corners are six of the eight cores for five to six minutes, so the run cannot get much shorter by more cores. In the CI run below, the tia run spent 633 s on its rows, `signoff run signoff/crossings.toml` took 83 s for its rows and `signoff run signoff/tia_opamp.toml` about 30 s with its DRC, LVS, extraction and planted fault.
 
 The whole `.ci/run`, on a fresh clone with an empty HOME (build, layout, tests, rule script, `make -j8 review`, the three sign-off runs and `make extracted`), took 13 min 4 s of wall time (75 min of CPU), inside the 30-minute aim.
+
+## With the model, the range control and the datasheet benches
+
+The sign-off of the IP now also runs the model bench at each corner, the range control's bench and its flow. In the CI run below their runs took, by the times of their files in `build/signoff/tia/spec/`, with the other benches sharing the cores:
+
+| Bench | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| model (block runs, fit, model and transistor ac, stb and settle) | 158 | 159 | 92 |
+| logic (Icarus under ngspice, and the power-up test) | 3 | | |
+| flow (the stock OpenROAD flow on 2 cores, and the timing of both corners) | 48 | | |
+
+The rows of `signoff run signoff/tia.toml` took 630 s and its three planted faults 42 s. The model runs beside start-up and tran, so the rows took only about a minute longer than before. The datasheet benches (noise_spectrum, supply, overload) have no row, so the sign-off does not run them; `make datasheet` does.
+
+The whole `.ci/run` on a fresh clone of 509de42, with an empty HOME, took 13 min 19 s of wall time (799 s) and ended with rc 0, inside the 30-minute aim. The commit that adds this section changes only documents and a Makefile comment.
