@@ -2,7 +2,7 @@
 
 anklet-tia is a two-range transimpedance amplifier on IHP SG13G2 for an external photodiode. It holds the photodiode's cathode at a common-mode voltage VCM and gives the on-chip SAR ADC a voltage OUT = VCM + I Z, where I is the photocurrent drawn out of IIN and Z is the transimpedance of the selected range. Range A (Z about 10 kOhm) takes up to 40 uA and range B (Z about 100 kOhm) up to 4 uA, so full scale is about 0.4 V above VCM in both. The IP runs from one 1.2 V supply (1.08 V to 1.32 V) from -40 C to 85 C, on sg13_lv devices only.
 
-Every figure below comes from a simulation of the whole IP with the core amplifier tia_opamp as Magic extracts it from its layout, and with tia_bias, tia_vcmbuf, tia_fbnet and the range control's kit cells on schematic transistors. The photodiode is 1.5 pF with 10 MOhm across it, and OUT drives the ADC stand-in of the benches, a transmission-gate sampling switch into 2 pF. The three corners are these:
+Every transistor figure below comes from a simulation of the whole IP with the core amplifier tia_opamp as Magic extracts it from its layout, and with tia_bias, tia_vcmbuf, tia_fbnet and the range control's kit cells on schematic transistors. The photodiode is 1.5 pF with 10 MOhm across it, and OUT drives the ADC stand-in of the benches, a transmission-gate sampling switch into 2 pF. The three corners are these:
 
 | Corner | Devices | VDD | Temperature | rhigh and cap_cmim |
 |---|---|---|---|---|
