@@ -102,10 +102,6 @@ proc bench::run {name source {model ""}} {
     list $folder [simulate $folder]
 }
 
-proc bench::table {folder file} {
-    measure::read_table [file join $folder $file]
-}
-
 # .model card of the fitted parameters
 proc bench::model_card {path parameters} {
     set channel [open $path w]
@@ -181,7 +177,7 @@ measure::main {
     lassign [bench::run model_loop [file join $benches model model_loop.sp] $card] loop_folder -
     set margins {}
     foreach input {zero full} {
-        lappend margins [bench::model_loop [bench::table $loop_folder loop_a_$input.txt] $parameters]
+        lappend margins [bench::model_loop [fit::table $loop_folder loop_a_$input.txt] $parameters]
     }
     set pm_a_model [dict get [measure::worst $margins pm min] pm]
     lassign [bench::run model_settle [file join $benches settle.sp] $card] settle_folder -

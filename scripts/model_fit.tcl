@@ -467,7 +467,7 @@ proc fit::blocks {amp_folder slew_folder fbnet_folder photodiode_c photodiode_r}
 
     # slew and reach: the tail current from range A's slew over the drawn Cc_B
     # and Cc_X (0.975 pF at typical), and range B's Cc so that its slew is met too
-    set times [dict get [measure::read_levels [file join $slew_folder amp_slew_times.txt] {fall rise end}]]
+    set times [measure::read_levels [file join $slew_folder amp_slew_times.txt] {fall rise end}]
     foreach range {a b} {
         set table [table $slew_folder amp_slew_$range.txt]
         set t [measure::column $table time]
