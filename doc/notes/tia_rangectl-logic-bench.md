@@ -32,3 +32,7 @@ The power-up test holds range_select at 0 in one instance and at 1 in another fr
 | unknown_outputs | 0 |
 
 The planted fault `tests/faults/readback_ahead_of_driver.patch` reads range B's late enable from enable_b, ahead of the predriver and driver. On a copy of the project it gave failures = 3. At the first change to B the read-back rose 60 ps before sel_b, and at the held change range A turned off while sel_b was still low.
+
+## Timescale of the RTL
+
+rtl/tia_rangectl.sv had no `timescale`, while the kit's cells and the d_cosim wrapper carry their own. Icarus then lets the module inherit the timescale of whichever file is read before it (`iverilog -Wall` warns "timescale for tia_rangectl inherited from another file"), so its time unit would follow the order of the files on the command line. The module now states `timescale 1ns / 1ps`, the same as the wrapper.
