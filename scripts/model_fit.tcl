@@ -262,11 +262,9 @@ proc fit::amplifier {frequencies real imaginary low high {weights {}} {iteration
         rms_deg [expr {sqrt($sum_deg / $n)}] iterations [dict get $best iterations]
 }
 
-# Feedback branch from its through admittance y = i(inn)/v(out) and the gate's
-# share mid/v(out): Ron and Rf at the lowest frequency, Cf where the branch's
-# capacitive current equals its resistive one. Returns a dict: ron rf cf fcf.
-proc fit::feedback {frequencies y_re y_im mid_re mid_im} {
-    variable pi
+# Gate and resistor of a branch at the lowest frequency, from its through
+# admittance and the gate's share of the voltage. Returns {ron rf}.
+proc fit::gate_and_resistor {frequencies y_re y_im mid_re mid_im} {
     set count [llength $frequencies]
     if {$count < 3} {
         error "fit: the feedback branch needs 3 points or more"
@@ -281,6 +279,15 @@ proc fit::feedback {frequencies y_re y_im mid_re mid_im} {
     if {$ron <= 0 || $rf <= 0} {
         error "fit: gate [format %.4g $ron] Ohm or resistor [format %.4g $rf] Ohm is not positive"
     }
+    list $ron $rf
+}
+
+# Feedback branch from its through admittance y = i(inn)/v(out) and the gate's
+# share mid/v(out): Ron and Rf at the lowest frequency, Cf where the branch's
+# capacitive current equals its resistive one. Returns a dict: ron rf cf fcf.
+proc fit::feedback {frequencies y_re y_im mid_re mid_im} {
+    variable pi
+    lassign [gate_and_resistor $frequencies $y_re $y_im $mid_re $mid_im] ron rf
 
     # admittance of Rf || Cf alone
     set previous {}
@@ -298,6 +305,99 @@ proc fit::feedback {frequencies y_re y_im mid_re mid_im} {
         set previous [list $f $excess [expr {$b / (2 * $pi * $f)}]]
     }
     error "fit: the feedback branch's capacitive current never reaches its resistive one below [lindex $frequencies end] Hz"
+}
+
+# Through admittance of range C's branch, inn held and out driven: the gate
+# ron into node mid, Cf from mid to out, and from mid to out the string of
+# resistance rf with cstr to substrate, as the ten sections of the model.
+# Returns {re im}.
+proc fit::string_admittance {f ron cf rf cstr} {
+    variable pi
+    set w [expr {2 * $pi * $f}]
+    set sections 10
+    set g [expr {$sections / $rf}]
+    set b [expr {$w * $cstr / $sections}]
+
+    # tridiagonal nodal equations of mid and the nine inner nodes
+    set diagonal [list [list [expr {1.0 / $ron + $g}] [expr {$w * $cf + 0.5 * $b}]]]
+    set source [list [list 0.0 [expr {$w * $cf}]]]
+    for {set k 1} {$k < $sections} {incr k} {
+        lappend diagonal [list [expr {2 * $g}] $b]
+        lappend source [expr {$k == $sections - 1 ? [list $g 0.0] : {0.0 0.0}}]
+    }
+    set off [list [expr {-$g}] 0.0]
+
+    # forward sweep, then back to mid
+    set upper [list [cdiv $off [lindex $diagonal 0]]]
+    set right [list [cdiv [lindex $source 0] [lindex $diagonal 0]]]
+    for {set k 1} {$k < $sections} {incr k} {
+        lassign [cmul $off [lindex $upper end]] pr pi_
+        lassign [lindex $diagonal $k] dr di
+        set pivot [list [expr {$dr - $pr}] [expr {$di - $pi_}]]
+        lappend upper [cdiv $off $pivot]
+        lassign [cmul $off [lindex $right end]] qr qi
+        lassign [lindex $source $k] sr si
+        lappend right [cdiv [list [expr {$sr - $qr}] [expr {$si - $qi}]] $pivot]
+    }
+    set v [lindex $right end]
+    for {set k [expr {$sections - 2}]} {$k >= 0} {incr k -1} {
+        lassign [cmul [lindex $upper $k] $v] ur ui
+        lassign [lindex $right $k] rr ri
+        set v [list [expr {$rr - $ur}] [expr {$ri - $ui}]]
+    }
+    list [expr {[lindex $v 0] / $ron}] [expr {[lindex $v 1] / $ron}]
+}
+
+proc fit::string_residual {ron rf points params} {
+    lassign $params lcf lcstr
+    set result {}
+    foreach {f measured} $points {
+        set ratio [cdiv [string_admittance $f $ron [expr {exp($lcf)}] $rf [expr {exp($lcstr)}]] $measured]
+        lappend result [expr {log([cabs $ratio])}] [carg $ratio]
+    }
+    return $result
+}
+
+# Range C's branch from its through admittance and the gate's share, as
+# fit::feedback takes them: Ron and Rf at the lowest frequency, then Cf and
+# the string's capacitance cstr by a fit of log admittance between low and
+# high. cf_eff is the feedback capacitance that the pair gives to first
+# order, Cf - cstr/6. Returns a dict: ron rf cf cstr cf_eff rms_db rms_deg.
+proc fit::feedback_string {frequencies y_re y_im mid_re mid_im low high} {
+    variable pi
+    lassign [gate_and_resistor $frequencies $y_re $y_im $mid_re $mid_im] ron rf
+    set points {}
+    foreach f $frequencies yr $y_re yi $y_im {
+        if {$f >= $low && $f <= $high} {
+            lappend points $f [list $yr $yi]
+        }
+    }
+    if {[llength $points] < 16} {
+        error "fit: fewer than 8 points of range C's branch between $low and $high Hz"
+    }
+    set best {}
+    foreach cf {0.1e-12 0.3e-12} {
+        foreach cstr {0.3e-12 1.5e-12} {
+            set result [levenberg [list fit::string_residual $ron $rf $points] \
+                [list [expr {log($cf)}] [expr {log($cstr)}]] 200]
+            if {$best eq "" || [dict get $result cost] < [dict get $best cost]} {
+                set best $result
+            }
+        }
+    }
+    lassign [dict get $best params] lcf lcstr
+    set cf [expr {exp($lcf)}]
+    set cstr [expr {exp($lcstr)}]
+    set sum_db 0.0
+    set sum_deg 0.0
+    set r [string_residual $ron $rf $points [list $lcf $lcstr]]
+    foreach {em ep} $r {
+        set sum_db [expr {$sum_db + (20 / log(10) * $em) ** 2}]
+        set sum_deg [expr {$sum_deg + ($ep * 180 / $pi) ** 2}]
+    }
+    set n [expr {[llength $r] / 2}]
+    dict create ron $ron rf $rf cf $cf cstr $cstr cf_eff [expr {$cf - $cstr / 6}] \
+        rms_db [expr {sqrt($sum_db / $n)}] rms_deg [expr {sqrt($sum_deg / $n)}]
 }
 
 # Capacitance of an admittance y at the frequency nearest above at
@@ -417,15 +517,29 @@ proc fit::closed_loop_weights {frequencies loop_re loop_im rf cf} {
     return $weights
 }
 
+# DAC step from the DC run of tia_dac: the output current at code zero and
+# at full code 63. Returns a dict: lsb leak (A).
+proc fit::dac {folder} {
+    set levels [measure::read_levels [file join $folder dac_levels.txt] {zero full}]
+    set zero [dict get $levels zero]
+    set full [dict get $levels full]
+    set lsb [expr {($full - $zero) / 63.0}]
+    if {$lsb <= 0} {
+        error "fit: the DAC gives [format %.4g $full] A at full code against [format %.4g $zero] A at zero"
+    }
+    dict create lsb $lsb leak $zero
+}
+
 proc fit::table {folder file} {
     measure::read_table [file join $folder $file]
 }
 
 # Every parameter of the model from the block benches' outputs in their
-# folders, with the photodiode that the whole-IP benches put on IIN. Returns a
-# dict: parameters, fit_a and fit_b (the amplifier fits with their crossover
-# fc), slew_a and slew_b (V/s).
-proc fit::blocks {amp_folder slew_folder fbnet_folder photodiode_c photodiode_r} {
+# folders, with the photodiode that the whole-IP benches put on IIN. Without
+# a DAC folder the DAC step is left out, so the model keeps its default.
+# Returns a dict: parameters, fit_a and fit_b (the amplifier fits with their
+# crossover fc), fit_c (range C's branch fit), slew_a and slew_b (V/s).
+proc fit::blocks {amp_folder slew_folder fbnet_folder photodiode_c photodiode_r {dac_folder ""}} {
     # feedback network of each range
     set through [table $fbnet_folder fbnet_through.txt]
     set input [table $fbnet_folder fbnet_input.txt]
@@ -439,6 +553,14 @@ proc fit::blocks {amp_folder slew_folder fbnet_folder photodiode_c photodiode_r}
         dict set parameters ron_$range [dict get $branch ron]
         set shunt_$range [expr {[fit::capacitance $frequencies [lindex [fit::complex_column $input y_$range] 2] 10e6]
             - [fit::capacitance $frequencies $y_im 10e6]}]
+    }
+
+    # range C: its gate, then Cf_C and the string's own capacitance together
+    lassign [fit::complex_column $through y_c] frequencies y_re y_im
+    lassign [fit::complex_column $through mid_c] - mid_re mid_im
+    set fit_c [fit::feedback_string $frequencies $y_re $y_im $mid_re $mid_im 1e4 20e6]
+    foreach {key name} {rf rf_c cf cf_c ron ron_c cstr cstr} {
+        dict set parameters $name [dict get $fit_c $key]
     }
 
     # amplifier: input capacitance, then the gain from a tenth of each range's
@@ -491,5 +613,9 @@ proc fit::blocks {amp_folder slew_folder fbnet_folder photodiode_c photodiode_r}
     dict set parameters en_white [dict get $noise white]
     dict set parameters en_flicker [dict get $noise flicker]
 
-    dict create parameters $parameters fit_a $fit_a fit_b $fit_b slew_a $slew_a slew_b $slew_b
+    if {$dac_folder ne ""} {
+        dict set parameters lsb [dict get [fit::dac $dac_folder] lsb]
+    }
+
+    dict create parameters $parameters fit_a $fit_a fit_b $fit_b fit_c $fit_c slew_a $slew_a slew_b $slew_b
 }

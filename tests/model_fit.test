@@ -87,6 +87,53 @@ test feedback-known {gate, resistor and capacitor of a branch} -body {
         [near [dict get $result cf] 0.12e-12 1e-3] [near [dict get $result fcf] 13.26e6 1e-3]
 } -result {1 1 1 1}
 
+test string-first-order {range C's string reads as Cf - cstr/6 at low frequency, 0.2 - 0.6/6 = 0.10 pF, and as 1/(Rf + Ron)} -body {
+    set y [fit::string_admittance 1e3 700 0.2e-12 1e6 0.6e-12]
+    list [format %.2f [expr {[lindex $y 1] / (2 * acos(-1) * 1e3) * 1e12}]] [near [lindex $y 0] [expr {1 / 1000700.0}] 1e-4]
+} -result {0.10 1}
+
+test feedback-string-known {gate, resistor, Cf and the string's capacitance of range C} -body {
+    set folder [fresh string]
+    model_cases::feedback $folder
+    set table [fit::table $folder fbnet_through.txt]
+    lassign [fit::complex_column $table y_c] f yr yi
+    lassign [fit::complex_column $table mid_c] - mr mi
+    set result [fit::feedback_string $f $yr $yi $mr $mi 1e4 20e6]
+    list [near [dict get $result ron] 740 1e-6] [near [dict get $result rf] 1e6 1e-3] \
+        [near [dict get $result cf] 0.185e-12 1e-3] [near [dict get $result cstr] 0.75e-12 1e-3] \
+        [format %.3f [expr {[dict get $result cf_eff] * 1e12}]]
+} -result {1 1 1 1 0.060}
+
+test feedback-string-swapped {a branch whose gate share is the resistor's fails} -body {
+    set folder [fresh swapped]
+    model_cases::feedback $folder
+    set table [fit::table $folder fbnet_through.txt]
+    lassign [fit::complex_column $table y_c] f yr yi
+    lassign [fit::complex_column $table mid_c] - mr mi
+    fit::feedback_string $f $yr $yi [lmap m $mr {expr {$m * 2000}}] $mi 1e4 20e6
+} -returnCodes error -match glob -result "*is not positive*"
+
+test dac-known {a full code of 617.6 nA over 0.2 nA at zero is a step of 9.8 nA} -body {
+    set folder [fresh dac]
+    set channel [open [file join $folder dac_levels.txt] w]
+    puts $channel "zero 0.2e-9 full 617.6e-9"
+    close $channel
+    set result [fit::dac $folder]
+    list [format %.2f [expr {[dict get $result lsb] * 1e9}]] [format %.2f [expr {[dict get $result leak] * 1e9}]]
+} -result {9.80 0.20}
+
+test dac-reversed {full code below code zero fails} -body {
+    set folder [fresh dac_reversed]
+    set channel [open [file join $folder dac_levels.txt] w]
+    puts $channel "zero 617.6e-9 full 0.2e-9"
+    close $channel
+    fit::dac $folder
+} -returnCodes error -match glob -result "*at full code against*"
+
+test dac-missing {a missing DAC run fails} -body {
+    fit::dac [fresh dac_missing]
+} -returnCodes error -match glob -result "*no levels file*dac_levels.txt"
+
 test slew-known {a falling and a rising ramp at 250 V/us} -body {
     set folder [fresh slew]
     model_cases::slew [file join $folder slew.txt] 250e6
@@ -115,16 +162,24 @@ test noise-rising {noise that rises with frequency fails} -body {
 test blocks-known {every parameter from a known set of block outputs} -body {
     set folder [fresh blocks]
     model_cases::blocks $folder
-    set result [fit::blocks $folder $folder $folder 1.5e-12 10e6]
+    set result [fit::blocks $folder $folder $folder 1.5e-12 10e6 $folder]
     set p [dict get $result parameters]
     list [near [dict get $p gbw_a] 250e6 1e-4] [near [dict get $p z_a] 100e6 1e-4] \
         [near [dict get $p p2_b] 200e6 1e-4] [near [dict get $p z_b] 60e6 1e-4] \
         [near [dict get $p rf_a] 10e3 1e-6] [near [dict get $p cf_a] 0.3e-12 1e-3] \
+        [near [dict get $p rf_c] 1e6 1e-3] [near [dict get $p cf_c] 0.185e-12 1e-3] \
+        [near [dict get $p ron_c] 740 1e-6] [near [dict get $p cstr] 0.75e-12 1e-3] \
         [near [dict get $p cin] 0.67e-12 1e-3] [near [dict get $p idd] 1.75e-3 1e-9] \
         [near [dict get $p itail] [expr {250e6 * 0.975e-12}] 1e-3] \
-        [near [dict get $p cc_b] [expr {0.975e-12 / 2}] 1e-3] \
+        [near [dict get $p cc_b] [expr {0.975e-12 / 2}] 1e-3] [near [dict get $p lsb] 9.8e-9 1e-9] \
         [format %.3f [dict get $p vout_low]] [format %.3f [dict get $p vout_high]]
-} -result {1 1 1 1 1 1 1 1 1 1 0.050 1.200}
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0.050 1.200}
+
+test blocks-without-dac {without a DAC run the step is not fitted} -body {
+    set folder [fresh blocks_no_dac]
+    model_cases::blocks $folder
+    dict exists [dict get [fit::blocks $folder $folder $folder 1.5e-12 10e6] parameters] lsb
+} -result 0
 
 test blocks-missing {a block output that is missing fails} -body {
     set folder [fresh missing]

@@ -9,6 +9,8 @@ namespace eval model_cases {
     variable amplifier_b {a0 600.0 gbw 500e6 p2 200e6 z 60e6}
     variable branch_a {ron 75.0 rf 10e3 cf 0.3e-12 shunt 70e-15}
     variable branch_b {ron 750.0 rf 100e3 cf 0.12e-12 shunt 66e-15}
+    variable branch_c {ron 740.0 rf 1e6 cf 0.185e-12 cstr 0.75e-12}
+    variable dac {zero 0.2e-9 full 617.6e-9}
     variable cin_amp 0.6e-12
     variable rest {vcm 0.31 out 0.3105 supply 1.75}
     variable noise {white 12e-9 flicker 2e-10}
@@ -52,6 +54,7 @@ proc model_cases::feedback {folder} {
     variable pi
     variable branch_a
     variable branch_b
+    variable branch_c
     set through {}
     set input {}
     foreach f [frequencies 1e4 1e9 20] {
@@ -67,10 +70,16 @@ proc model_cases::feedback {folder} {
             lappend mids [expr {[lindex $y 0] * $ron}] [expr {[lindex $y 1] * $ron}]
             lappend row_in [lindex $y 0] [expr {[lindex $y 1] + $w * $shunt}]
         }
+        dict with branch_c {
+            set y [fit::string_admittance $f $ron $cf $rf $cstr]
+        }
+        lappend row {*}$y
+        lappend mids [expr {[lindex $y 0] * [dict get $branch_c ron]}] [expr {[lindex $y 1] * [dict get $branch_c ron]}]
         lappend through [concat $row $mids]
         lappend input $row_in
     }
-    write [file join $folder fbnet_through.txt] " frequency y_a y_a y_b y_b mid_a mid_a mid_b mid_b" $through
+    write [file join $folder fbnet_through.txt] \
+        " frequency y_a y_a y_b y_b y_c y_c mid_a mid_a mid_b mid_b mid_c mid_c" $through
     write [file join $folder fbnet_input.txt] " frequency y_a y_a y_b y_b" $input
 }
 
@@ -101,6 +110,7 @@ proc model_cases::blocks {folder} {
     variable noise
     variable slew_a
     variable slew_b
+    variable dac
     amplifier [file join $folder amp_ol_a.txt] $amplifier_a
     amplifier [file join $folder amp_ol_b.txt] $amplifier_b
     set channel [open [file join $folder amp_rest.txt] w]
@@ -117,4 +127,7 @@ proc model_cases::blocks {folder} {
     puts $channel "fall 20.2e-9 rise 220.2e-9 end 420e-9"
     close $channel
     feedback $folder
+    set channel [open [file join $folder dac_levels.txt] w]
+    puts $channel $dac
+    close $channel
 }
