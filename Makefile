@@ -133,9 +133,10 @@ $(MODEL_DIR)/tia_amp.osdi: model/tia_amp.va
 	@test -s $@ || { echo "error: openvaf wrote no $@" >&2; exit 1; }
 
 # Range control bench. Icarus can't read the kit's cell file as installed, so
-# the four cells that tia_rangectl uses are cut out of it into build/logic.
+# the cells that tia_ctl uses are cut out of it into build/logic.
 KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v
-LOGIC_CELLS := sg13g2_inv_1 sg13g2_inv_2 sg13g2_inv_8 sg13g2_nand2_1
+LOGIC_CELLS := sg13g2_inv_1 sg13g2_inv_2 sg13g2_inv_4 sg13g2_inv_8 sg13g2_nand2_1 sg13g2_nand4_1 \
+  sg13g2_nor2_1 sg13g2_nor3_1
 
 .PHONY: logic
 logic: build/logic/kit_cells.v $(MODEL_DIR)/tia_amp.osdi
@@ -145,6 +146,32 @@ logic: build/logic/kit_cells.v $(MODEL_DIR)/tia_amp.osdi
 build/logic/kit_cells.v: $(KIT_VERILOG)
 	@mkdir -p $(dir $@)
 	awk -v list="$(LOGIC_CELLS)" -f scripts/cut_cells.awk $< > $@.tmp || { rm -f $@.tmp; exit 1; }
+	@mv $@.tmp $@
+
+# Gate netlist of tia_ctl for the analog benches, typed out from Yosys's synthesis
+# of the RTL. make ctl-netlist rewrites spice/tia_ctl.spice, and make ctl-check
+# fails when the committed netlist differs from the RTL.
+KIT_LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+KIT_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+CTL_DIR := build/ctl
+CTL_SYNTH := read_liberty -lib $(KIT_LIBERTY); read_slang rtl/tia_ctl.sv; hierarchy -check -top tia_ctl; \
+  check -assert; synth -top tia_ctl -flatten; opt_clean -purge; write_verilog -noattr $(CTL_DIR)/tia_ctl_synth.v
+
+.PHONY: ctl-netlist ctl-check
+ctl-netlist: $(CTL_DIR)/tia_ctl.spice
+	cp $< spice/tia_ctl.spice
+
+ctl-check: $(CTL_DIR)/tia_ctl.spice
+	@diff -u spice/tia_ctl.spice $< \
+	  || { echo "error: spice/tia_ctl.spice differs from rtl/tia_ctl.sv; run make ctl-netlist" >&2; exit 1; }
+	@echo "ctl-check: spice/tia_ctl.spice matches rtl/tia_ctl.sv"
+
+$(CTL_DIR)/tia_ctl.spice: rtl/tia_ctl.sv scripts/ctl_spice.tcl $(KIT_LIBERTY) $(KIT_SPICE)
+	@command -v yosys >/dev/null || { echo "error: yosys is not installed" >&2; exit 1; }
+	@mkdir -p $(CTL_DIR)
+	yosys -q -l $(CTL_DIR)/yosys.log -p '$(CTL_SYNTH)' \
+	  || { echo "error: yosys failed on rtl/tia_ctl.sv, see $(CTL_DIR)/yosys.log" >&2; exit 1; }
+	$(TCLSH) scripts/ctl_spice.tcl $(CTL_DIR)/tia_ctl_synth.v $(KIT_SPICE) $@.tmp || { rm -f $@.tmp; exit 1; }
 	@mv $@.tmp $@
 
 # Range control through the stock OpenROAD flow (FLOW_HOME), then our own
