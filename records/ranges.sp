@@ -19,6 +19,11 @@ vsel_a sel_a 0 dc {vdd} pwl(0 {vdd} 10.5525u {vdd} 10.5535u 0 15.3505u 0 15.3515
 vsel_b sel_b 0 dc 0 pwl(0 0 10.5505u 0 10.5515u {vdd} 15.3525u {vdd} 15.3535u 0
 + 17.1505u 0 17.1515u {vdd} 19.1525u {vdd} 19.1535u 0)
 
+* range C off, the IP running, the DAC at zero
+vsel_c sel_c 0 0
+vpd pd 0 0
+vdark dark 0 0
+
 * photocurrent as in the tran bench, 10 uA per volt of stim
 vstim stim 0 dc 0 pwl(0 0 8.15u 0 8.151u 4 8.55u 4 8.551u 0 8.95u 0 8.951u 4 9.35u 4
 + 9.351u 0 9.75u 0 9.751u 2 10.15u 2 10.151u 0 12.15u 0 12.151u 0.4
@@ -31,7 +36,7 @@ gph IIN 0 stim 0 10u
 vtrack track 0 dc {vdd} pulse(0 {vdd} 0 1n 1n 99n 200n)
 vreset reset 0 pwl(0 0 9.12u 0 9.121u {vdd} 9.18u {vdd} 9.181u 0)
 
-nx VDD 0 IIN OUT sel_a sel_b tiamod
+nx VDD 0 IIN OUT sel_a sel_b sel_c pd dark dark dark dark dark dark tiamod
 xpd IIN 0 photodiode
 xadc VDDA 0 OUT track reset adc_load
 

@@ -12,8 +12,11 @@ vsup VDD 0 {vdd}
 vsup_adc VDDA 0 {vdd}
 vsel_a sel_a 0 {vdd}
 vsel_b sel_b 0 0
+vsel_c sel_c 0 0
+vpd pd 0 0
+vdark dark 0 0
 
-nx VDD 0 IIN OUT sel_a sel_b tiamod
+nx VDD 0 IIN OUT sel_a sel_b sel_c pd dark dark dark dark dark dark tiamod
 xpd IIN 0 photodiode
 xadc VDDA 0 OUT track reset adc_load
 

@@ -164,7 +164,19 @@ measure::main {
     lassign [bench::run amp_slew [file join $benches model amp_slew.sp]] slew_folder -
     lassign [bench::run fbnet [file join $benches model fbnet_ac.sp]] fbnet_folder -
 
-    set fitted [fit::blocks $amp_folder $slew_folder $fbnet_folder $photodiode_c $photodiode_r]
+    # The DAC's step is fitted only where the netlist holds tia_dac; otherwise
+    # the model keeps its default step, and dac_fitted says so.
+    set channel [open $env(SIGNOFF_NETLIST)]
+    set netlist [read $channel]
+    close $channel
+    set dac_folder ""
+    if {[regexp -nocase -line {^\s*\.subckt\s+tia_dac\s} $netlist]} {
+        lassign [bench::run dac [file join $benches model dac_dc.sp]] dac_folder -
+    } else {
+        puts "note: no tia_dac in $env(SIGNOFF_NETLIST), so the DAC step is the model's default"
+    }
+
+    set fitted [fit::blocks $amp_folder $slew_folder $fbnet_folder $photodiode_c $photodiode_r $dac_folder]
     set parameters [dict get $fitted parameters]
 
     set card [file join $here tia_amp.params.spice]
@@ -174,6 +186,7 @@ measure::main {
     lassign [bench::run model_ac [file join $benches ac.sp] $card] - text
     set bw_a_model [bench::printed $text bw_a_mhz "the model's ac"]
     set bw_b_model [bench::printed $text bw_b_mhz "the model's ac"]
+    set bw_c_model [bench::printed $text bw_c_mhz "the model's ac"]
     lassign [bench::run model_loop [file join $benches model model_loop.sp] $card] loop_folder -
     set margins {}
     foreach input {zero full} {
@@ -187,6 +200,7 @@ measure::main {
     lassign [bench::run ac [file join $benches ac.sp]] - text
     set bw_a [bench::printed $text bw_a_mhz "the transistors' ac"]
     set bw_b [bench::printed $text bw_b_mhz "the transistors' ac"]
+    set bw_c [bench::printed $text bw_c_mhz "the transistors' ac"]
     lassign [bench::run stb [file join $benches stb.sp]] stb_folder -
     set pm_a [bench::post loop_post.tcl $stb_folder pm_a_deg pm_a=a_zero,a_full]
     lassign [bench::run settle [file join $benches settle.sp]] settle_folder -
@@ -199,6 +213,9 @@ measure::main {
     measure::figure bw_b_err_pct [apply $error $bw_b_model $bw_b]
     measure::figure bw_b_model_mhz $bw_b_model
     measure::figure bw_b_mhz $bw_b
+    measure::figure bw_c_err_pct [apply $error $bw_c_model $bw_c]
+    measure::figure bw_c_model_mhz $bw_c_model
+    measure::figure bw_c_mhz $bw_c
     measure::figure pm_a_err_deg [expr {abs($pm_a_model - $pm_a)}]
     measure::figure pm_a_model_deg $pm_a_model
     measure::figure pm_a_deg $pm_a
@@ -217,4 +234,9 @@ measure::main {
         measure::figure fit_rms_${range}_deg [dict get $amplifier rms_deg]
         measure::figure slew_${range}_v_per_us [expr {[dict get $fitted slew_$range] / 1e6}]
     }
+    set string [dict get $fitted fit_c]
+    measure::figure fit_cf_c_eff_pf [expr {[dict get $string cf_eff] * 1e12}]
+    measure::figure fit_rms_c_db [dict get $string rms_db]
+    measure::figure fit_rms_c_deg [dict get $string rms_deg]
+    measure::figure dac_fitted [expr {$dac_folder ne ""}]
 }

@@ -518,16 +518,17 @@ proc fit::closed_loop_weights {frequencies loop_re loop_im rf cf} {
 }
 
 # DAC step from the DC run of tia_dac: the output current at code zero and
-# at full code 63. Returns a dict: lsb leak (A).
+# at full code 63, and the output's capacitance. Returns a dict: lsb leak (A)
+# cout (F).
 proc fit::dac {folder} {
-    set levels [measure::read_levels [file join $folder dac_levels.txt] {zero full}]
+    set levels [measure::read_levels [file join $folder dac_levels.txt] {zero full cout}]
     set zero [dict get $levels zero]
     set full [dict get $levels full]
     set lsb [expr {($full - $zero) / 63.0}]
     if {$lsb <= 0} {
         error "fit: the DAC gives [format %.4g $full] A at full code against [format %.4g $zero] A at zero"
     }
-    dict create lsb $lsb leak $zero
+    dict create lsb $lsb leak $zero cout [dict get $levels cout]
 }
 
 proc fit::table {folder file} {
@@ -613,8 +614,11 @@ proc fit::blocks {amp_folder slew_folder fbnet_folder photodiode_c photodiode_r 
     dict set parameters en_white [dict get $noise white]
     dict set parameters en_flicker [dict get $noise flicker]
 
+    # DAC step, and its output's capacitance on the summing node
     if {$dac_folder ne ""} {
-        dict set parameters lsb [dict get [fit::dac $dac_folder] lsb]
+        set dac [fit::dac $dac_folder]
+        dict set parameters lsb [dict get $dac lsb]
+        dict set parameters cin [expr {[dict get $parameters cin] + [dict get $dac cout]}]
     }
 
     dict create parameters $parameters fit_a $fit_a fit_b $fit_b fit_c $fit_c slew_a $slew_a slew_b $slew_b

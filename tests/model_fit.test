@@ -116,7 +116,7 @@ test feedback-string-swapped {a branch whose gate share is the resistor's fails}
 test dac-known {a full code of 617.6 nA over 0.2 nA at zero is a step of 9.8 nA} -body {
     set folder [fresh dac]
     set channel [open [file join $folder dac_levels.txt] w]
-    puts $channel "zero 0.2e-9 full 617.6e-9"
+    puts $channel "zero 0.2e-9 full 617.6e-9 cout 30e-15"
     close $channel
     set result [fit::dac $folder]
     list [format %.2f [expr {[dict get $result lsb] * 1e9}]] [format %.2f [expr {[dict get $result leak] * 1e9}]]
@@ -125,7 +125,7 @@ test dac-known {a full code of 617.6 nA over 0.2 nA at zero is a step of 9.8 nA}
 test dac-reversed {full code below code zero fails} -body {
     set folder [fresh dac_reversed]
     set channel [open [file join $folder dac_levels.txt] w]
-    puts $channel "zero 617.6e-9 full 0.2e-9"
+    puts $channel "zero 617.6e-9 full 0.2e-9 cout 30e-15"
     close $channel
     fit::dac $folder
 } -returnCodes error -match glob -result "*at full code against*"
@@ -169,7 +169,7 @@ test blocks-known {every parameter from a known set of block outputs} -body {
         [near [dict get $p rf_a] 10e3 1e-6] [near [dict get $p cf_a] 0.3e-12 1e-3] \
         [near [dict get $p rf_c] 1e6 1e-3] [near [dict get $p cf_c] 0.185e-12 1e-3] \
         [near [dict get $p ron_c] 740 1e-6] [near [dict get $p cstr] 0.75e-12 1e-3] \
-        [near [dict get $p cin] 0.67e-12 1e-3] [near [dict get $p idd] 1.75e-3 1e-9] \
+        [near [dict get $p cin] 0.70e-12 1e-3] [near [dict get $p idd] 1.75e-3 1e-9] \
         [near [dict get $p itail] [expr {250e6 * 0.975e-12}] 1e-3] \
         [near [dict get $p cc_b] [expr {0.975e-12 / 2}] 1e-3] [near [dict get $p lsb] 9.8e-9 1e-9] \
         [format %.3f [dict get $p vout_low]] [format %.3f [dict get $p vout_high]]
@@ -178,8 +178,9 @@ test blocks-known {every parameter from a known set of block outputs} -body {
 test blocks-without-dac {without a DAC run the step is not fitted} -body {
     set folder [fresh blocks_no_dac]
     model_cases::blocks $folder
-    dict exists [dict get [fit::blocks $folder $folder $folder 1.5e-12 10e6] parameters] lsb
-} -result 0
+    set p [dict get [fit::blocks $folder $folder $folder 1.5e-12 10e6] parameters]
+    list [dict exists $p lsb] [near [dict get $p cin] 0.67e-12 1e-3]
+} -result {0 1}
 
 test blocks-missing {a block output that is missing fails} -body {
     set folder [fresh missing]

@@ -8,12 +8,16 @@ vsel_a sel_a 0 {vdd}
 vsel_a_n sel_a_n 0 0
 vsel_b sel_b 0 0
 vsel_b_n sel_b_n 0 {vdd}
+vsel_c sel_c 0 0
+vsel_c_n sel_c_n 0 {vdd}
+vpd pd 0 0
+vpd_n pd_n 0 {vdd}
 vtrack track 0 {vdd}
 vreset reset 0 0
 
 * bias and VCM from their own blocks
-xbias VDD 0 vbp vref tia_bias
-xvcm VDD 0 vbp vref vcm vcm tia_vcmbuf
+xbias VDD 0 vbp vref pd pd_n tia_bias
+xvcm VDD 0 vbp vref vcm vcm pd byp tia_vcmbuf
 
 * The servo holds out at inn for DC, so the amplifier rests at VCM as in the TIA, and
 * vdrive drives the inverting input alone above a few hertz.
@@ -24,7 +28,7 @@ vdrive inn hold dc 0 ac 1
 
 * load: the feedback network into a summing node with the photodiode, the amplifier's
 * own input capacitance (set from the first sweep) and the ADC
-xfb VDD 0 nsum out sel_a sel_a_n sel_b sel_b_n tia_fbnet
+xfb VDD 0 nsum out sel_a sel_a_n sel_b sel_b_n sel_c sel_c_n tia_fbnet
 xpd nsum 0 photodiode
 csum nsum 0 1e-18
 xcw_out out 0 cparasitic C=20f

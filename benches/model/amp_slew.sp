@@ -8,18 +8,22 @@ vsel_a sel_a 0 {vdd}
 vsel_a_n sel_a_n 0 0
 vsel_b sel_b 0 0
 vsel_b_n sel_b_n 0 {vdd}
+vsel_c sel_c 0 0
+vsel_c_n sel_c_n 0 {vdd}
+vpd pd 0 0
+vpd_n pd_n 0 {vdd}
 vtrack track 0 {vdd}
 vreset reset 0 0
 
-xbias VDD 0 vbp vref tia_bias
-xvcm VDD 0 vbp vref vcm vcm tia_vcmbuf
+xbias VDD 0 vbp vref pd pd_n tia_bias
+xvcm VDD 0 vbp vref vcm vcm pd byp tia_vcmbuf
 
 * Open loop: 0.2 V on the inverting input above VCM drives the output down to its
 * bottom, 0.2 V below drives it up to its top, whatever the offset.
 xamp VDD 0 vbp vcm inn out sel_a sel_a_n tia_opamp
 vdrive inn vcm dc -0.2 pwl(0 -0.2 20n -0.2 20.2n 0.2 220n 0.2 220.2n -0.2 420n -0.2)
 
-xfb VDD 0 nsum out sel_a sel_a_n sel_b sel_b_n tia_fbnet
+xfb VDD 0 nsum out sel_a sel_a_n sel_b sel_b_n sel_c sel_c_n tia_fbnet
 xpd nsum 0 photodiode
 xcw_out out 0 cparasitic C=20f
 xadc VDDA 0 out track reset adc_load

@@ -10,7 +10,7 @@ namespace eval model_cases {
     variable branch_a {ron 75.0 rf 10e3 cf 0.3e-12 shunt 70e-15}
     variable branch_b {ron 750.0 rf 100e3 cf 0.12e-12 shunt 66e-15}
     variable branch_c {ron 740.0 rf 1e6 cf 0.185e-12 cstr 0.75e-12}
-    variable dac {zero 0.2e-9 full 617.6e-9}
+    variable dac {zero 0.2e-9 full 617.6e-9 cout 30e-15}
     variable cin_amp 0.6e-12
     variable rest {vcm 0.31 out 0.3105 supply 1.75}
     variable noise {white 12e-9 flicker 2e-10}
