@@ -6,13 +6,14 @@ anklet-tia buf_stb: loop gain of the VCM follower with the whole IP as its load
 
 vsup VDD 0 {vdd}
 vsup_adc VDDA 0 {vdd}
-vrange rng 0 0
-rrange rng RANGE 1k
+.include lib/pins.spice
+ven en_drive 0 {vdd}
+ren en_drive EN 1k
 vtrack track 0 {vdd}
 vreset reset 0 0
 
 * loop opened between the follower output and its inverting input
-xdut VDD 0 IIN OUT OUT vcm vcmfb RANGE tia_core
+xdut VDD 0 IIN OUT OUT vcm vcmfb RANGE1 RANGE0 DARK5 DARK4 DARK3 DARK2 DARK1 DARK0 EN tia_core
 vinj vcmfb vcm dc 0 ac 0
 iinj 0 vcm dc 0 ac 0
 xpd IIN 0 photodiode

@@ -1,4 +1,4 @@
-anklet-tia dc: transimpedance of each range, ratio, output offset and VCM
+anklet-tia dc: transimpedance of each range, ratios, output offset and VCM
 .include ../spice/tia_top.spice
 .include lib/photodiode.spice
 .include lib/adc_load.spice
@@ -12,12 +12,13 @@ anklet-tia dc: transimpedance of each range, ratio, output offset and VCM
 
 vsup VDD 0 {vdd}
 vsup_adc VDDA 0 {vdd}
-vrange rng 0 0
-rrange rng RANGE 1k
+.include lib/pins.spice
+ven en_drive 0 {vdd}
+ren en_drive EN 1k
 vtrack track 0 {vdd}
 vreset reset 0 0
 
-xdut VDD 0 IIN OUT RANGE tia_top
+xdut VDD 0 IIN OUT RANGE1 RANGE0 DARK5 DARK4 DARK3 DARK2 DARK1 DARK0 EN tia_top
 xpd IIN 0 photodiode
 iph IIN 0 dc 0
 xadc VDDA 0 OUT track reset adc_load
@@ -26,7 +27,7 @@ xadc VDDA 0 OUT track reset adc_load
 save v(OUT) v(xdut.vcm) v(VDD) i(vsup)
 op
 let op_supply_ma = -i(vsup)*1e3
-if op_supply_ma < 0.2
+if op_supply_ma lt 0.2
   echo "error: the operating point draws $&op_supply_ma mA, so the bias is off"
   quit 1
 end
@@ -36,7 +37,7 @@ let vcm_v = v(xdut.vcm)
 set vcm_v = "$&vcm_v"
 
 * range A, zero to full scale
-alter vrange dc = 0
+alter vrange0 dc = 0
 dc iph 0 40u 20u
 let za = (v(OUT)[2] - v(OUT)[0])/40u
 let za_half = (v(OUT)[1] - v(OUT)[0])/20u
@@ -46,7 +47,7 @@ set za_half = "$&za_half"
 set offset_a = "$&offset_a"
 
 * range B, zero to full scale
-alter vrange dc = $vsupply
+alter vrange0 dc = $vsupply
 dc iph 0 4u 2u
 let zb = (v(OUT)[2] - v(OUT)[0])/4u
 let zb_half = (v(OUT)[1] - v(OUT)[0])/2u
@@ -55,21 +56,36 @@ set zb = "$&zb"
 set zb_half = "$&zb_half"
 set offset_b = "$&offset_b"
 
+* range C, zero to full scale
+alter vrange0 dc = 0
+alter vrange1 dc = $vsupply
+dc iph 0 0.4u 0.2u
+let zc = (v(OUT)[2] - v(OUT)[0])/0.4u
+let zc_half = (v(OUT)[1] - v(OUT)[0])/0.2u
+let offset_c = v(OUT)[0] - v(xdut.vcm)[0]
+set zc = "$&zc"
+set zc_half = "$&zc_half"
+set offset_c = "$&offset_c"
+
 let za_kohm = $za/1e3
 let zb_kohm = $zb/1e3
 let za_half_kohm = $za_half/1e3
 let zb_half_kohm = $zb_half/1e3
+let zc_kohm = $zc/1e3
+let zc_half_kohm = $zc_half/1e3
 let ratio = zb_kohm/za_kohm
+let ratio_cb = zc_kohm/zb_kohm
 let offset_a_mv = $offset_a*1e3
 let offset_b_mv = $offset_b*1e3
+let offset_c_mv = $offset_c*1e3
 let offset_mv = offset_a_mv
-if abs(offset_b_mv) > abs(offset_a_mv)
+if abs(offset_b_mv) gt abs(offset_a_mv)
   let offset_mv = offset_b_mv
 end
 let vcm_v = $vcm_v
-print za_kohm zb_kohm ratio
-print za_half_kohm zb_half_kohm
-print offset_a_mv offset_b_mv offset_mv
+print za_kohm zb_kohm zc_kohm ratio ratio_cb
+print za_half_kohm zb_half_kohm zc_half_kohm
+print offset_a_mv offset_b_mv offset_mv offset_c_mv
 print vcm_v
 .endc
 .end

@@ -1,4 +1,4 @@
-anklet-tia noise: input-referred current noise of range B
+anklet-tia noise: input-referred current noise of ranges B and C
 .include ../spice/tia_top.spice
 .include lib/photodiode.spice
 .include lib/adc_load.spice
@@ -6,35 +6,68 @@ anklet-tia noise: input-referred current noise of range B
 
 vsup VDD 0 {vdd}
 vsup_adc VDDA 0 {vdd}
-vrange rng 0 {vdd}
-rrange rng RANGE 1k
+ven en_drive 0 {vdd}
+ren en_drive EN 1k
+.include lib/pins.spice
 vtrack track 0 {vdd}
 vreset reset 0 0
 
-xdut VDD 0 IIN OUT RANGE tia_top
+xdut VDD 0 IIN OUT RANGE1 RANGE0 DARK5 DARK4 DARK3 DARK2 DARK1 DARK0 EN tia_top
 xpd IIN 0 photodiode
 iph IIN 0 dc 0 ac 1
 xadc VDDA 0 OUT track reset adc_load
 
 .control
 op
+let vsupply = v(VDD)
+set vsupply = "$&vsupply"
+
+* range B, two points, 100 kHz and 1 MHz, read by index
+alter vrange0 dc = $vsupply
+op
 let op_supply_ma = -i(vsup)*1e3
-if op_supply_ma < 0.2
+if op_supply_ma lt 0.2
   echo "error: the operating point draws $&op_supply_ma mA, so the bias is off"
   quit 1
 end
-* two points, 100 kHz and 1 MHz, read by index
 noise v(OUT) iph lin 2 100k 1meg
-setplot noise1
-let f_low = real(frequency[0])
+setplot previous
 let f_high = real(frequency[1])
-if abs(f_high - 1meg) > 1
+if abs(f_high - 1meg) gt 1
   echo "error: noise point at $&f_high Hz, not 1 MHz"
   quit 1
 end
 let in_b_pa = inoise_spectrum[1]*1e12
 let in_b_100k_pa = inoise_spectrum[0]*1e12
 let out_b_nv = onoise_spectrum[1]*1e9
+set in_b_pa = "$&in_b_pa"
+set in_b_100k_pa = "$&in_b_100k_pa"
+set out_b_nv = "$&out_b_nv"
+
+* range C with the DAC at zero, the same two points
+alter vrange0 dc = 0
+alter vrange1 dc = $vsupply
+op
+let op_supply_ma = -i(vsup)*1e3
+if op_supply_ma lt 0.2
+  echo "error: the operating point in range C draws $&op_supply_ma mA, so the bias is off"
+  quit 1
+end
+noise v(OUT) iph lin 2 100k 1meg
+setplot previous
+let f_low = real(frequency[0])
+if abs(f_low - 100k) gt 1
+  echo "error: noise point at $&f_low Hz, not 100 kHz"
+  quit 1
+end
+let in_c_pa = inoise_spectrum[0]*1e12
+let in_c_1m_pa = inoise_spectrum[1]*1e12
+let out_c_uv = onoise_spectrum[0]*1e6
+
+let in_b_pa = $in_b_pa
+let in_b_100k_pa = $in_b_100k_pa
+let out_b_nv = $out_b_nv
 print in_b_pa in_b_100k_pa out_b_nv
+print in_c_pa in_c_1m_pa out_c_uv
 .endc
 .end

@@ -5,12 +5,14 @@ anklet-tia power: supply power at rest after a supply ramp
 
 vsup VDD 0 pwl(0 0 1u {vdd})
 vsup_adc VDDA 0 {vdd}
-vrange rng 0 0
-rrange rng RANGE 1k
+.include lib/pins.spice
+* EN is tied high, so it ramps with the supply
+ven en_drive 0 dc {vdd} pwl(0 0 1u {vdd})
+ren en_drive EN 1k
 vtrack track 0 {vdd}
 vreset reset 0 0
 
-xdut VDD 0 IIN OUT RANGE tia_top
+xdut VDD 0 IIN OUT RANGE1 RANGE0 DARK5 DARK4 DARK3 DARK2 DARK1 DARK0 EN tia_top
 xpd IIN 0 photodiode
 iph IIN 0 dc 0
 xadc VDDA 0 OUT track reset adc_load

@@ -6,12 +6,14 @@ anklet-tia startup: output at rest after supply ramps from zero, 1 us to 300 us
 
 vsup VDD 0 dc {vdd} pwl(0 0 1u {vdd})
 vsup_adc VDDA 0 {vdd}
-vrange rng 0 0
-rrange rng RANGE 1k
+.include lib/pins.spice
+* EN is tied high, so it ramps with the supply
+ven en_drive 0 dc {vdd} pwl(0 0 1u {vdd})
+ren en_drive EN 1k
 vtrack track 0 {vdd}
 vreset reset 0 0
 
-xdut VDD 0 IIN OUT RANGE tia_top
+xdut VDD 0 IIN OUT RANGE1 RANGE0 DARK5 DARK4 DARK3 DARK2 DARK1 DARK0 EN tia_top
 xpd IIN 0 photodiode
 iph IIN 0 dc 0
 xadc VDDA 0 OUT track reset adc_load
@@ -40,6 +42,7 @@ foreach ramp 1 10 30 50 100 300
   set t90 = "$&t90"
   set stop = "$&stop"
   alter @vsup[pwl] = [ 0 0 $ramp_s $vsupply ]
+  alter @ven[pwl] = [ 0 0 $ramp_s $vsupply ]
   tran 10n $stop 0 20n uic
   wrdata startup_{$ramp}us.txt v(OUT)
   echo "t90_{$ramp}us $t90" >> startup_levels.txt

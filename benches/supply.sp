@@ -6,12 +6,13 @@ anklet-tia supply: the output's sensitivity to VDD in both ranges, at DC and fro
 
 vsup VDD 0 dc {vdd} ac 1
 vsup_adc VDDA 0 {vdd}
-vrange rng 0 0
-rrange rng RANGE 1k
+.include lib/pins.spice
+ven en_drive 0 {vdd}
+ren en_drive EN 1k
 vtrack track 0 {vdd}
 vreset reset 0 0
 
-xdut VDD 0 IIN OUT RANGE tia_top
+xdut VDD 0 IIN OUT RANGE1 RANGE0 DARK5 DARK4 DARK3 DARK2 DARK1 DARK0 EN tia_top
 xpd IIN 0 photodiode
 iph IIN 0 dc 0
 xadc VDDA 0 OUT track reset adc_load
@@ -34,7 +35,7 @@ foreach case 0 1
   let in_range_b = $case eq 1
   if in_range_b
     set range = b
-    alter vrange dc = $vsupply
+    alter vrange0 dc = $vsupply
   else
     set range = a
   end

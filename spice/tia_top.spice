@@ -1,16 +1,23 @@
 * anklet-tia top level, written by hand
 
-.include tia_rangectl.spice
+.include tia_ctl.spice
 
 * tia_core wires the blocks and brings out both loops, so the stability
 * benches can open them: FBOUT is tia_fbnet's output terminal (the amplifier
 * drives OUT) and VCMFB is the follower's inverting input. tia_top closes both.
-.subckt tia_core VDD VSS IIN OUT FBOUT VCM VCMFB RANGE
-xbias VDD VSS vbp vref tia_bias
-xvcm VDD VSS vbp vref VCM VCMFB tia_vcmbuf
+.subckt tia_core VDD VSS IIN OUT FBOUT VCM VCMFB RANGE1 RANGE0 DARK5 DARK4 DARK3 DARK2 DARK1 DARK0 EN
+xbias VDD VSS vbp vref pd pd_n tia_bias
+xvcm VDD VSS vbp vref VCM VCMFB pd byp tia_vcmbuf
 xamp VDD VSS vbp VCM IIN OUT sel_a sel_a_n tia_opamp
-xfb VDD VSS IIN FBOUT sel_a sel_a_n sel_b sel_b_n tia_fbnet
-xctl VDD VSS RANGE sel_a sel_a_n sel_b sel_b_n tia_rangectl
+xfb VDD VSS IIN FBOUT sel_a sel_a_n sel_b sel_b_n sel_c sel_c_n tia_fbnet
+xctl VDD VSS RANGE1 RANGE0 DARK5 DARK4 DARK3 DARK2 DARK1 DARK0 EN sel_a sel_a_n sel_b sel_b_n sel_c sel_c_n
++ d5 d4 d3 d2 d1 d0 d5_n d4_n d3_n d2_n d1_n d0_n pd pd_n tia_ctl
+
+* Power-down switches. IIN's carries a lit photodiode's 40 uA to VSS with
+* under 25 mV at slow_cold, so the diode never forward-biases; its length
+* keeps the leakage into IIN low while it is off, where range C would read it.
+XMPI IIN pd VSS VSS sg13_lv_nmos w=10u l=1u ng=2 m=1
+XMPO OUT pd VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 
 * Starting point of the operating point, near its value at 1.2 V and 27 C.
 * The bias core has a zero-current state, and with the extracted amplifier
@@ -32,9 +39,14 @@ xcw_sel_a sel_a VSS cparasitic C=10f
 xcw_sel_a_n sel_a_n VSS cparasitic C=10f
 xcw_sel_b sel_b VSS cparasitic C=10f
 xcw_sel_b_n sel_b_n VSS cparasitic C=10f
+xcw_sel_c sel_c VSS cparasitic C=10f
+xcw_sel_c_n sel_c_n VSS cparasitic C=10f
+xcw_pd pd VSS cparasitic C=20f
+xcw_pd_n pd_n VSS cparasitic C=15f
+xcw_byp byp VSS cparasitic C=10f
 xcw_out OUT VSS cparasitic C=20f
 .ends
 
-.subckt tia_top VDD VSS IIN OUT RANGE
-xcore VDD VSS IIN OUT OUT vcm vcm RANGE tia_core
+.subckt tia_top VDD VSS IIN OUT RANGE1 RANGE0 DARK5 DARK4 DARK3 DARK2 DARK1 DARK0 EN
+xcore VDD VSS IIN OUT OUT vcm vcm RANGE1 RANGE0 DARK5 DARK4 DARK3 DARK2 DARK1 DARK0 EN tia_core
 .ends

@@ -153,6 +153,73 @@ test settle-missing-levels {a run folder without its levels fails} -body {
     lindex [post settle_post.tcl $folder] 0
 } -result 1
 
+test settle-range-c {range c reads its own files and prints ts_c_ns} -body {
+    set folder [fresh settle_c]
+    cases::settle_run $folder 10e-9 5e-9
+    file rename [file join $folder settle.txt] [file join $folder settle_c.txt]
+    file rename [file join $folder settle_levels.txt] [file join $folder settle_c_levels.txt]
+    lassign [post settle_post.tcl $folder c] code output
+    list $code [expr {abs([figure $output ts_c_ns] - 46.05) < 0.3}] \
+        [expr {abs([figure $output ts_c_fall_ns] - 23.03) < 0.3}]
+} -result {0 1 1}
+
+test settle-range-c-missing {asking for range c without its files fails} -body {
+    set folder [fresh settle_c_missing]
+    cases::settle_run $folder 10e-9 5e-9
+    lassign [post settle_post.tcl $folder a c] code output
+    list $code [string match "*settle_c_levels.txt*" $output]
+} -result {1 1}
+
+test settle-range-garbled {a range that is not one letter fails} -body {
+    set folder [fresh settle_bad_range]
+    cases::settle_run $folder 10e-9 5e-9
+    lindex [post settle_post.tcl $folder ac] 0
+} -result 1
+
+# wake from power-down
+
+test pd-wake-known {sampled wake of a first-order return, kicks between samples ignored} -body {
+    set folder [fresh pd_wake]
+    cases::pd_run $folder 1e-6
+    lassign [post pd_post.tcl $folder] code output
+    # 0.3 exp(-x/tau) reaches 5 mV at tau ln(60) = 4.094 us; the next track end is 4.1 us
+    list $code [expr {abs([figure $output wake_us] - 4.1) < 1e-3}] [figure $output wake_samples]
+} -result {0 1 100}
+
+test pd-wake-slower {a three times slower return takes three times longer} -body {
+    set folder [fresh pd_wake_slow]
+    cases::pd_run $folder 3e-6
+    lassign [post pd_post.tcl $folder] code output
+    # 3 us ln(60) = 12.283 us, next track end 12.3 us
+    list $code [expr {abs([figure $output wake_us] - 12.3) < 1e-3}]
+} -result {0 1}
+
+test pd-wake-ends-away {a run that ends 8 mV from rest fails} -body {
+    set folder [fresh pd_wake_away]
+    cases::pd_run $folder 1e-6 8e-3
+    lassign [post pd_post.tcl $folder] code output
+    list $code [string match "*outside*" $output]
+} -result {1 1}
+
+test pd-wake-no-levels {a run folder without its levels fails} -body {
+    set folder [fresh pd_wake_missing]
+    cases::pd_run $folder 1e-6
+    file delete [file join $folder pd_levels.txt]
+    lindex [post pd_post.tcl $folder] 0
+} -result 1
+
+test pd-wake-no-sample-column {a data file without the sampled node fails} -body {
+    set folder [fresh pd_wake_column]
+    cases::pd_run $folder 1e-6
+    set channel [open [file join $folder pd.txt] r]
+    set text [read $channel]
+    close $channel
+    set channel [open [file join $folder pd.txt] w]
+    puts -nonewline $channel [string map {v(xadc.samp) v(other)} $text]
+    close $channel
+    lindex [post pd_post.tcl $folder] 0
+} -result 1
+
 # start-up
 
 # 0.31 exp(-t/tau) falls to 5 mV after tau ln(62), 4.127 tau

@@ -25,6 +25,8 @@ C {devices/iopin.sym} -200 -500 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -200 500 0 0 {name=p2 lab=VSS}
 C {devices/opin.sym} 2200 -500 0 0 {name=p3 lab=vbp}
 C {devices/opin.sym} 2200 -440 0 0 {name=p4 lab=vref}
+C {devices/ipin.sym} -200 -440 0 0 {name=p5 lab=pd}
+C {devices/ipin.sym} -200 -380 0 0 {name=p6 lab=pd_n}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -400 0 0 {name=MP1 l=2u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {multiplier diode, node vbm} 140 -470 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 180 -400 0 0 {name=l1 sig_type=std_logic lab=vbm}
@@ -50,8 +52,8 @@ C {devices/lab_pin.sym} 820 -370 0 0 {name=l14 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 820 -430 0 0 {name=l15 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 820 -400 0 0 {name=l16 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -400 0 0 {name=MSP l=40u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {weak pull-up of st, 0.3 to 0.5 uA} 940 -470 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 980 -400 0 0 {name=l17 sig_type=std_logic lab=VSS}
+T {weak pull-up of st, 0.3 to 0.5 uA, off in power-down} 940 -470 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 980 -400 0 0 {name=l17 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 1020 -370 0 0 {name=l18 sig_type=std_logic lab=st}
 C {devices/lab_pin.sym} 1020 -430 0 0 {name=l19 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1020 -400 0 0 {name=l20 sig_type=std_logic lab=VDD}
@@ -180,3 +182,36 @@ C {sg13g2_pr/cap_cpara.sym} 1900 400 0 0 {name=C3 model=cparasitic C=20f spicepr
 T {vref wire to the follower} 1860 340 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1900 370 0 0 {name=l97 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 1900 430 0 0 {name=l98 sig_type=std_logic lab=VSS}
+T {Power-down: vbm and vbp pulled to VDD and ng to VSS, so no branch conducts, and st held low
+so the start-up injector stays off. The switches carry no current while they are on.} 2400 -1080 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -400 0 0 {name=MPD1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {vbm to VDD} 2440 -430 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2380 -400 0 0 {name=l101 sig_type=std_logic lab=pd_n}
+C {devices/lab_pin.sym} 2420 -430 0 0 {name=l102 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2420 -400 0 0 {name=l103 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2420 -370 0 0 {name=l104 sig_type=std_logic lab=vbm}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -400 0 0 {name=MPD2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {vbp to VDD, every PMOS source in the IP off} 2640 -430 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2580 -400 0 0 {name=l105 sig_type=std_logic lab=pd_n}
+C {devices/lab_pin.sym} 2620 -430 0 0 {name=l106 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2620 -400 0 0 {name=l107 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2620 -370 0 0 {name=l108 sig_type=std_logic lab=vbp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 100 0 0 {name=MND1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {ng to VSS} 2440 70 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2380 100 0 0 {name=l109 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 2420 70 0 0 {name=l110 sig_type=std_logic lab=ng}
+C {devices/lab_pin.sym} 2420 100 0 0 {name=l111 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2420 130 0 0 {name=l112 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 100 0 0 {name=MND2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {st to VSS, start-up held off} 2640 70 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2580 100 0 0 {name=l113 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 2620 70 0 0 {name=l114 sig_type=std_logic lab=st}
+C {devices/lab_pin.sym} 2620 100 0 0 {name=l115 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2620 130 0 0 {name=l116 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2800 100 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
+T {pd and pd_n wires} 2760 40 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2800 70 0 0 {name=l117 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 2800 130 0 0 {name=l118 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2950 100 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 2950 70 0 0 {name=l119 sig_type=std_logic lab=pd_n}
+C {devices/lab_pin.sym} 2950 130 0 0 {name=l120 sig_type=std_logic lab=VSS}

@@ -6,15 +6,15 @@ template="name=x1"
 T {@symname} -60 -100 0 0 0.3 0.3 {}
 T {@name} -60 100 0 0 0.2 0.2 {}
 L 4 -100 -80 100 -80 {}
-L 4 -100 90 100 90 {}
-L 4 -100 -80 -100 90 {}
-L 4 100 -80 100 90 {}
+L 4 -100 130 100 130 {}
+L 4 -100 -80 -100 130 {}
+L 4 100 -80 100 130 {}
 B 5 -2.5 -102.5 2.5 -97.5 {name=VDD dir=inout sim_pinnumber=1}
 L 4 0 -100 0 -80 {}
 T {VDD} 5 -78 0 0 0.2 0.2 {}
-B 5 -2.5 107.5 2.5 112.5 {name=VSS dir=inout sim_pinnumber=2}
-L 4 0 90 0 110 {}
-T {VSS} 5 75 0 0 0.2 0.2 {}
+B 5 -2.5 147.5 2.5 152.5 {name=VSS dir=inout sim_pinnumber=2}
+L 4 0 130 0 150 {}
+T {VSS} 5 115 0 0 0.2 0.2 {}
 B 5 -122.5 -62.5 -117.5 -57.5 {name=inn dir=inout sim_pinnumber=3}
 L 4 -120 -60 -100 -60 {}
 T {inn} -95 -64 0 0 0.2 0.2 {}
@@ -33,3 +33,9 @@ T {sel_b} -95 46 0 0 0.2 0.2 {}
 B 5 -122.5 67.5 -117.5 72.5 {name=sel_b_n dir=in sim_pinnumber=8}
 L 4 -120 70 -100 70 {}
 T {sel_b_n} -95 66 0 0 0.2 0.2 {}
+B 5 -122.5 97.5 -117.5 102.5 {name=sel_c dir=in sim_pinnumber=9}
+L 4 -120 100 -100 100 {}
+T {sel_c} -95 96 0 0 0.2 0.2 {}
+B 5 -122.5 117.5 -117.5 122.5 {name=sel_c_n dir=in sim_pinnumber=10}
+L 4 -120 120 -100 120 {}
+T {sel_c_n} -95 116 0 0 0.2 0.2 {}

@@ -10,7 +10,8 @@ because the string and the beta multiplier put about 110 nV/rtHz on vref at 1 MH
 That pole would take tens of us to settle at start-up, so MS shorts RF until the timer MT, CT
 runs out. MT only conducts once vbp is up, so the timer counts from the start of the bias.
 The timer runs 18 us (fast_hot) to 72 us (slow_cold), so a supply ramp of up to 50 us has
-ended, and vref with it, before the filter takes over.
+ended, and vref with it, before the filter takes over. MTR empties CT in power-down, so a
+wake from EN restarts the timer as a power-up does. byp also shorts the DAC's gate filter.
 The pair bulk is tied to its source to keep headroom at slow_cold.} -100 -760 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -300 -500 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -300 200 0 0 {name=p2 lab=VSS}
@@ -18,6 +19,8 @@ C {devices/ipin.sym} -300 -440 0 0 {name=p3 lab=vbp}
 C {devices/ipin.sym} -300 -380 0 0 {name=p4 lab=vref}
 C {devices/opin.sym} 1700 -500 0 0 {name=p5 lab=vcm}
 C {devices/ipin.sym} -300 -320 0 0 {name=p6 lab=fb}
+C {devices/ipin.sym} -300 -260 0 0 {name=p7 lab=pd}
+C {devices/opin.sym} 1700 -440 0 0 {name=p8 lab=byp}
 C {sg13g2_pr/sg13_lv_pmos.sym} 250 -400 0 0 {name=M5 l=1u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {tail, 3 units, 30 uA at tt} 290 -430 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 230 -400 0 0 {name=l1 sig_type=std_logic lab=vbp}
@@ -96,3 +99,13 @@ C {sg13g2_pr/cap_cpara.sym} 1750 -100 0 0 {name=C2 model=cparasitic C=10f spicep
 T {d1 across the pair} 1780 -120 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1750 -130 0 0 {name=l47 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 1750 -70 0 0 {name=l48 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 100 0 0 {name=MTR l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {timer reset in power-down} 1140 70 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1080 100 0 0 {name=l101 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 1120 70 0 0 {name=l102 sig_type=std_logic lab=tmr}
+C {devices/lab_pin.sym} 1120 100 0 0 {name=l103 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 130 0 0 {name=l104 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1900 -100 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
+T {byp wire to the DAC} 1930 -120 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1900 -130 0 0 {name=l105 sig_type=std_logic lab=byp}
+C {devices/lab_pin.sym} 1900 -70 0 0 {name=l106 sig_type=std_logic lab=VSS}

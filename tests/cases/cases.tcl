@@ -340,3 +340,26 @@ proc cases::train_run {folder pulses errors {offset 0} {invert 0}} {
     puts $channel "vdd $vdd rest_a $vcm rest_b $vcm za 1e4 zb 1e5 fs_a 40e-6 fs_b 4e-6 period 200e-9 track_end 100e-9 first 1e-6 pulses $pulses pulse_period 4e-6"
     close $channel
 }
+
+# pd bench run: after EN rises at 10 us the sampled output falls from
+# rest + 0.3 V with tau; between track ends OUT carries a 20 mV kick that the
+# samples must not see. end_offset moves the level that the run ends at.
+proc cases::pd_run {folder tau {end_offset 0}} {
+    set rest 0.31
+    set rows {}
+    for {set i 0} {$i <= 3000} {incr i} {
+        set t [expr {$i * 10e-9}]
+        if {$t < 10e-6} {
+            set v 0
+        } else {
+            set v [expr {$rest + $end_offset + 0.3 * exp(-($t - 10e-6) / $tau)}]
+        }
+        set phase [expr {fmod($t, 200e-9)}]
+        set out [expr {$phase > 140e-9 && $phase < 160e-9 ? $v + 0.02 : $v}]
+        lappend rows [list $t $out 0 1.2 $v]
+    }
+    write [file join $folder pd.txt] " time v(out) v(iin) v(en) v(xadc.samp)" $rows
+    set channel [open [file join $folder pd_levels.txt] w]
+    puts $channel "rest $rest en_rise 10e-6 period 200e-9 track_end 100e-9"
+    close $channel
+}
