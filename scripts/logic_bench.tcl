@@ -1,10 +1,12 @@
-# Range control bench: the RTL with the amplifier model, then power-up
+# Control logic bench: the RTL with the amplifier model, then power-up
 
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] logic_check.tcl]
 
-set settings [dict create vcm 0.312 za 10e3 zb 100e3 current 3e-6 tolerance 0.02]
-set range_changes 4
+# The 10 MOhm shunt at IIN draws VCM / shunt beside the photocurrent
+set settings [dict create vcm 0.312 za 10e3 zb 100e3 zc 1e6 current 0.8e-6 lsb 9.8e-9 shunt 10e6 tolerance 0.01]
+set changes 14
+set powerup_cases {000 001 010 011 100 101 110 111}
 
 proc run {folder log args} {
     if {[catch {exec {*}$args >& [file join $folder $log]} message]} {
@@ -31,24 +33,24 @@ measure::main {
     foreach stale {logic_edges.txt logic_levels.txt powerup.txt} {
         file delete [file join $folder $stale]
     }
-    file copy -force [file join $root benches logic tia_rangectl.sdf] $folder
+    file copy -force [file join $root benches logic tia_ctl.sdf] $folder
     file copy -force $model [file join $folder tia_amp.osdi]
 
-    # Range changes under the model
-    set rtl [file join $root rtl tia_rangectl.sv]
-    run $folder iverilog_cosim.log iverilog -g2012 -gspecify -o [file join $folder rangectl_cosim.vvp] \
-        [file join $root benches logic rangectl_cosim.v] $rtl $cells
+    # Changes under the model
+    set rtl [file join $root rtl tia_ctl.sv]
+    run $folder iverilog_cosim.log iverilog -g2012 -gspecify -o [file join $folder ctl_cosim.vvp] \
+        [file join $root benches logic ctl_cosim.v] $rtl $cells
     cd $folder
-    run $folder ngspice.log ngspice -b [file join $root benches logic range_change.sp]
+    run $folder ngspice.log ngspice -b [file join $root benches logic ctl_run.sp]
     set history [logic::read_edges logic_edges.txt]
     set levels [logic::read_levels logic_levels.txt]
-    set result [logic::judge $history $levels $settings]
-    set seen [llength [lindex [logic::range_changes $history] 1]]
-    if {$seen != $range_changes} {
-        error "the edge log holds $seen range changes, not $range_changes"
+    set seen [llength [logic::changes $history]]
+    if {$seen != $changes} {
+        error "the edge log holds $seen changes of the inputs, not $changes"
     }
+    set result [logic::judge $history $levels $settings]
 
-    # Power-up with range_select held
+    # Power-up with the inputs held
     cd $root
     run $folder iverilog_powerup.log iverilog -g2012 -gspecify -o [file join $folder powerup.vvp] \
         [file join $root benches logic powerup_tb.v] $rtl $cells
@@ -56,7 +58,7 @@ measure::main {
     if {[catch {exec vvp -n powerup.vvp >& powerup.log} message]} {
         error "vvp failed on the power-up test ($message)"
     }
-    set unknown [logic::count_unknown powerup.txt {0 1}]
+    set unknown [logic::count_unknown powerup.txt $powerup_cases]
 
     foreach message [dict get $result messages] {
         puts "failed: $message"
