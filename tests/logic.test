@@ -5,10 +5,14 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts logic_check.tcl]
 source [file join $root tests cases logic_cases.tcl]
 set casedir [file join $root tests cases]
-set settings [dict create vcm 0.312 za 10e3 zb 100e3 current 3e-6 tolerance 0.02]
+set settings [dict create vcm 0.312 za 10e3 zb 100e3 zc 1e6 current 0.8e-6 lsb 9.8e-9 shunt 10e6 tolerance 0.01]
+set cases {000 001 010 011 100 101 110 111}
 
 # Judge a set of edges and levels, returning {checks failures}
-proc judged {edges levels} {
+proc judged {edges {levels ""}} {
+    if {$levels eq ""} {
+        set levels [logic_cases::good_levels]
+    }
     set edge_path [makeFile {} edges.txt]
     set level_path [makeFile {} levels.txt]
     logic_cases::write_edges $edge_path $edges
@@ -17,67 +21,93 @@ proc judged {edges levels} {
     return [list [dict get $result checks] [dict get $result failures]]
 }
 
-# range changes
+# changes
 
-test logic-good {two clean changes pass every check} -body {
-    judged [logic_cases::good_edges] {0.342 0.612 0.342}
-} -result {14 0}
+test logic-good {power-up, en rising, a plain change, a change through a fourth code, DAC and en falling pass} -body {
+    judged [logic_cases::good_edges]
+} -result {40 0}
+
+test logic-changes {input edges within 20 ns make one change} -body {
+    set path [makeFile {} edges.txt]
+    logic_cases::write_edges $path [logic_cases::good_edges]
+    logic::changes [logic::read_edges $path]
+} -result {{1000000 1000000} {2000000 2000000} {3000000 3001000} {4000000 4000000} {5000000 5000000}}
 
 test logic-old-off-early {range A turning off before sel_b is read back fails once} -body {
-    set edges [logic_cases::moved [logic_cases::good_edges] {2000610 sel_a_n 1} 2000350]
-    judged $edges {0.342 0.612 0.342}
-} -result {14 1}
+    judged [logic_cases::moved [logic_cases::good_edges] {2000970 sel_a_n 1} 2000550]
+} -result {40 1}
 
-test logic-new-on-late {range B turning on after range A turns off fails} -body {
-    set edges [logic_cases::moved [logic_cases::good_edges] {2000310 sel_b 1} 2000750]
-    set edges [logic_cases::moved $edges {2000380 sel_b_late 1} 2000760]
-    judged $edges {0.342 0.612 0.342}
-} -result {14 2}
+test logic-new-on-late {range B turning on after range A turns off opens the loop and fails the order} -body {
+    set edges [logic_cases::moved [logic_cases::good_edges] {2000520 sel_b 1} 2001100]
+    set edges [logic_cases::moved $edges {2000590 sel_b_late 1} 2001150]
+    judged $edges
+} -result {40 3}
 
-test logic-read-back-ahead {a read-back that rises before its driven net fails once} -body {
-    set edges [logic_cases::moved [logic_cases::good_edges] {2000380 sel_b_late 1} 2000300]
-    judged $edges {0.342 0.612 0.342}
-} -result {14 1}
+test logic-read-back-order {a read-back 20 ps before its driven net fails, 10 ps after passes} -body {
+    list [judged [logic_cases::moved [logic_cases::good_edges] {2000590 sel_b_late 1} 2000500]] \
+        [judged [logic_cases::moved [logic_cases::good_edges] {2000590 sel_b_late 1} 2000530]]
+} -result {{40 1} {40 0}}
 
-test logic-read-back-order {a read-back 10 ps after its driven net passes, 10 ps before fails} -body {
-    set early [logic_cases::moved [logic_cases::good_edges] {2000380 sel_b_late 1} 2000300]
-    set late [logic_cases::moved [logic_cases::good_edges] {2000380 sel_b_late 1} 2000320]
-    list [judged $early {0.342 0.612 0.342}] [judged $late {0.342 0.612 0.342}]
-} -result {{14 1} {14 0}}
+test logic-fourth-code-open {both old ranges off before range C is on fails the loop once} -body {
+    set edges [logic_cases::good_edges]
+    foreach {from to} {{3001880 sel_b_n 1} 3001290 {3001980 sel_b 0} 3001300
+                       {3001890 sel_a_n 1} 3001295 {3002010 sel_a 0} 3001310} {
+        set edges [logic_cases::moved $edges $from $to]
+    }
+    judged $edges
+} -result {40 1}
 
-test logic-glitch {an enable that switches twice fails the edge count} -body {
-    set edges [linsert [logic_cases::good_edges] end {2000900 sel_a 1} {2000950 sel_a 0}]
-    judged $edges {0.342 0.612 0.342}
-} -result {14 1}
+test logic-glitch {an enable that switches twice fails the edge count, and after 20 ns the quiet check too} -body {
+    list [judged [linsert [logic_cases::good_edges] end {2001500 sel_a 1} {2001550 sel_a 0}]] \
+        [judged [linsert [logic_cases::good_edges] end {2500000 sel_a 1} {2500050 sel_a 0}]]
+} -result {{40 1} {40 2}}
 
-test logic-rest {sel_b never turning off fails order, edge count and rest} -body {
-    set edges [lsearch -all -inline -not -exact [logic_cases::good_edges] {4000800 sel_b 0}]
-    judged $edges {0.342 0.612 0.342}
-} -result {14 4}
+test logic-en-rise-other {another range turning on as en rises fails} -body {
+    judged [linsert [logic_cases::good_edges] end {1000700 sel_b_n 0} {1000800 sel_b 1} \
+        {1000900 sel_b_n 1} {1001000 sel_b 0}]
+} -result {40 1}
 
-test logic-level {an output at the other range's level fails, above or below} -body {
-    list [judged [logic_cases::good_edges] {0.612 0.612 0.342}] \
-        [judged [logic_cases::good_edges] {0.342 0.342 0.342}] \
-        [judged [logic_cases::good_edges] {0.355 0.599 0.329}]
-} -result {{14 1} {14 1} {14 0}}
+test logic-en-fall-rest {range C left on after en falls fails at rest} -body {
+    judged [logic_cases::without [logic_cases::good_edges] {5000600 sel_c 0}]
+} -result {40 1}
+
+test logic-dac-bits {a DAC bit left on after en falls, or one that never follows DARK, fails} -body {
+    list [judged [logic_cases::without [logic_cases::good_edges] {5000520 d5 0}]] \
+        [judged [logic_cases::without [logic_cases::good_edges] {4000150 d0_n 0}]]
+} -result {{40 1} {40 1}}
+
+test logic-pd {pd left high after en rises fails at every rest with en high} -body {
+    judged [logic_cases::without [logic_cases::good_edges] {1000410 pd 0}]
+} -result {40 4}
+
+test logic-level {an output at the wrong level fails, above or below, and within 10 mV passes} -body {
+    list [judged [logic_cases::good_edges] {0.0 0.3203 0.3951 1.1432 1.1432 0.0}] \
+        [judged [logic_cases::good_edges] {0.0 0.3951 0.3203 1.1432 0.8198 0.0}] \
+        [judged [logic_cases::good_edges] {0.0 0.3203 0.3951 1.1432 0.8198 0.3}] \
+        [judged [logic_cases::good_edges] {0.009 0.3113 0.4041 1.1342 0.8288 -0.009}]
+} -result {{40 1} {40 2} {40 1} {40 0}}
 
 test logic-garbled {a garbled edge log is an error} -body {
     logic::read_edges [file join $casedir logic_edges_garbled.txt]
 } -returnCodes error -match glob -result {*line 3 is not*}
 
-test logic-missing-net {a log without the read-back nets is an error} -body {
+test logic-missing-net {a log without a read-back net is an error} -body {
     set path [makeFile {} edges.txt]
-    logic_cases::write_edges $path [lsearch -all -inline -not -glob [logic_cases::good_edges] {* sel_b_late *}]
+    logic_cases::write_edges $path [lsearch -all -inline -not -glob [logic_cases::good_edges] {* sel_c_late *}]
     logic::read_edges $path
-} -returnCodes error -match glob -result {*no value of sel_b_late}
+} -returnCodes error -match glob -result {*no value of sel_c_late}
+
+test logic-unknown-input {an input that is not 0 or 1 is an error} -body {
+    judged [linsert [logic_cases::good_edges] end {2500000 en x}] {0.0 0.3203 0.3951 0.3951 1.1432 0.8198 0.0}
+} -returnCodes error -match glob -result {logic: input en is 'x'*}
 
 test logic-missing-file {a missing edge log is an error} -body {
     logic::read_edges [file join [temporaryDirectory] nothing.txt]
 } -returnCodes error -match glob -result {logic: no edge log file*}
 
 test logic-level-count {fewer levels than segments is an error} -body {
-    judged [logic_cases::good_edges] {0.342 0.612}
-} -returnCodes error -result {logic: 2 output levels for 2 range changes}
+    judged [logic_cases::good_edges] {0.0 0.3203 0.3951 1.1432 0.8198}
+} -returnCodes error -result {logic: 5 output levels for 5 changes}
 
 test logic-level-garbled {a level that is no number is an error} -body {
     set path [makeFile "0 0.342\n1 nan(ind)\n" levels.txt]
@@ -87,15 +117,15 @@ test logic-level-garbled {a level that is no number is an error} -body {
 # power-up
 
 test powerup-unknown {an x and a z both count} -body {
-    logic::count_unknown [file join $casedir powerup_unknown.txt] {0 1}
+    logic::count_unknown [file join $casedir powerup_unknown.txt] $cases
 } -result 2
 
 test powerup-missing {a missing output is an error, not a known one} -body {
-    logic::count_unknown [file join $casedir powerup_missing.txt] {0 1}
-} -returnCodes error -result "logic: [file join $casedir powerup_missing.txt] has no state of sel_b_n with range_select at 1"
+    logic::count_unknown [file join $casedir powerup_missing.txt] $cases
+} -returnCodes error -result "logic: [file join $casedir powerup_missing.txt] has no state of pd_n in case 111"
 
 test powerup-garbled {a garbled line is an error} -body {
-    logic::count_unknown [file join $casedir powerup_garbled.txt] {0 1}
+    logic::count_unknown [file join $casedir powerup_garbled.txt] $cases
 } -returnCodes error -match glob -result {*line 3 is not*}
 
 cleanupTests
