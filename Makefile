@@ -178,7 +178,7 @@ $(CTL_DIR)/tia_ctl.spice: rtl/tia_ctl.sv scripts/ctl_spice.tcl $(KIT_LIBERTY) $(
 # timing of both loop cuts at the slow and fast corners. The flow's make lvs
 # fails as installed, so it is not run.
 FLOW_WORK := build/flow
-FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/tia_rangectl/base
+FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/tia_ctl/base
 FLOW_LIBS := $(FLOW_HOME)/platforms/ihp-sg13g2/lib
 
 .PHONY: flow

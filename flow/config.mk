@@ -1,13 +1,13 @@
-# Range control through the stock ORFS flow on ihp-sg13g2
+# Control logic through the stock ORFS flow on ihp-sg13g2
 
 FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 PROJECT_DIR := $(abspath $(FLOW_DIR)/..)
 
-export DESIGN_NAME = tia_rangectl
-export DESIGN_NICKNAME = tia_rangectl
+export DESIGN_NAME = tia_ctl
+export DESIGN_NICKNAME = tia_ctl
 export PLATFORM = ihp-sg13g2
 
-export VERILOG_FILES = $(PROJECT_DIR)/rtl/tia_rangectl.sv
+export VERILOG_FILES = $(PROJECT_DIR)/rtl/tia_ctl.sv
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
 # Timing corners
@@ -18,7 +18,7 @@ export HOLD_SLACK_MARGIN = 0.05
 
 # Floorplan
 # The stock power grid needs a core wider than its TopMetal1 strap pitch
-# and offset, so the core is far larger than the 14 cells.
+# and offset, so the core is far larger than the 50 cells.
 export DIE_AREA = 0 0 140 140
 export CORE_AREA = 20 20 120 120
 export PLACE_DENSITY = 0.3

@@ -1,4 +1,4 @@
-# Range control through the stock OpenROAD flow: violations and slack
+# Control logic through the stock OpenROAD flow: violations and slack
 
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] flow_report.tcl]
@@ -11,16 +11,16 @@ measure::main {
     set seconds [expr {[clock seconds] - $start}]
 
     set base build/flow
-    set logs $base/logs/ihp-sg13g2/tia_rangectl/base
-    set reports $base/reports/ihp-sg13g2/tia_rangectl/base
-    foreach path [list $logs/6_report.log $base/results/ihp-sg13g2/tia_rangectl/base/6_final.gds] {
+    set logs $base/logs/ihp-sg13g2/tia_ctl/base
+    set reports $base/reports/ihp-sg13g2/tia_ctl/base
+    foreach path [list $logs/6_report.log $base/results/ihp-sg13g2/tia_ctl/base/6_final.gds] {
         if {![file exists $path]} {
             error "the flow stopped before $path"
         }
     }
     set drc [flow::drc_violations $logs/5_2_route.log $reports/5_route_drc.rpt]
     set antenna [flow::antenna_violations $logs/5_2_route.log]
-    set worst [flow::worst_slacks $base/sta.txt {slow fast} {u_nand_a u_nand_b}]
+    set worst [flow::worst_slacks $base/sta.txt {slow fast} {u_ready_a u_ready_b u_ready_c}]
 
     measure::figure drc_violations $drc
     measure::figure antenna_violations $antenna

@@ -1,4 +1,4 @@
-# Figures of the range control's flow, read from its logs and reports
+# Figures of the control logic's flow, read from its logs and reports
 
 package require Tcl 8.6
 
@@ -45,8 +45,9 @@ proc flow::antenna_violations {route_log} {
 
 # Slack lines of flow_sta.tcl: "slack CORNER CUT max|min VALUE"
 #
-# Every corner needs a max and a min slack for both loop cuts. Returns a dict
-# from corner to its worst slack in ns.
+# CUT names the ready gate kept in place while the others are cut. Every corner
+# needs a max and a min slack for each of them. Returns a dict from corner to
+# its worst slack in ns.
 proc flow::worst_slacks {path corners cuts} {
     set found [dict create]
     set number 0
@@ -72,7 +73,7 @@ proc flow::worst_slacks {path corners cuts} {
         foreach cut $cuts {
             foreach delay {max min} {
                 if {![dict exists $found $corner,$cut,$delay]} {
-                    error "flow: $path has no $delay slack at $corner with $cut cut"
+                    error "flow: $path has no $delay slack at $corner with $cut kept"
                 }
                 set value [dict get $found $corner,$cut,$delay]
                 if {![dict exists $worst $corner] || $value < [dict get $worst $corner]} {

@@ -1,4 +1,4 @@
-# Worst slack of the routed range control at each Liberty corner, run by openroad
+# Worst slack of the routed control logic at each Liberty corner, run by openroad
 
 foreach name {FLOW_RESULTS FLOW_SDC SLOW_LIB FAST_LIB} {
   if {![info exists ::env($name)]} {
@@ -15,20 +15,36 @@ read_spef -corner slow $::env(FLOW_RESULTS)/6_final.spef
 read_spef -corner fast $::env(FLOW_RESULTS)/6_final.spef
 read_sdc $::env(FLOW_SDC)
 
-# The cross-coupled NAND pair is a combinational loop, which OpenSTA would
-# break at a place of its own choosing. We cut it at each NAND's read-back
-# input in turn, so that both make-before-break sequences get timed.
-foreach cut {u_nand_a u_nand_b} {
-  set_disable_timing -from B -to Y [get_cells $cut]
+# The enables hold themselves and release each other through their read-back,
+# so the netlist is full of combinational loops, which OpenSTA would break at
+# places of its own choosing. Each enable's own hold is cut, and only one
+# range's ready gate is kept at a time, so that the sequence in which that
+# range turns the others off is timed whole. With two ready gates in place
+# STA would also chain one range's release into another's, which no input
+# change can do.
+set ranges {a b c}
+foreach range $ranges {
+  set_disable_timing -from B -to Y [get_cells u_hold_$range]
+}
+foreach kept $ranges {
+  foreach range $ranges {
+    if {$range ne $kept} {
+      set_disable_timing [get_cells u_ready_$range]
+    }
+  }
   foreach corner {slow fast} {
     foreach delay {max min} {
       set paths [find_timing_paths -path_delay $delay -corner $corner -group_path_count 1]
       if {[llength $paths] == 0} {
-        puts "slack $corner $cut $delay none"
+        puts "slack $corner u_ready_$kept $delay none"
       } else {
-        puts [format "slack %s %s %s %.4f" $corner $cut $delay [get_property [lindex $paths 0] slack]]
+        puts [format "slack %s %s %s %.4f" $corner u_ready_$kept $delay [get_property [lindex $paths 0] slack]]
       }
     }
   }
-  unset_disable_timing -from B -to Y [get_cells $cut]
+  foreach range $ranges {
+    if {$range ne $kept} {
+      unset_disable_timing [get_cells u_ready_$range]
+    }
+  }
 }

@@ -12,7 +12,7 @@ proc case {name} {
 # Worst slacks of a slack file holding these lines
 proc worst_of {lines} {
     set path [makeFile [join $lines \n] sta.txt]
-    return [flow::worst_slacks $path {slow fast} {u_nand_a u_nand_b}]
+    return [flow::worst_slacks $path {slow fast} {u_ready_a u_ready_b u_ready_c}]
 }
 
 set good_lines [split [string trim [tcltest::viewFile [case flow_sta_good.txt]]] \n]
@@ -50,25 +50,25 @@ test flow-antenna-stopped {a route log without an antenna check is an error} -bo
 
 # slack
 
-test flow-slack-good {worst of both cuts and both checks at each corner} -body {
+test flow-slack-good {worst of every kept ready gate and both checks at each corner} -body {
     worst_of $good_lines
-} -result {slow 0.3722 fast 0.1821}
+} -result {slow 0.1749 fast 0.1260}
 
 test flow-slack-order {the worst is found whichever line comes first} -body {
-    set changed [lreplace $good_lines 0 0 {slack slow u_nand_a max -0.0500}]
+    set changed [lreplace $good_lines 0 0 {slack slow u_ready_a max -0.0500}]
     list [worst_of $changed] [worst_of [lreverse $changed]]
-} -result {{slow -0.0500 fast 0.1821} {slow -0.0500 fast 0.1821}}
+} -result {{slow -0.0500 fast 0.1260} {slow -0.0500 fast 0.1260}}
 
 test flow-slack-unconstrained {a path with no slack is an error} -body {
-    flow::worst_slacks [case flow_sta_unconstrained.txt] {slow fast} {u_nand_a u_nand_b}
+    flow::worst_slacks [case flow_sta_unconstrained.txt] {slow fast} {u_ready_a u_ready_b u_ready_c}
 } -returnCodes error -match glob -result {*line 2 has no constrained slack*}
 
 test flow-slack-garbled {an unparsed line is an error} -body {
-    flow::worst_slacks [case flow_sta_garbled.txt] {slow fast} {u_nand_a u_nand_b}
+    flow::worst_slacks [case flow_sta_garbled.txt] {slow fast} {u_ready_a u_ready_b u_ready_c}
 } -returnCodes error -match glob -result {*line 2 is not a slack line*}
 
-test flow-slack-missing {a missing cut is an error} -body {
-    worst_of [lrange $good_lines 0 3]
-} -returnCodes error -match glob -result {*no max slack at slow with u_nand_b cut}
+test flow-slack-missing {a missing ready gate is an error} -body {
+    worst_of [lrange $good_lines 0 7]
+} -returnCodes error -match glob -result {*no max slack at slow with u_ready_c kept}
 
 cleanupTests
