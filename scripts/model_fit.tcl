@@ -349,7 +349,7 @@ proc fit::string_admittance {f ron cf rf cstr} {
 }
 
 proc fit::string_residual {ron rf points params} {
-    lassign $params lcf lcstr
+    lassign [lmap value $params {expr {min(max($value, -37.0), -23.0)}}] lcf lcstr
     set result {}
     foreach {f measured} $points {
         set ratio [cdiv [string_admittance $f $ron [expr {exp($lcf)}] $rf [expr {exp($lcstr)}]] $measured]
@@ -385,7 +385,7 @@ proc fit::feedback_string {frequencies y_re y_im mid_re mid_im low high} {
             }
         }
     }
-    lassign [dict get $best params] lcf lcstr
+    lassign [lmap value [dict get $best params] {expr {min(max($value, -37.0), -23.0)}}] lcf lcstr
     set cf [expr {exp($lcf)}]
     set cstr [expr {exp($lcstr)}]
     set sum_db 0.0

@@ -22,18 +22,20 @@ vout_c out_c vcm dc 0 ac 1
 .nodeset v(vbp)=0.70 v(vref)=0.31 v(vcm)=0.31
 
 .control
-save i(vinn_a) i(vinn_b) i(vinn_c) v(xa.mid_a) v(xb.mid_b) v(xc.mid_c)
+save i(vinn_a) i(vinn_b) i(vinn_c) v(xa.mid_a) v(xb.mid_b) v(xc.mid_c) v(inn_a) v(inn_b) v(inn_c)
 set wr_singlescale
 set wr_vecnames
 
-* through admittance, and the gate's share of the voltage
+* Through admittance, and the gate's share of the voltage. The held nodes sit
+* on VCM, which the follower holds only to a few ohms, so the gate's voltage
+* is read from inn and not from ground.
 ac dec 20 10k 1g
 let y_a = i(vinn_a)
 let y_b = i(vinn_b)
 let y_c = i(vinn_c)
-let mid_a = v(xa.mid_a)
-let mid_b = v(xb.mid_b)
-let mid_c = v(xc.mid_c)
+let mid_a = v(xa.mid_a) - v(inn_a)
+let mid_b = v(xb.mid_b) - v(inn_b)
+let mid_c = v(xc.mid_c) - v(inn_c)
 wrdata fbnet_through.txt y_a y_b y_c mid_a mid_b mid_c
 
 * admittance at inn with out held: the through part plus inn's own capacitance
