@@ -3,6 +3,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
+// sections of the strings of ranges B and C
+`define SECTIONS 10
+
 // Defaults are the fit at tt, from `signoff sim signoff/tia.toml model --corner tt`
 // on the extracted tia_opamp.
 
@@ -14,9 +17,10 @@ module tia_amp(vdd, vss, iin, out, sel_a, sel_b, sel_c, pd, d5, d4, d3, d2, d1, 
     // first-stage output (the output voltage before p2 and z), lead-lag state, input noise
     electrical x, lag, lead, noise_in;
 
-    // feedback branches behind their gates; range C's string as ten sections
+    // feedback branches behind their gates, and the inner nodes of the strings
+    // of ranges B and C, whose capacitance to substrate is spread along them
     electrical mid_a, mid_b, mid_c;
-    electrical c1, c2, c3, c4, c5, c6, c7, c8, c9;
+    electrical [1:`SECTIONS - 1] string_b, string_c;
 
     // VCM as the amplifier sees it, which falls in power-down and returns on wake
     electrical ref;
@@ -51,15 +55,15 @@ module tia_amp(vdd, vss, iin, out, sel_a, sel_b, sel_c, pd, d5, d4, d3, d2, d1, 
     parameter real rf_b = 99279.4 from (0:inf);
     parameter real cf_b = 1.23166e-13 from [0:inf);
     parameter real ron_b = 735.638 from (0:inf);
+    parameter real cstr_b = 0.07e-12 from [0:inf);
     parameter real goff = 1e-12 from (0:inf);
 
     // range C: the enabled unit gate, Cf_C on its far side, then the nine
-    // always-on gates and the string of 100 units (rf_c holds both), whose
-    // capacitance to substrate cstr is spread along it
+    // always-on gates and the string of 100 units (rf_c holds both)
     parameter real rf_c = 999400 from (0:inf);
     parameter real cf_c = 1.9e-13 from [0:inf);
     parameter real ron_c = 735.638 from (0:inf);
-    parameter real cstr = 7.2e-13 from [0:inf);
+    parameter real cstr_c = 7.2e-13 from [0:inf);
 
     // dark-current DAC from vdd into iin, its shot noise scaled by dac_noise
     parameter real lsb = 9.8e-9 from [0:inf);
@@ -80,7 +84,7 @@ module tia_amp(vdd, vss, iin, out, sel_a, sel_b, sel_c, pd, d5, d4, d3, d2, d1, 
     parameter real vsel_width = 40e-3 from (0:inf);
 
     real vsupply, on_a, on_b, on_c, down, run, code, idac, cc, gm1, r1, tau_p, tau_z, drive, xv, lagv, vq;
-    real r_section, c_section;
+    genvar k;
 
     analog function real softplus;
         input v, s;
@@ -175,48 +179,44 @@ module tia_amp(vdd, vss, iin, out, sel_a, sel_b, sel_c, pd, d5, d4, d3, d2, d1, 
         I(iin, vss) <+ cin * ddt(V(iin, vss));
 
         // feedback network of each range behind its gate
+        // range A: one unit, lumped
         I(iin, mid_a) <+ V(iin, mid_a) * (goff + on_a / ron_a);
         I(mid_a, out) <+ V(mid_a, out) / rf_a + cf_a * ddt(V(mid_a, out));
         I(mid_a, out) <+ white_noise(4 * `P_K * $temperature / rf_a, "rf_a");
-        I(iin, mid_b) <+ V(iin, mid_b) * (goff + on_b / ron_b);
-        I(mid_b, out) <+ V(mid_b, out) / rf_b + cf_b * ddt(V(mid_b, out));
-        I(mid_b, out) <+ white_noise(4 * `P_K * $temperature / rf_b, "rf_b");
 
-        // range C: Cf_C behind one unit gate, then the string as ten RC sections
-        r_section = rf_c / 10;
-        c_section = cstr / 10;
+        // range B: Cf_B behind its gate, beside its string of ten units
+        I(iin, mid_b) <+ V(iin, mid_b) * (goff + on_b / ron_b);
+        I(mid_b, out) <+ cf_b * ddt(V(mid_b, out));
+        I(mid_b, string_b[1]) <+ V(mid_b, string_b[1]) * `SECTIONS / rf_b;
+        I(mid_b, string_b[1]) <+ white_noise(4 * `P_K * $temperature * `SECTIONS / rf_b, "rf_b");
+        for (k = 1; k < `SECTIONS - 1; k = k + 1) begin
+            I(string_b[k], string_b[k + 1]) <+ V(string_b[k], string_b[k + 1]) * `SECTIONS / rf_b;
+            I(string_b[k], string_b[k + 1]) <+ white_noise(4 * `P_K * $temperature * `SECTIONS / rf_b, "rf_b");
+        end
+        I(string_b[`SECTIONS - 1], out) <+ V(string_b[`SECTIONS - 1], out) * `SECTIONS / rf_b;
+        I(string_b[`SECTIONS - 1], out) <+ white_noise(4 * `P_K * $temperature * `SECTIONS / rf_b, "rf_b");
+        I(mid_b, vss) <+ 0.5 * cstr_b / `SECTIONS * ddt(V(mid_b, vss));
+        for (k = 1; k < `SECTIONS; k = k + 1) begin
+            I(string_b[k], vss) <+ cstr_b / `SECTIONS * ddt(V(string_b[k], vss));
+        end
+        I(out, vss) <+ 0.5 * cstr_b / `SECTIONS * ddt(V(out, vss));
+
+
+        // range C: Cf_C behind one unit gate, then the string
         I(iin, mid_c) <+ V(iin, mid_c) * (goff + on_c / ron_c);
         I(mid_c, out) <+ cf_c * ddt(V(mid_c, out));
-        I(mid_c, c1) <+ V(mid_c, c1) / r_section;
-        I(c1, c2) <+ V(c1, c2) / r_section;
-        I(c2, c3) <+ V(c2, c3) / r_section;
-        I(c3, c4) <+ V(c3, c4) / r_section;
-        I(c4, c5) <+ V(c4, c5) / r_section;
-        I(c5, c6) <+ V(c5, c6) / r_section;
-        I(c6, c7) <+ V(c6, c7) / r_section;
-        I(c7, c8) <+ V(c7, c8) / r_section;
-        I(c8, c9) <+ V(c8, c9) / r_section;
-        I(c9, out) <+ V(c9, out) / r_section;
-        I(mid_c, vss) <+ 0.5 * c_section * ddt(V(mid_c, vss));
-        I(c1, vss) <+ c_section * ddt(V(c1, vss));
-        I(c2, vss) <+ c_section * ddt(V(c2, vss));
-        I(c3, vss) <+ c_section * ddt(V(c3, vss));
-        I(c4, vss) <+ c_section * ddt(V(c4, vss));
-        I(c5, vss) <+ c_section * ddt(V(c5, vss));
-        I(c6, vss) <+ c_section * ddt(V(c6, vss));
-        I(c7, vss) <+ c_section * ddt(V(c7, vss));
-        I(c8, vss) <+ c_section * ddt(V(c8, vss));
-        I(c9, vss) <+ c_section * ddt(V(c9, vss));
-        I(out, vss) <+ 0.5 * c_section * ddt(V(out, vss));
-        I(mid_c, c1) <+ white_noise(4 * `P_K * $temperature / r_section, "rf_c");
-        I(c1, c2) <+ white_noise(4 * `P_K * $temperature / r_section, "rf_c");
-        I(c2, c3) <+ white_noise(4 * `P_K * $temperature / r_section, "rf_c");
-        I(c3, c4) <+ white_noise(4 * `P_K * $temperature / r_section, "rf_c");
-        I(c4, c5) <+ white_noise(4 * `P_K * $temperature / r_section, "rf_c");
-        I(c5, c6) <+ white_noise(4 * `P_K * $temperature / r_section, "rf_c");
-        I(c6, c7) <+ white_noise(4 * `P_K * $temperature / r_section, "rf_c");
-        I(c7, c8) <+ white_noise(4 * `P_K * $temperature / r_section, "rf_c");
-        I(c8, c9) <+ white_noise(4 * `P_K * $temperature / r_section, "rf_c");
-        I(c9, out) <+ white_noise(4 * `P_K * $temperature / r_section, "rf_c");
+        I(mid_c, string_c[1]) <+ V(mid_c, string_c[1]) * `SECTIONS / rf_c;
+        I(mid_c, string_c[1]) <+ white_noise(4 * `P_K * $temperature * `SECTIONS / rf_c, "rf_c");
+        for (k = 1; k < `SECTIONS - 1; k = k + 1) begin
+            I(string_c[k], string_c[k + 1]) <+ V(string_c[k], string_c[k + 1]) * `SECTIONS / rf_c;
+            I(string_c[k], string_c[k + 1]) <+ white_noise(4 * `P_K * $temperature * `SECTIONS / rf_c, "rf_c");
+        end
+        I(string_c[`SECTIONS - 1], out) <+ V(string_c[`SECTIONS - 1], out) * `SECTIONS / rf_c;
+        I(string_c[`SECTIONS - 1], out) <+ white_noise(4 * `P_K * $temperature * `SECTIONS / rf_c, "rf_c");
+        I(mid_c, vss) <+ 0.5 * cstr_c / `SECTIONS * ddt(V(mid_c, vss));
+        for (k = 1; k < `SECTIONS; k = k + 1) begin
+            I(string_c[k], vss) <+ cstr_c / `SECTIONS * ddt(V(string_c[k], vss));
+        end
+        I(out, vss) <+ 0.5 * cstr_c / `SECTIONS * ddt(V(out, vss));
     end
 endmodule

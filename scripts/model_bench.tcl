@@ -234,9 +234,14 @@ measure::main {
         measure::figure fit_rms_${range}_deg [dict get $amplifier rms_deg]
         measure::figure slew_${range}_v_per_us [expr {[dict get $fitted slew_$range] / 1e6}]
     }
-    set string [dict get $fitted fit_c]
-    measure::figure fit_cf_c_eff_pf [expr {[dict get $string cf_eff] * 1e12}]
-    measure::figure fit_rms_c_db [dict get $string rms_db]
-    measure::figure fit_rms_c_deg [dict get $string rms_deg]
+    foreach range {b c} {
+        set string [dict get $fitted fit_$range]
+        if {$range eq "b"} {
+            set string [dict get $string branch]
+        }
+        measure::figure fit_cf_${range}_eff_pf [expr {[dict get $string cf_eff] * 1e12}]
+        measure::figure fit_string_${range}_rms_db [dict get $string rms_db]
+        measure::figure fit_string_${range}_rms_deg [dict get $string rms_deg]
+    }
     measure::figure dac_fitted [expr {$dac_folder ne ""}]
 }

@@ -544,24 +544,26 @@ proc fit::blocks {amp_folder slew_folder fbnet_folder photodiode_c photodiode_r 
     # feedback network of each range
     set through [table $fbnet_folder fbnet_through.txt]
     set input [table $fbnet_folder fbnet_input.txt]
+    # Range A is one unit and lumped. Ranges B and C are strings, so Cf and the
+    # string's own capacitance are fitted together, up to a few times the
+    # closed loop's bandwidth.
     set parameters [dict create]
-    foreach range {a b} {
+    foreach range {a b c} {
         lassign [fit::complex_column $through y_$range] frequencies y_re y_im
         lassign [fit::complex_column $through mid_$range] - mid_re mid_im
-        set branch [fit::feedback $frequencies $y_re $y_im $mid_re $mid_im]
-        dict set parameters rf_$range [dict get $branch rf]
-        dict set parameters cf_$range [dict get $branch cf]
-        dict set parameters ron_$range [dict get $branch ron]
+        switch $range {
+            a {set branch [fit::feedback $frequencies $y_re $y_im $mid_re $mid_im]}
+            b {set branch [fit::feedback_string $frequencies $y_re $y_im $mid_re $mid_im 1e4 100e6]}
+            c {set branch [fit::feedback_string $frequencies $y_re $y_im $mid_re $mid_im 1e4 10e6]}
+        }
+        foreach key {rf cf ron cstr} {
+            if {[dict exists $branch $key]} {
+                dict set parameters ${key}_$range [dict get $branch $key]
+            }
+        }
+        set fit_$range $branch
         set shunt_$range [expr {[fit::capacitance $frequencies [lindex [fit::complex_column $input y_$range] 2] 10e6]
             - [fit::capacitance $frequencies $y_im 10e6]}]
-    }
-
-    # range C: its gate, then Cf_C and the string's own capacitance together
-    lassign [fit::complex_column $through y_c] frequencies y_re y_im
-    lassign [fit::complex_column $through mid_c] - mid_re mid_im
-    set fit_c [fit::feedback_string $frequencies $y_re $y_im $mid_re $mid_im 1e4 20e6]
-    foreach {key name} {rf rf_c cf cf_c ron ron_c cstr cstr} {
-        dict set parameters $name [dict get $fit_c $key]
     }
 
     # amplifier: input capacitance, then the gain from a tenth of each range's
@@ -572,7 +574,10 @@ proc fit::blocks {amp_folder slew_folder fbnet_folder photodiode_c photodiode_r 
         lassign [fit::complex_column $table gain] frequencies gain_re gain_im
         set cin_$range [fit::capacitance $frequencies [lindex [fit::complex_column $table yin] 2] 10e6]
         set rf [dict get $parameters rf_$range]
-        set cf [dict get $parameters cf_$range]
+        set cf [dict get [set fit_$range] cf]
+        if {[dict exists [set fit_$range] cf_eff]} {
+            set cf [dict get [set fit_$range] cf_eff]
+        }
         lassign [fit::loop_gain $frequencies $gain_re $gain_im [dict get $parameters ron_$range] $rf $cf \
             [expr {$photodiode_c + [set cin_$range] + [set shunt_$range]}] $photodiode_r] loop_re loop_im
         set crossover [dict get [measure::loop_margin $frequencies $loop_re $loop_im] fc]
@@ -582,7 +587,7 @@ proc fit::blocks {amp_folder slew_folder fbnet_folder photodiode_c photodiode_r 
         foreach key {a0 gbw p2 z} {
             dict set parameters ${key}_$range [dict get $amplifier $key]
         }
-        set fit_$range [dict merge $amplifier [dict create fc $crossover]]
+        set fit_$range [dict merge $amplifier [dict create fc $crossover branch [set fit_$range]]]
     }
     dict set parameters cin [expr {$cin_a + $shunt_a}]
     dict set parameters vcm [dict get $rest vcm]

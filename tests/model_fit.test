@@ -80,11 +80,11 @@ test feedback-known {gate, resistor and capacitor of a branch} -body {
     set folder [fresh feedback]
     model_cases::feedback $folder
     set table [fit::table $folder fbnet_through.txt]
-    lassign [fit::complex_column $table y_b] f yr yi
-    lassign [fit::complex_column $table mid_b] - mr mi
+    lassign [fit::complex_column $table y_a] f yr yi
+    lassign [fit::complex_column $table mid_a] - mr mi
     set result [fit::feedback $f $yr $yi $mr $mi]
-    list [near [dict get $result ron] 750 1e-6] [near [dict get $result rf] 100e3 1e-6] \
-        [near [dict get $result cf] 0.12e-12 1e-3] [near [dict get $result fcf] 13.26e6 1e-3]
+    list [near [dict get $result ron] 75 1e-6] [near [dict get $result rf] 10e3 1e-6] \
+        [near [dict get $result cf] 0.3e-12 1e-3] [near [dict get $result fcf] 53.05e6 1e-3]
 } -result {1 1 1 1}
 
 test string-first-order {range C's string reads as Cf - cstr/6 at low frequency, 0.2 - 0.6/6 = 0.10 pF, and as 1/(Rf + Ron)} -body {
@@ -167,13 +167,14 @@ test blocks-known {every parameter from a known set of block outputs} -body {
     list [near [dict get $p gbw_a] 250e6 1e-4] [near [dict get $p z_a] 100e6 1e-4] \
         [near [dict get $p p2_b] 200e6 1e-4] [near [dict get $p z_b] 60e6 1e-4] \
         [near [dict get $p rf_a] 10e3 1e-6] [near [dict get $p cf_a] 0.3e-12 1e-3] \
+        [near [dict get $p cf_b] 0.15e-12 1e-3] [near [dict get $p cstr_b] 0.08e-12 1e-2] \
         [near [dict get $p rf_c] 1e6 1e-3] [near [dict get $p cf_c] 0.185e-12 1e-3] \
-        [near [dict get $p ron_c] 740 1e-6] [near [dict get $p cstr] 0.75e-12 1e-3] \
+        [near [dict get $p ron_c] 740 1e-6] [near [dict get $p cstr_c] 0.75e-12 1e-3] \
         [near [dict get $p cin] 0.70e-12 1e-3] [near [dict get $p idd] 1.75e-3 1e-9] \
         [near [dict get $p itail] [expr {250e6 * 0.975e-12}] 1e-3] \
         [near [dict get $p cc_b] [expr {0.975e-12 / 2}] 1e-3] [near [dict get $p lsb] 9.8e-9 1e-9] \
         [format %.3f [dict get $p vout_low]] [format %.3f [dict get $p vout_high]]
-} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0.050 1.200}
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0.050 1.200}
 
 test blocks-without-dac {without a DAC run the step is not fitted} -body {
     set folder [fresh blocks_no_dac]

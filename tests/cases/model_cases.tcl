@@ -8,8 +8,8 @@ namespace eval model_cases {
     variable amplifier_a {a0 600.0 gbw 250e6 p2 300e6 z 100e6}
     variable amplifier_b {a0 600.0 gbw 500e6 p2 200e6 z 60e6}
     variable branch_a {ron 75.0 rf 10e3 cf 0.3e-12 shunt 70e-15}
-    variable branch_b {ron 750.0 rf 100e3 cf 0.12e-12 shunt 66e-15}
-    variable branch_c {ron 740.0 rf 1e6 cf 0.185e-12 cstr 0.75e-12}
+    variable branch_b {ron 750.0 rf 100e3 cf 0.15e-12 cstr 0.08e-12 shunt 66e-15}
+    variable branch_c {ron 740.0 rf 1e6 cf 0.185e-12 cstr 0.75e-12 shunt 64e-15}
     variable dac {zero 0.2e-9 full 617.6e-9 cout 30e-15}
     variable cin_amp 0.6e-12
     variable rest {vcm 0.31 out 0.3105 supply 1.75}
@@ -62,25 +62,24 @@ proc model_cases::feedback {folder} {
         set row [list $f]
         set row_in [list $f]
         set mids {}
-        foreach branch [list $branch_a $branch_b] {
+        foreach branch [list $branch_a $branch_b $branch_c] {
             dict with branch {}
-            set zrc [fit::cdiv [list $rf 0.0] [list 1.0 [expr {$w * $rf * $cf}]]]
-            set y [fit::cdiv {1.0 0.0} [list [expr {[lindex $zrc 0] + $ron}] [lindex $zrc 1]]]
+            if {[dict exists $branch cstr]} {
+                set y [fit::string_admittance $f $ron $cf $rf $cstr]
+            } else {
+                set zrc [fit::cdiv [list $rf 0.0] [list 1.0 [expr {$w * $rf * $cf}]]]
+                set y [fit::cdiv {1.0 0.0} [list [expr {[lindex $zrc 0] + $ron}] [lindex $zrc 1]]]
+            }
             lappend row {*}$y
             lappend mids [expr {[lindex $y 0] * $ron}] [expr {[lindex $y 1] * $ron}]
             lappend row_in [lindex $y 0] [expr {[lindex $y 1] + $w * $shunt}]
         }
-        dict with branch_c {
-            set y [fit::string_admittance $f $ron $cf $rf $cstr]
-        }
-        lappend row {*}$y
-        lappend mids [expr {[lindex $y 0] * [dict get $branch_c ron]}] [expr {[lindex $y 1] * [dict get $branch_c ron]}]
         lappend through [concat $row $mids]
         lappend input $row_in
     }
     write [file join $folder fbnet_through.txt] \
         " frequency y_a y_a y_b y_b y_c y_c mid_a mid_a mid_b mid_b mid_c mid_c" $through
-    write [file join $folder fbnet_input.txt] " frequency y_a y_a y_b y_b" $input
+    write [file join $folder fbnet_input.txt] " frequency y_a y_a y_b y_b y_c y_c" $input
 }
 
 # output from the top down to the bottom and back at one slew rate
