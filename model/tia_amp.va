@@ -6,8 +6,9 @@
 // sections of the strings of ranges B and C
 `define SECTIONS 10
 
-// Defaults are the fit at tt, from `signoff sim signoff/tia.toml model --corner tt`
-// on the extracted tia_opamp.
+// Defaults are the tt fit of the model bench (scripts/model_bench.tcl) on the
+// extracted tia_opamp, except for the DAC step, power-down and wake, which
+// are estimates.
 
 module tia_amp(vdd, vss, iin, out, sel_a, sel_b, sel_c, pd, d5, d4, d3, d2, d1, d0);
     inout vdd, vss, iin, out;
@@ -26,44 +27,44 @@ module tia_amp(vdd, vss, iin, out, sel_a, sel_b, sel_c, pd, d5, d4, d3, d2, d1, 
     electrical ref;
 
     // amplifier, range A (Cc_B and Cc_X) and range B (Cc_B alone)
-    parameter real a0_a = 577.667 from (1:inf);
-    parameter real gbw_a = 2.43784e+08 from (0:inf);
-    parameter real p2_a = 8.0773e+07 from (0:inf);
-    parameter real z_a = 3.59771e+07 from (-inf:inf) exclude 0;
-    parameter real a0_b = 577.689 from (1:inf);
-    parameter real gbw_b = 4.57489e+08 from (0:inf);
-    parameter real p2_b = 7.26196e+07 from (0:inf);
-    parameter real z_b = 4.56186e+07 from (-inf:inf) exclude 0;
+    parameter real a0_a = 577.59 from (1:inf);
+    parameter real gbw_a = 2.43517e+08 from (0:inf);
+    parameter real p2_a = 7.95682e+07 from (0:inf);
+    parameter real z_a = 3.57944e+07 from (-inf:inf) exclude 0;
+    parameter real a0_b = 577.612 from (1:inf);
+    parameter real gbw_b = 4.56628e+08 from (0:inf);
+    parameter real p2_b = 7.1465e+07 from (0:inf);
+    parameter real z_b = 4.53047e+07 from (-inf:inf) exclude 0;
 
     // slew: tail current into the Miller capacitance of each range
-    parameter real itail = 0.000266891 from (0:inf);
+    parameter real itail = 0.000265698 from (0:inf);
     parameter real cc_a = 9.75e-13 from (0:inf);
-    parameter real cc_b = 5.54036e-13 from (0:inf);
+    parameter real cc_b = 5.57149e-13 from (0:inf);
 
     // output reach, input capacitance, common mode, output resistance, supply current
-    parameter real vout_low = 0.0540492;
-    parameter real vout_high = 1.19998;
-    parameter real cin = 6.68133e-13 from [0:inf);
-    parameter real vcm = 0.311328;
+    parameter real vout_low = 0.0540616;
+    parameter real vout_high = 1.19996;
+    parameter real cin = 6.71263e-13 from [0:inf);
+    parameter real vcm = 0.311324;
     parameter real rout = 10 from (0:inf);
-    parameter real idd = 0.00176309 from [0:inf);
+    parameter real idd = 0.00176307 from [0:inf);
 
     // feedback network: Rf, Cf and the gate's on-resistance of each range
-    parameter real rf_a = 9927.44 from (0:inf);
-    parameter real cf_a = 3.03381e-13 from [0:inf);
-    parameter real ron_a = 73.5641 from (0:inf);
-    parameter real rf_b = 99279.4 from (0:inf);
-    parameter real cf_b = 1.23166e-13 from [0:inf);
-    parameter real ron_b = 735.638 from (0:inf);
-    parameter real cstr_b = 0.07e-12 from [0:inf);
+    parameter real rf_a = 9927.31 from (0:inf);
+    parameter real cf_a = 3.17453e-13 from [0:inf);
+    parameter real ron_a = 66.5711 from (0:inf);
+    parameter real rf_b = 99278.1 from (0:inf);
+    parameter real cf_b = 1.39588e-13 from [0:inf);
+    parameter real ron_b = 665.71 from (0:inf);
+    parameter real cstr_b = 7.09446e-14 from [0:inf);
     parameter real goff = 1e-12 from (0:inf);
 
     // range C: the enabled unit gate, Cf_C on its far side, then the nine
     // always-on gates and the string of 100 units (rf_c holds both)
-    parameter real rf_c = 999400 from (0:inf);
-    parameter real cf_c = 1.9e-13 from [0:inf);
-    parameter real ron_c = 735.638 from (0:inf);
-    parameter real cstr_c = 7.2e-13 from [0:inf);
+    parameter real rf_c = 1.00379e+06 from (0:inf);
+    parameter real cf_c = 1.82784e-13 from [0:inf);
+    parameter real ron_c = 665.704 from (0:inf);
+    parameter real cstr_c = 7.27907e-13 from [0:inf);
 
     // dark-current DAC from vdd into iin, its shot noise scaled by dac_noise
     parameter real lsb = 9.8e-9 from [0:inf);
@@ -76,7 +77,7 @@ module tia_amp(vdd, vss, iin, out, sel_a, sel_b, sel_c, pd, d5, d4, d3, d2, d1, 
     parameter real tau_wake = 1e-6 from (0:inf);
 
     // input-referred voltage noise: white density and 1/f coefficient (V^2 at 1 Hz)
-    parameter real en_white = 1.28986e-08 from [0:inf);
+    parameter real en_white = 1.28975e-08 from [0:inf);
     parameter real en_flicker = 1.74358e-10 from [0:inf);
 
     // sharpness of the clamps and of the gate enables
