@@ -175,7 +175,7 @@ $(CTL_DIR)/tia_ctl.spice: rtl/tia_ctl.sv scripts/ctl_spice.tcl $(KIT_LIBERTY) $(
 	@mv $@.tmp $@
 
 # Range control through the stock OpenROAD flow (FLOW_HOME), then our own
-# timing of both loop cuts at the slow and fast corners. The flow's make lvs
+# timing of each range's read-back sequence at the slow and fast corners. The flow's make lvs
 # fails as installed, so it is not run.
 FLOW_WORK := build/flow
 FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/tia_ctl/base
