@@ -261,7 +261,7 @@ STDCELL_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell
 area: netlists $(LAYOUT_DIR)/tia_opamp.gds
 	@size=$$(sed -n 's/^tia_opamp: \([0-9.]*\) x \([0-9.]*\) um$$/\1x\2/p' $(LAYOUT_DIR)/magic.log); \
 	  test -n "$$size" || { echo "error: $(LAYOUT_DIR)/magic.log gives no size of tia_opamp" >&2; exit 1; }; \
-	  $(TCLSH) scripts/area.tcl $(STDCELL_LEF) tia_opamp $$size $(CELLS:%=$(NETLIST_DIR)/%.spice) spice/tia_rangectl.spice
+	  $(TCLSH) scripts/area.tcl $(STDCELL_LEF) tia_opamp $$size $(CELLS:%=$(NETLIST_DIR)/%.spice) spice/tia_ctl.spice
 
 # Records on the Verilog-A model at tt, each followed by the transistor bench
 # that covers the same event, if there is one. The pulse trains take about
