@@ -2,7 +2,9 @@
 #
 # The 2 pF is read at the end of every track phase after EN's rise. The wake
 # time runs to the first of those samples from which every later one lies
-# within 5 mV of OUT's rest level; a run that ends outside that band fails.
+# within 5 mV of OUT's rest level. A run whose last sample is still outside
+# the band gives the whole window after EN's rise as wake_us, a lower bound,
+# with wake_settled = 0, so a slow wake is reported as a figure and not lost.
 
 source [file join [file dirname [info script]] measure.tcl]
 
@@ -27,7 +29,7 @@ proc pd::samples {times values start period first} {
 
 proc pd::wake_time {sample_times sample_values start level band} {
     if {abs([lindex $sample_values end] - $level) > $band} {
-        error "pd_post: the last sample, [lindex $sample_values end] V, lies outside $band V of $level V"
+        return [list [expr {[lindex $sample_times end] - $start}] 0]
     }
     set ready [lindex $sample_times 0]
     foreach t $sample_times v $sample_values next [lrange $sample_times 1 end] {
@@ -35,7 +37,7 @@ proc pd::wake_time {sample_times sample_values start level band} {
             set ready $next
         }
     }
-    return [expr {$ready - $start}]
+    return [list [expr {$ready - $start}] 1]
 }
 
 
@@ -51,7 +53,11 @@ measure::main {
     set times [measure::column $table [lindex [dict get $table names] 0]]
     set values [measure::column $table v(xadc.samp)]
     lassign [pd::samples $times $values $en_rise $period $track_end] sample_times sample_values
-    set wake [pd::wake_time $sample_times $sample_values $en_rise $rest $band]
+    lassign [pd::wake_time $sample_times $sample_values $en_rise $rest $band] wake settled
+    if {!$settled} {
+        puts "pd_post: the last sample lies outside $band V of $rest V, so wake_us is the window after EN's rise"
+    }
     measure::figure wake_samples [llength $sample_times]
+    measure::figure wake_settled $settled
     measure::figure wake_us [expr {$wake * 1e6}]
 }

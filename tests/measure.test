@@ -183,8 +183,9 @@ test pd-wake-known {sampled wake of a first-order return, kicks between samples 
     cases::pd_run $folder 1e-6
     lassign [post pd_post.tcl $folder] code output
     # 0.3 exp(-x/tau) reaches 5 mV at tau ln(60) = 4.094 us; the next track end is 4.1 us
-    list $code [expr {abs([figure $output wake_us] - 4.1) < 1e-3}] [figure $output wake_samples]
-} -result {0 1 100}
+    list $code [expr {abs([figure $output wake_us] - 4.1) < 1e-3}] [figure $output wake_samples] \
+        [figure $output wake_settled]
+} -result {0 1 100 1}
 
 test pd-wake-slower {a three times slower return takes three times longer} -body {
     set folder [fresh pd_wake_slow]
@@ -194,12 +195,13 @@ test pd-wake-slower {a three times slower return takes three times longer} -body
     list $code [expr {abs([figure $output wake_us] - 12.3) < 1e-3}]
 } -result {0 1}
 
-test pd-wake-ends-away {a run that ends 8 mV from rest fails} -body {
+test pd-wake-ends-away {a run that ends 8 mV from rest gives its whole window, unsettled} -body {
     set folder [fresh pd_wake_away]
     cases::pd_run $folder 1e-6 8e-3
     lassign [post pd_post.tcl $folder] code output
-    list $code [string match "*outside*" $output]
-} -result {1 1}
+    # the last track end is 29.9 us, 19.9 us after EN's rise at 10 us
+    list $code [expr {abs([figure $output wake_us] - 19.9) < 1e-3}] [figure $output wake_settled]
+} -result {0 1 0}
 
 test pd-wake-no-levels {a run folder without its levels fails} -body {
     set folder [fresh pd_wake_missing]
