@@ -62,12 +62,18 @@ foreach current 0 40u
 end
 
 * bias generator, at rest only (it does not see the input)
-foreach device mn1 mn2 mn3 mn4 mn5 mn6 mn7 mn8 mnb
+foreach device mn1 mn2 mn3 mn4 mn5 mn6 mnb
   let hr_bias_{$device}_mv = 1e3*(abs(@n.xdut.xcore.xbias.x{$device}.nsg13_lv_nmos[vds]) - @n.xdut.xcore.xbias.x{$device}.nsg13_lv_nmos[vdss])
   print hr_bias_{$device}_mv
 end
+
+* The weak-inversion devices are read as Vds in units of kT/q, because their
+* drain current goes as 1 - exp(-Vds q/kT) and the model's vdss, near Vgs - Vth,
+* reads negative for them when hot. For the diode MN7 that factor only sets its
+* own Vgs; its copy MN8 carries the same current to the extent that the two
+* factors agree (2.7 and 3.0 kT/q at fast_hot give 1.8%).
 let ut = v(thermal)
-foreach device mn1 mn2 mn5
+foreach device mn1 mn2 mn5 mn7 mn8
   let vds_bias_{$device}_ut = abs(@n.xdut.xcore.xbias.x{$device}.nsg13_lv_nmos[vds])/ut
   print vds_bias_{$device}_ut
 end
