@@ -22,6 +22,11 @@ SHELL := /bin/bash
 
 CELLS := tia_bias tia_vcmbuf tia_opamp tia_fbnet
 NETLIST_DIR := build/netlist
+LAYOUT_DIR := build/layout
+
+# What every simulation of signoff/tia.toml reads: the schematic netlists and
+# the drawn core, whose layout key makes signoff extract it
+SIM_INPUTS := netlists $(LAYOUT_DIR)/tia_opamp.gds
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 TCLSH ?= tclsh
 
@@ -49,7 +54,7 @@ test:
 	@command -v $(TCLSH) >/dev/null || { echo "error: $(TCLSH) is not installed" >&2; exit 1; }
 	$(TCLSH) tests/all.tcl
 
-tran: netlists
+tran: $(SIM_INPUTS)
 	signoff sim signoff/tia.toml tran --corner tt
 
 # Block benches that no row of the specification reads; signoff run skips
@@ -66,7 +71,7 @@ review: $(REVIEW_RUNS)
 	@cat $(REVIEW_RUNS) | grep -v '^Not a sign-off' > build/review/summary.txt
 	@cat build/review/summary.txt
 
-build/review/%.log: netlists
+build/review/%.log: $(SIM_INPUTS)
 	@mkdir -p build/review
 	signoff sim signoff/tia.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
 	  $(if $(filter $(word 1,$(subst ., ,$*)),$(SCHEMATIC_BENCHES)),--schematic) \
@@ -75,7 +80,7 @@ build/review/%.log: netlists
 	  || { cat $@.tmp >&2; echo "error: $* printed no figures" >&2; exit 1; }
 	@mv $@.tmp $@
 
-signoff: netlists layout
+signoff: $(SIM_INPUTS)
 	signoff run signoff/tia.toml
 
 # signoff labels a row "on the schematic" while any block of the IP is, so this
@@ -94,7 +99,6 @@ extracted:
 # Drawn core. Magic leaves the nSD and EXTBlock layers out of an rhigh, so they are added
 # to the GDS afterwards; a failed step leaves no GDS behind.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_DIR := build/layout
 PYTHON_EXE ?= python3
 
 .PHONY: layout
@@ -213,7 +217,7 @@ TT_ONLY_ROWS := power za_typ
 empty :=
 space := $(empty) $(empty)
 
-$(DATASHEET_DIR)/%.log: | netlists $(LAYOUT_DIR)/tia_opamp.gds
+$(DATASHEET_DIR)/%.log: | $(SIM_INPUTS)
 	@mkdir -p $(DATASHEET_DIR)
 	@echo "signoff sim signoff/tia.toml $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) -j 1 --out $(DATASHEET_DIR)/$*"
 	@status=0; signoff sim signoff/tia.toml $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) \
@@ -274,7 +278,7 @@ TRANSISTOR_BENCH_overload := overload
 .PHONY: records $(RECORDS:%=records-%)
 records: $(RECORDS:%=records-%)
 
-$(RECORDS:%=records-%): records-%: $(MODEL_DIR)/tia_amp.osdi | netlists $(LAYOUT_DIR)/tia_opamp.gds
+$(RECORDS:%=records-%): records-%: $(MODEL_DIR)/tia_amp.osdi | $(SIM_INPUTS)
 	@mkdir -p $(RECORDS_DIR)
 	signoff sim records/records.toml $* --corner tt -j 1 --out $(RECORDS_DIR)/$* > $(RECORDS_DIR)/$*.log
 	@grep -q '^$* tt: [a-z_0-9]*=' $(RECORDS_DIR)/$*.log \
