@@ -195,6 +195,7 @@ measure::main {
     set pm_a_model [dict get [measure::worst $margins pm min] pm]
     lassign [bench::run model_settle [file join $benches settle.sp] $card] settle_folder -
     set settle_a_model [bench::post settle_post.tcl $settle_folder ts_a_ns]
+    set settle_c_model [bench::post settle_post.tcl $settle_folder ts_c_ns c]
 
     # the transistors in the same benches
     lassign [bench::run ac [file join $benches ac.sp]] - text
@@ -205,6 +206,7 @@ measure::main {
     set pm_a [bench::post loop_post.tcl $stb_folder pm_a_deg pm_a=a_zero,a_full]
     lassign [bench::run settle [file join $benches settle.sp]] settle_folder -
     set settle_a [bench::post settle_post.tcl $settle_folder ts_a_ns]
+    set settle_c [bench::post settle_post.tcl $settle_folder ts_c_ns c]
 
     set error {{model reference} {expr {100.0 * abs($model - $reference) / $reference}}}
     measure::figure bw_a_err_pct [apply $error $bw_a_model $bw_a]
@@ -222,6 +224,9 @@ measure::main {
     measure::figure settle_a_err_pct [apply $error $settle_a_model $settle_a]
     measure::figure settle_a_model_ns $settle_a_model
     measure::figure settle_a_ns $settle_a
+    measure::figure settle_c_err_pct [apply $error $settle_c_model $settle_c]
+    measure::figure settle_c_model_ns $settle_c_model
+    measure::figure settle_c_ns $settle_c
 
     # fitted parameters, and how well the two-pole form holds around each crossover
     dict for {name value} $parameters {
