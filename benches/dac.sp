@@ -2,7 +2,7 @@ dac: tia_dac over all 64 codes at DC, iout held at VCM, tia_bias on transistors
 
 vsup VDD 0 {vdd}
 vsup_dac VDDD 0 {vdd}
-xbias VDD 0 vbp vref tia_bias
+xbias VDD 0 vbp vref pd pd_n tia_bias
 xdac VDDD 0 vbp iout d5 d4 d3 d2 d1 d0 d5_n d4_n d3_n d2_n d1_n d0_n pd byp tia_dac
 
 * gates of the other vbp consumers
@@ -11,7 +11,7 @@ xcvbp vbp VDD cparasitic C=10p
 * iout held at vref, which the VCM follower copies onto the summing node;
 * the DAC's current flows out of iout into vmeas
 ehold hold 0 vref 0 1
-vmeas hold iout 0
+vmeas hold iout dc 0 ac 0
 
 * code lines, pd and byp low
 vd5 d5 0 0
@@ -27,6 +27,7 @@ vd2n d2_n 0 {vdd}
 vd1n d1_n 0 {vdd}
 vd0n d0_n 0 {vdd}
 vpd pd 0 0
+vpdn pd_n 0 {vdd}
 vbyp byp 0 0
 
 .control
@@ -91,5 +92,30 @@ let dac_inl_lsb = vecmax(abs((current - current[0])/mean - ramp))
 let dac_leak_na = current[0]*1e9
 print dac_fs_na dac_lsb_na dac_lsb_min_na dac_lsb_mean_na dac_dnl_lsb dac_inl_lsb dac_leak_na
 print dac_supply_zero_ua dac_supply_full_ua
+
+* capacitance at iout from its AC current at 1 MHz, at full code (where
+* the sweep ended) and at code zero
+let dac_cin_full_ff = 0
+let dac_cin_zero_ff = 0
+alter vmeas ac = 1
+ac lin 1 1meg 1meg
+let const.dac_cin_full_ff = abs(imag(i(vmeas)))/(2*pi*1meg)*1e15
+foreach bit 0 1 2 3 4 5
+  alter vd{$bit} dc = 0
+  alter vd{$bit}n dc = $level
+end
+ac lin 1 1meg 1meg
+let const.dac_cin_zero_ff = abs(imag(i(vmeas)))/(2*pi*1meg)*1e15
+setplot const
+print dac_cin_zero_ff dac_cin_full_ff
+
+* power-down, code lines off as the control holds them
+alter vpd dc = $level
+alter vpdn dc = 0
+op
+let dac_pd_supply_na = -i(vsup_dac)*1e9
+let dac_pd_iout_na = -i(vmeas)*1e9
+let dac_pd_iout_v = v(iout)
+print dac_pd_supply_na dac_pd_iout_na dac_pd_iout_v
 .endc
 .end

@@ -100,11 +100,11 @@ for {set bit 0} {$bit < 6} {incr bit} {
 }
 
 # switches
-note 2200 -480 "MSk: bit k into iout while dk is high. MDk: bit k to VSS while dk_n is high. l=1u keeps the off switch's leakage out of iout at fast_hot" 0.2
+note 2200 -480 "MSk: bit k into iout while dk is high. MDk: bit k to the dump while dk_n is high. Small, for little capacitance at iout" 0.2
 for {set bit 0} {$bit < 6} {incr bit} {
   set y [expr {-400 + $bit * 400}]
-  mos nmos MS$bit 2200 $y iout d$bit b$bit VSS 0.3u 1u 1
-  mos nmos MD$bit 2400 $y b$bit d${bit}_n dump VSS 0.3u 1u 1
+  mos nmos MS$bit 2200 $y iout d$bit b$bit VSS 0.15u 0.3u 1
+  mos nmos MD$bit 2400 $y b$bit d${bit}_n dump VSS 0.15u 0.3u 1
 }
 
 note 2600 2000 "MDD: the dump diode holds the off bits near 0.4 V, so an off switch sees a negative Vgs from iout. MUK keeps one unit in it at full code, when every MDk is off and would leak from its bit at Vgs = 0" 0.2
@@ -113,12 +113,12 @@ mos pmos MUK 2900 2100 dump vgd VDD VDD $unit_w $unit_l 1
 
 # wire loads
 note 2700 -480 "Wire loads: iout, gate line, reference, bit nodes" 0.2
-two_terminal cap_cpara CWI 2700 -400 iout VSS "model=cparasitic C=10f spiceprefix=X"
+two_terminal cap_cpara CWI 2700 -400 iout VSS "model=cparasitic C=5f spiceprefix=X"
 two_terminal cap_cpara CWG 2850 -400 vgd VSS "model=cparasitic C=50f spiceprefix=X"
 two_terminal cap_cpara CWR 3000 -400 vgr VSS "model=cparasitic C=30f spiceprefix=X"
 two_terminal cap_cpara CWN 3150 -400 vgn VSS "model=cparasitic C=5f spiceprefix=X"
 for {set bit 0} {$bit < 6} {incr bit} {
-  set c [expr {$bit < 3 ? 5 : 5 * (1 << ($bit - 2))}]
+  set c [lindex {1 1 1 1.5 2 3} $bit]
   two_terminal cap_cpara CWB$bit [expr {2700 + $bit * 150}] 0 b$bit VSS "model=cparasitic C=${c}f spiceprefix=X"
 }
 
