@@ -109,7 +109,8 @@ let const.dac_cin_zero_ff = abs(imag(i(vmeas)))/(2*pi*1meg)*1e15
 setplot const
 print dac_cin_zero_ff dac_cin_full_ff
 
-* power-down, code lines off as the control holds them
+* power-down, code lines off as the control holds them. vref falls to VSS,
+* so iout is then held near VSS, as the power-down switch holds IIN.
 alter vpd dc = $level
 alter vpdn dc = 0
 op
