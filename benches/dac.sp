@@ -91,7 +91,10 @@ let dac_dnl_lsb = vecmax(abs(step/mean - 1))
 let dac_inl_lsb = vecmax(abs((current - current[0])/mean - ramp))
 let dac_leak_na = current[0]*1e9
 print dac_fs_na dac_lsb_na dac_lsb_min_na dac_lsb_mean_na dac_dnl_lsb dac_inl_lsb dac_leak_na
-print dac_supply_zero_ua dac_supply_full_ua
+* the reference branch alone: the supply at full code less the 63 units
+* into iout and the one that always runs into the dump
+let dac_ref_ua = dac_supply_full_ua - dac_fs_na*1e-3*64/63
+print dac_supply_zero_ua dac_supply_full_ua dac_ref_ua
 
 * capacitance at iout from its AC current at 1 MHz, at full code (where
 * the sweep ended) and at code zero

@@ -32,6 +32,7 @@ benches/dac.sp holds iout at vref (the level the VCM follower copies onto IIN) w
 | dac_inl_lsb, nominal | | 0.007 | 0.011 | 0.052 |
 | dac_leak_na, code zero | 1 nA (budget) | -0.031 | -0.024 | -0.039 |
 | dac_supply_zero_ua, reference and dump at code zero | 20 (budget) | 6.27 | 3.18 | 11.91 |
+| dac_ref_ua, reference branch alone | | 5.64 | 2.85 | 10.74 |
 | dac_cin_full_ff, at iout, full code | about 30 (budget) | 29.6 | 31.4 | 27.9 |
 | dac_cin_zero_ff, at iout, code zero | | 5.9 | 6.5 | 5.4 |
 | dac_noise_ratio, 100 kHz, full code | at most 1.0 (stretch 0.5) | 0.70 | 0.75 | 0.66 |
@@ -41,7 +42,9 @@ benches/dac.sp holds iout at vref (the level the VCM follower copies onto IIN) w
 
 The leakage at code zero is the 10 GOhm that the sign-off's rshunt option puts on iout itself (0.31 V over 10 GOhm is 31 pA); the switches add no more than that. Under mismatch at tt the largest step spreads from 10.1 to 12.8 nA and the mean step from 9.41 to 10.38 nA (sigma 2.7%, mostly MNB and MPC); the step row is judged without mismatch.
 
-Vds - Vdsat at full code, from a scratch deck of dac_noise's circuit with device probes (`--schematic`), is at least 583 mV for the units, 297 mV for the reference diode, 138 mV for MNA and 348 mV for MNB at every corner. The switches drop at most 6 mV. At code zero the dump sits at 0.42 V at slow_cold, which leaves the units 489 mV.
+Vds - Vdsat at full code, from the device probes that the headroom bench is to take (run with `--schematic` on a scratch copy with tia_dac placed in tia_core), is at least 583 mV for the units, 297 mV for the reference diode, 138 mV for MNA and 348 mV for MNB at every corner. The switches drop at most 6 mV. At code zero the dump sits at 0.42 V at slow_cold, which leaves the units 489 mV (a scratch deck of dac's circuit with the same probes).
+
+On that scratch copy, with the DAC at code zero, ac and noise at tt gave bw_a 45.955 MHz and noise_c 0.16442 pA/rtHz, against 45.974 MHz and 0.16437 pA/rtHz without the DAC.
 
 ## Noise stretch
 
