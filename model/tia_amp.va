@@ -67,7 +67,7 @@ module tia_amp(vdd, vss, iin, out, sel_a, sel_b, sel_c, pd, d5, d4, d3, d2, d1, 
     parameter real cstr_c = 7.27907e-13 from [0:inf);
 
     // dark-current DAC from vdd into iin, its shot noise scaled by dac_noise
-    parameter real lsb = 9.8e-9 from [0:inf);
+    parameter real lsb = 9.96e-9 from [0:inf);
     parameter real dac_noise = 1 from [0:inf);
     parameter real vdac_sat = 0.1 from (0:inf);
 

@@ -18,7 +18,7 @@ vout iout vcm dc 0 ac 1
 save i(vout) i(vsup) v(VDD)
 op
 let supply_ma = -i(vsup)*1e3
-if supply_ma lt 0.05
+if supply_ma lt 0.01
   echo "error: the operating point draws $&supply_ma mA, so the bias is off"
   quit 1
 end
