@@ -176,11 +176,10 @@ module tia_amp(vdd, vss, iin, out, sel_a, sel_b, sel_c, pd, d5, d4, d3, d2, d1, 
         I(vdd, iin) <+ idac;
         I(vdd, iin) <+ white_noise(2 * `P_Q * dac_noise * idac, "dac");
 
-        // input capacitance of the pair and the gates
+        // input capacitance of the pair, the gates and the DAC
         I(iin, vss) <+ cin * ddt(V(iin, vss));
 
-        // feedback network of each range behind its gate
-        // range A: one unit, lumped
+        // range A: one unit behind its gate, lumped
         I(iin, mid_a) <+ V(iin, mid_a) * (goff + on_a / ron_a);
         I(mid_a, out) <+ V(mid_a, out) / rf_a + cf_a * ddt(V(mid_a, out));
         I(mid_a, out) <+ white_noise(4 * `P_K * $temperature / rf_a, "rf_a");
@@ -201,7 +200,6 @@ module tia_amp(vdd, vss, iin, out, sel_a, sel_b, sel_c, pd, d5, d4, d3, d2, d1, 
             I(string_b[k], vss) <+ cstr_b / `SECTIONS * ddt(V(string_b[k], vss));
         end
         I(out, vss) <+ 0.5 * cstr_b / `SECTIONS * ddt(V(out, vss));
-
 
         // range C: Cf_C behind one unit gate, then the string
         I(iin, mid_c) <+ V(iin, mid_c) * (goff + on_c / ron_c);

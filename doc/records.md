@@ -2,7 +2,7 @@
 
 The Verilog-A model of the IP (module tia_amp, compiled by `make model`) is fast enough to run events that the transistor netlist can't afford, such as thousands of photodiode pulses with the ADC clocked. We run three records on it at tt, with the model's default parameters, which are its tt fit. Where a bench of the transistors covers the same event, its record runs that bench too and prints both.
 
-The records are benches of their own configuration, `records/records.toml`, which loads `build/model/tia_amp.osdi` and has no rows. Each deck places the model as `nx VDD 0 IIN OUT sel_a sel_b tiamod`, with the photodiode (1.5 pF and 10 MOhm) on IIN and the ADC stand-in of the benches on OUT. The model has no range control, so the decks drive sel_a and sel_b themselves. A record is a make target, and `make -j3 records` runs all three.
+The records are benches of their own configuration, `records/records.toml`, which loads `build/model/tia_amp.osdi` and has no rows. Each deck places the model as `nx VDD 0 IIN OUT sel_a sel_b sel_c pd dark dark dark dark dark dark tiamod`, with the photodiode (1.5 pF and 10 MOhm) on IIN and the ADC stand-in of the benches on OUT. The model has no control logic inside, so the decks drive the enables themselves, and they hold range C off, pd low and the DAC at code zero. A record is a make target, and `make -j3 records` runs all three.
 
 | Record | Command | What it runs |
 |---|---|---|
@@ -10,7 +10,7 @@ The records are benches of their own configuration, `records/records.toml`, whic
 | Range changes | `make records-ranges` | the same for ranges, then `signoff sim signoff/tia.toml tran --corner tt -j 1 --out build/records/ranges-transistors` |
 | Overload | `make records-overload` | the same for overload, then `signoff sim signoff/tia.toml overload --corner tt -j 1 --out build/records/overload-transistors` |
 
-The figures below are from these commands, run on this commit with the model compiled from its fitted tt defaults.
+The figures below are from these commands, run with the model compiled from its fitted tt defaults, which hold range C's strings and the DAC. The records do not cover range C yet. The range record reads its figures with the tran bench's post script, which knows two ranges and four changes, so range C's pulses and a change into and out of it need that script to grow first.
 
 ## Pulse train
 
@@ -31,23 +31,25 @@ No transistor bench runs a train. The nearest is the track row of the tran bench
 
 The ranges deck copies the tran bench's schedule: the same photocurrent, the same four changes of RANGE (A to B and back at rest, then again at range B's full scale) and the same ADC clock and reset. RANGE itself only feeds the post script. The deck drives the model's enables make-before-break, turning the new range on 0.5 ns after the RANGE edge and the old one off 1 ns after that. The tran bench's own post script (`scripts/tran_post.tcl`) reads both runs.
 
-| Figure | Model | Transistors |
+The transistor column is the run of `make records-ranges` on the two-range IP. The tran bench does not drive tia_top's new pins yet, so `signoff sim signoff/tia.toml tran --corner tt` now stops with "Too few parameters for subcircuit type tia_top", and the column could not be run again.
+
+| Figure | Model | Transistors, two-range IP |
 |---|---|---|
 | Track error, range A | 0.01% | 0.10% |
 | Track error, range B | 0.71% | 0.84% |
 | Glitch on OUT, A to B at rest | 0.06 mV | 61.3 mV |
-| Glitch on OUT, B to A at rest | 0.34 mV | 62.9 mV |
-| Glitch on OUT, A to B at 4 uA | 12.8 mV | 29.7 mV |
-| Glitch on OUT, B to A at 4 uA | 43.2 mV | 46.8 mV |
+| Glitch on OUT, B to A at rest | 0.35 mV | 62.9 mV |
+| Glitch on OUT, A to B at 4 uA | 10.7 mV | 29.7 mV |
+| Glitch on OUT, B to A at 4 uA | 40.2 mV | 46.8 mV |
 | IIN excursion, A to B at rest | 0.36 mV | 8.3 mV |
 | IIN excursion, B to A at rest | 0.32 mV | 11.6 mV |
-| IIN excursion, A to B at 4 uA | 6.5 mV | 6.6 mV |
-| IIN excursion, B to A at 4 uA | 46.2 mV | 51.7 mV |
+| IIN excursion, A to B at 4 uA | 6.4 mV | 6.6 mV |
+| IIN excursion, B to A at 4 uA | 47.7 mV | 51.7 mV |
 | Recovery of the ADC samples, every change | 150 ns | 150 ns |
 
 In both, range B's track error is mostly the offset that the photodiode's 10 MOhm shunt causes (VCM / 10 MOhm through Rf_B, about 3 mV or 0.8% of full scale), and every change is back within 1% of full scale at the first track end after it.
 
-The model misses the glitch at rest. On transistors a change at rest moves OUT by about 60 mV, from the charge of the Cc_X switch. The model blends its compensation and its feedback branches smoothly with the enables and carries no switch charge, so it shows almost nothing. At full scale it gives 12.8 mV and 43.2 mV against 29.7 mV and 46.8 mV. A system simulation that depends on the glitch at rest must add it.
+The model misses the glitch at rest. On transistors a change at rest moves OUT by about 60 mV, from the charge of the Cc_X switch. The model blends its compensation and its feedback branches smoothly with the enables and carries no switch charge, so it shows almost nothing. At full scale it gives 10.7 mV and 40.2 mV against 29.7 mV and 46.8 mV. A system simulation that depends on the glitch at rest must add it.
 
 ## Overload
 
@@ -55,10 +57,10 @@ The overload deck is the overload bench on the model: range B with the ADC switc
 
 | Figure | Model | Transistors |
 |---|---|---|
-| Recovery after 4 uA | 63.2 ns | 61.5 ns |
-| Recovery after 12 uA | 138 ns | 152 ns |
-| Extra time of the overload | 75.0 ns | 90.9 ns |
+| Recovery after 4 uA | 64.1 ns | 61.7 ns |
+| Recovery after 12 uA | 141 ns | 153 ns |
+| Extra time of the overload | 76.6 ns | 91.0 ns |
 | Highest OUT | 1.199 V | 1.200 V |
-| Largest excursion of IIN from VCM | 316 mV | 307 mV |
+| Largest excursion of IIN from VCM | 315 mV | 307 mV |
 
-The model recovers from the overload 14 ns (9%) sooner than the transistors, and from the full-scale pulse 1.7 ns later.
+The model recovers from the overload 12 ns (8%) sooner than the transistors, and from the full-scale pulse 2.5 ns later.

@@ -41,7 +41,7 @@ Only continuous-time constructs are used (ddt, tanh, exp, ln, generate loops ove
 
 ## Parameters and their fit
 
-The defaults are the tt fit. Every parameter in the first table is fitted again at each corner by the command bench `model` of `signoff/tia.toml`, and nothing is carried from one corner to another. The figures for tt and fast_hot are from `signoff sim signoff/tia.toml model --corner CORNER`. At slow_cold the transistors' ac run stops (see "Against the transistors"), so the slow_cold column is the fit of a run of `scripts/model_bench.tcl` outside signoff, on the header and netlist that signoff wrote for the same bench at that corner.
+The defaults are the tt fit. Every parameter in the first table is fitted again at each corner by the command bench `model` of `signoff/tia.toml`, and nothing is carried from one corner to another. The figures are from `signoff sim signoff/tia.toml model --corner CORNER`, whose card of fitted parameters (tia_amp.params.spice in the run folder) is written before the whole-IP runs.
 
 | Parameter | tt | slow_cold | fast_hot | From |
 |---|---|---|---|---|
@@ -105,7 +105,7 @@ A first version fitted from fc/2 to 2 fc without weights. It left the model 0.6 
 
 `signoff sim signoff/tia.toml model --corner CORNER` for each corner, on the extracted tia_opamp. The model runs in the same decks as the transistors: `benches/ac.sp` and `benches/settle.sp` with tia_top replaced by `benches/model/tia_top_model.spice`. The model's loop cannot be opened at a port, so its range A margin is taken from its closed-loop response, as the gain across its ports times Yf/(Yf + Yin) with the fitted branch and input capacitance. The transistors' margin is stb's pm_a.
 
-At slow_cold the transistors' ac run stops at range C's full-scale point ("Transient op failed, timestep too small"), so the bench fails there and model_bw_a is not measured. `signoff sim signoff/tia.toml ac --corner slow_cold` on its own stops the same way. The slow_cold column below is from the run outside signoff described above, where the model's ac and the transistors' ac up to that point had run; range C's transistor figure there is its zero-input bandwidth.
+At slow_cold the transistors' ac run stops at range C's full-scale point ("Transient op failed, timestep too small"), so the bench fails there and model_bw_a is not measured. `signoff sim signoff/tia.toml ac --corner slow_cold` on its own stops the same way. The slow_cold column below reads the same bench run's logs: the model's ac finished, and the transistors' ac printed every bandwidth before that point, so range C's transistor figure there is its zero-input bandwidth.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
