@@ -20,7 +20,7 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -e -o pipefail -c
 
-CELLS := tia_bias tia_vcmbuf tia_opamp tia_fbnet
+CELLS := tia_bias tia_vcmbuf tia_opamp tia_fbnet tia_dac
 NETLIST_DIR := build/netlist
 LAYOUT_DIR := build/layout
 

@@ -10,13 +10,18 @@ xbias VDD VSS vbp vref pd pd_n tia_bias
 xvcm VDD VSS vbp vref VCM VCMFB pd byp tia_vcmbuf
 xamp VDD VSS vbp VCM IIN OUT sel_a sel_a_n tia_opamp
 xfb VDD VSS IIN FBOUT sel_a sel_a_n sel_b sel_b_n sel_c sel_c_n tia_fbnet
+xdac VDD VSS vbp IIN d5 d4 d3 d2 d1 d0 d5_n d4_n d3_n d2_n d1_n d0_n pd byp tia_dac
 xctl VDD VSS RANGE1 RANGE0 DARK5 DARK4 DARK3 DARK2 DARK1 DARK0 EN sel_a sel_a_n sel_b sel_b_n sel_c sel_c_n
 + d5 d4 d3 d2 d1 d0 d5_n d4_n d3_n d2_n d1_n d0_n pd pd_n tia_ctl
 
 * Power-down switches. IIN's carries a lit photodiode's 40 uA to VSS with
-* under 25 mV at slow_cold, so the diode never forward-biases; its length
-* keeps the leakage into IIN low while it is off, where range C would read it.
-XMPI IIN pd VSS VSS sg13_lv_nmos w=10u l=1u ng=2 m=1
+* under 25 mV, so the diode never forward-biases. It is two devices in series
+* whose middle is held at VCM while the IP runs: a single off switch from IIN
+* to VSS leaked enough when hot for its shot noise to lead range C's input
+* noise, while the upper device here sees no voltage across it.
+XMPI1 IIN pd pd_mid VSS sg13_lv_nmos w=10u l=0.5u ng=2 m=1
+XMPI2 pd_mid pd VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2 m=1
+XMPIH pd_mid pd_n VCM VSS sg13_lv_nmos w=1u l=0.5u ng=1 m=1
 XMPO OUT pd VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 
 * Starting point of the operating point, near its value at 1.2 V and 27 C.
@@ -49,6 +54,18 @@ xcw_sel_c_n sel_c_n VSS cparasitic C=10f
 xcw_pd pd VSS cparasitic C=20f
 xcw_pd_n pd_n VSS cparasitic C=15f
 xcw_byp byp VSS cparasitic C=10f
+xcw_d5 d5 VSS cparasitic C=10f
+xcw_d4 d4 VSS cparasitic C=10f
+xcw_d3 d3 VSS cparasitic C=10f
+xcw_d2 d2 VSS cparasitic C=10f
+xcw_d1 d1 VSS cparasitic C=10f
+xcw_d0 d0 VSS cparasitic C=10f
+xcw_d5_n d5_n VSS cparasitic C=10f
+xcw_d4_n d4_n VSS cparasitic C=10f
+xcw_d3_n d3_n VSS cparasitic C=10f
+xcw_d2_n d2_n VSS cparasitic C=10f
+xcw_d1_n d1_n VSS cparasitic C=10f
+xcw_d0_n d0_n VSS cparasitic C=10f
 xcw_out OUT VSS cparasitic C=20f
 .ends
 
