@@ -7,8 +7,7 @@
 `define SECTIONS 10
 
 // Defaults are the tt fit of the model bench (scripts/model_bench.tcl) on the
-// extracted tia_opamp, except for the DAC step, power-down and wake, which
-// are estimates.
+// extracted tia_opamp; power-down and wake are estimates.
 
 module tia_amp(vdd, vss, iin, out, sel_a, sel_b, sel_c, pd, d5, d4, d3, d2, d1, d0);
     inout vdd, vss, iin, out;
@@ -44,7 +43,7 @@ module tia_amp(vdd, vss, iin, out, sel_a, sel_b, sel_c, pd, d5, d4, d3, d2, d1, 
     // output reach, input capacitance, common mode, output resistance, supply current
     parameter real vout_low = 0.0540616;
     parameter real vout_high = 1.19996;
-    parameter real cin = 6.71263e-13 from [0:inf);
+    parameter real cin = 6.77211e-13 from [0:inf);
     parameter real vcm = 0.311324;
     parameter real rout = 10 from (0:inf);
     parameter real idd = 0.00176307 from [0:inf);
@@ -67,7 +66,7 @@ module tia_amp(vdd, vss, iin, out, sel_a, sel_b, sel_c, pd, d5, d4, d3, d2, d1, 
     parameter real cstr_c = 7.27907e-13 from [0:inf);
 
     // dark-current DAC from vdd into iin, its shot noise scaled by dac_noise
-    parameter real lsb = 9.96e-9 from [0:inf);
+    parameter real lsb = 9.95822e-09 from [0:inf);
     parameter real dac_noise = 1 from [0:inf);
     parameter real vdac_sat = 0.1 from (0:inf);
 

@@ -56,12 +56,13 @@ The defaults are the tt fit. Every parameter in the first table is fitted again 
 | cf_b, cstr_b (pF) | 0.140, 0.071 | 0.153, 0.071 | 0.126, 0.071 | fit of the through admittance |
 | rf_c (MOhm), ron_c (Ohm) | 1.004, 666 | 1.462, 954 | 0.659, 565 | tia_fbnet at 10 kHz |
 | cf_c, cstr_c (pF) | 0.183, 0.728 | 0.201, 0.725 | 0.165, 0.731 | fit of the through admittance |
-| cin (pF) | 0.671 | 0.631 | 0.711 | input admittance at 10 MHz |
+| cin (pF) | 0.677 | 0.638 | 0.717 | input admittance at 10 MHz, with the DAC's output |
 | vcm (V) | 0.311 | 0.237 | 0.383 | tia_vcmbuf at rest |
 | vout_low, vout_high (V) | 0.054, 1.200 | 0.029, 1.080 | 0.105, 1.320 | open-loop output at 0.2 V overdrive |
 | itail (uA), cc_b (pF) | 265.7, 0.557 | 139.5, 0.455 | 368.9, 0.615 | slew of each range |
 | en_white (nV/rtHz) | 12.9 | 12.3 | 11.5 | input noise at 100 kHz and 10 MHz |
 | idd (mA) | 1.763 | 0.902 | 3.340 | supply at rest |
+| lsb (nA) | 9.96 | 5.21 | 18.14 | tia_dac at code zero and at full code |
 
 The first-order feedback capacitance Cf - Cstr/6 is 0.128 pF for range B and 0.061 pF for range C at tt (0.114 pF and 0.043 pF at fast_hot), which is what the lumped fit of range B used to find.
 
@@ -69,7 +70,6 @@ The parameters below are not fitted by the bench.
 
 | Parameter | Default | Source |
 |---|---|---|
-| lsb (nA) | 9.96 | the DAC run below at tt, outside the bench |
 | dac_noise | 1 | the shot noise of the DAC's own current |
 | vdac_sat (V) | 0.1 | estimate |
 | r_pd (Ohm) | 300 | estimate for the IIN switch |
@@ -78,7 +78,7 @@ The parameters below are not fitted by the bench.
 | rout (Ohm), goff (pS) | 10, 1 | fixed |
 | vsoft, vsel_width (mV) | 10, 40 | fixed |
 
-The bench fits lsb and adds the DAC's output capacitance to cin where its netlist holds tia_dac, and prints dac_fitted = 1 then. `signoff/tia.toml` does not list tia_dac yet, so every bench run so far printed dac_fitted = 0 and the model kept its default step. The default is from `benches/model/dac_dc.sp` run by hand at tt with tia_bias, tia_vcmbuf and tia_dac netlisted from their schematics: 627.3 nA at full code, -0.03 nA at code zero and 5.9 fF at the output, so lsb = 9.96 nA. The same run gave 5.21 nA at slow_cold and 18.14 nA at fast_hot.
+The bench fits lsb and adds the DAC's output capacitance (6 fF) to cin where its netlist holds tia_dac, and prints dac_fitted = 1 then; otherwise the model keeps its default step and the bench prints dac_fitted = 0. At tt the DAC gives 627.3 nA at full code and -0.03 nA at code zero.
 
 The block benches are in `benches/model/`. They use the real tia_bias and tia_vcmbuf for vbp and VCM, and the extracted tia_opamp.
 
@@ -105,22 +105,23 @@ A first version fitted from fc/2 to 2 fc without weights. It left the model 0.6 
 
 `signoff sim signoff/tia.toml model --corner CORNER` for each corner, on the extracted tia_opamp. The model runs in the same decks as the transistors: `benches/ac.sp` and `benches/settle.sp` with tia_top replaced by `benches/model/tia_top_model.spice`. The model's loop cannot be opened at a port, so its range A margin is taken from its closed-loop response, as the gain across its ports times Yf/(Yf + Yin) with the fitted branch and input capacitance. The transistors' margin is stb's pm_a.
 
-At slow_cold the transistors' ac run stops at range C's full-scale point ("Transient op failed, timestep too small"), so the bench fails there and model_bw_a is not measured. `signoff sim signoff/tia.toml ac --corner slow_cold` on its own stops the same way. The slow_cold column below reads the same bench run's logs: the model's ac finished, and the transistors' ac printed every bandwidth before that point, so range C's transistor figure there is its zero-input bandwidth.
-
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| bw_a, model / transistors (MHz) | 46.39 / 45.97 | 29.27 / 29.01 | 75.39 / 75.35 |
-| bw_a_err_pct (at most 10) | 0.90 | 0.89 | 0.06 |
-| bw_b, model / transistors (MHz) | 15.57 / 15.72 | 9.43 / 9.49 | 26.39 / 26.92 |
-| bw_b_err_pct | 0.98 | 0.56 | 1.94 |
-| bw_c, model / transistors (MHz) | 1.773 / 1.782 | 1.105 / 1.111 | 2.948 / 2.972 |
-| bw_c_err_pct | 0.50 | 0.57 | 0.82 |
-| pm_a, model / transistors (deg) | 78.3 / 79.4 | | 65.1 / 66.3 |
-| settle_a, model / transistors (ns) | 27.3 / 27.2 | | 16.9 / 24.5 |
-| settle_a_err_pct | 0.4 | | 31.2 |
-| settle_c, model / transistors (ns) | 1021 / 1046 | | 656 / 666 |
-| CPU time of the command (s) | 169 | | 137 |
+| bw_a, model / transistors (MHz) | 46.37 / 45.96 | 29.26 / 29.00 | 75.35 / 75.30 |
+| bw_a_err_pct (at most 10) | 0.89 | 0.89 | 0.07 |
+| bw_b, model / transistors (MHz) | 15.57 / 15.72 | 9.44 / 9.49 | 26.39 / 26.86 |
+| bw_b_err_pct | 0.95 | 0.54 | 1.75 |
+| bw_c, model / transistors (MHz) | 1.773 / 1.781 | 1.105 / 1.111 | 2.948 / 2.957 |
+| bw_c_err_pct | 0.48 | 0.56 | 0.33 |
+| pm_a, model / transistors (deg) | 78.2 / 79.4 | 88.3 / 89.0 | 65.1 / 66.2 |
+| settle_a, model / transistors (ns) | 27.3 / 27.2 | 42.7 / 42.1 | 16.9 / 24.6 |
+| settle_a_err_pct | 0.4 | 1.5 | 31.3 |
+| settle_c, model / transistors (ns) | 1021 / 1046 | 1434 / 1530 | 656 / 668 |
+| settle_c_err_pct | 2.4 | 6.3 | 1.7 |
+| wall time of the command (s) | 203 | 269 | 179 |
 
-settle_a is the time after which the output stays within 1% of the step (4 mV). At fast_hot the step overshoots by about 52 mV and the first undershoot, 21 ns after the edge, lies close to the edge of that band: 5.7 mV below the level on the transistors, so they settle only after it, and 3.9 mV on the model, which is inside the band from 17 ns on. The two rings agree within 2 mV from 3 ns on, so the 31% comes from the band's edge, not from the response. The figure is printed but judged by no row. settle_c was read from the same runs with `scripts/settle_post.tcl c`, and the bench now prints it.
+The model is within 2% of the transistors' bandwidth in every range at every corner. tt and fast_hot ran together, slow_cold alone.
+
+settle_a is the time after which the output stays within 1% of the step (4 mV). At fast_hot the step overshoots by about 53 mV and the first undershoot, 21 ns after the rising edge, lies close to the edge of that band: 5.7 mV below the level on the transistors, so they settle only after it, and 4.0 mV on the model, which just stays inside. The two rings agree within 2 mV from 8 ns after the edge on, so the 31% comes from the band's edge, not from the response. The figure is printed but judged by no row. Range C's settling is printed the same way. The model settles 2 to 6% sooner there, most at slow_cold.
 
 A scratch run of `benches/noise.sp` on the two-range model with its tt defaults gave 0.521 pA/rtHz at 1 MHz in range B, against 0.51 pA/rtHz on the transistors in the sign-off run. It was not repeated on this version.
