@@ -240,10 +240,7 @@ measure::main {
         measure::figure slew_${range}_v_per_us [expr {[dict get $fitted slew_$range] / 1e6}]
     }
     foreach range {b c} {
-        set string [dict get $fitted fit_$range]
-        if {$range eq "b"} {
-            set string [dict get $string branch]
-        }
+        set string [dict get $fitted string_$range]
         measure::figure fit_cf_${range}_eff_pf [expr {[dict get $string cf_eff] * 1e12}]
         measure::figure fit_string_${range}_rms_db [dict get $string rms_db]
         measure::figure fit_string_${range}_rms_deg [dict get $string rms_deg]

@@ -307,7 +307,8 @@ proc fit::feedback {frequencies y_re y_im mid_re mid_im} {
     error "fit: the feedback branch's capacitive current never reaches its resistive one below [lindex $frequencies end] Hz"
 }
 
-# Through admittance of range C's branch, inn held and out driven: the gate
+# Through admittance of a string branch (ranges B and C), inn held and out
+# driven: the gate
 # ron into node mid, Cf from mid to out, and from mid to out the string of
 # resistance rf with cstr to substrate, as the ten sections of the model.
 # Returns {re im}.
@@ -358,7 +359,7 @@ proc fit::string_residual {ron rf points params} {
     return $result
 }
 
-# Range C's branch from its through admittance and the gate's share, as
+# A string branch from its through admittance and the gate's share, as
 # fit::feedback takes them: Ron and Rf at the lowest frequency, then Cf and
 # the string's capacitance cstr by a fit of log admittance between low and
 # high. cf_eff is the feedback capacitance that the pair gives to first
@@ -373,7 +374,7 @@ proc fit::feedback_string {frequencies y_re y_im mid_re mid_im low high} {
         }
     }
     if {[llength $points] < 16} {
-        error "fit: fewer than 8 points of range C's branch between $low and $high Hz"
+        error "fit: fewer than 8 points of the string's branch between $low and $high Hz"
     }
     set best {}
     foreach cf {0.1e-12 0.3e-12} {
@@ -539,7 +540,8 @@ proc fit::table {folder file} {
 # folders, with the photodiode that the whole-IP benches put on IIN. Without
 # a DAC folder the DAC step is left out, so the model keeps its default.
 # Returns a dict: parameters, fit_a and fit_b (the amplifier fits with their
-# crossover fc), fit_c (range C's branch fit), slew_a and slew_b (V/s).
+# crossover fc), string_b and string_c (the strings' fits), slew_a and slew_b
+# (V/s).
 proc fit::blocks {amp_folder slew_folder fbnet_folder photodiode_c photodiode_r {dac_folder ""}} {
     # feedback network of each range
     set through [table $fbnet_folder fbnet_through.txt]
@@ -561,7 +563,7 @@ proc fit::blocks {amp_folder slew_folder fbnet_folder photodiode_c photodiode_r 
                 dict set parameters ${key}_$range [dict get $branch $key]
             }
         }
-        set fit_$range $branch
+        set branch_$range $branch
         set shunt_$range [expr {[fit::capacitance $frequencies [lindex [fit::complex_column $input y_$range] 2] 10e6]
             - [fit::capacitance $frequencies $y_im 10e6]}]
     }
@@ -574,9 +576,9 @@ proc fit::blocks {amp_folder slew_folder fbnet_folder photodiode_c photodiode_r 
         lassign [fit::complex_column $table gain] frequencies gain_re gain_im
         set cin_$range [fit::capacitance $frequencies [lindex [fit::complex_column $table yin] 2] 10e6]
         set rf [dict get $parameters rf_$range]
-        set cf [dict get [set fit_$range] cf]
-        if {[dict exists [set fit_$range] cf_eff]} {
-            set cf [dict get [set fit_$range] cf_eff]
+        set cf [dict get [set branch_$range] cf]
+        if {[dict exists [set branch_$range] cf_eff]} {
+            set cf [dict get [set branch_$range] cf_eff]
         }
         lassign [fit::loop_gain $frequencies $gain_re $gain_im [dict get $parameters ron_$range] $rf $cf \
             [expr {$photodiode_c + [set cin_$range] + [set shunt_$range]}] $photodiode_r] loop_re loop_im
@@ -587,7 +589,7 @@ proc fit::blocks {amp_folder slew_folder fbnet_folder photodiode_c photodiode_r 
         foreach key {a0 gbw p2 z} {
             dict set parameters ${key}_$range [dict get $amplifier $key]
         }
-        set fit_$range [dict merge $amplifier [dict create fc $crossover branch [set fit_$range]]]
+        set fit_$range [dict merge $amplifier [dict create fc $crossover]]
     }
     dict set parameters cin [expr {$cin_a + $shunt_a}]
     dict set parameters vcm [dict get $rest vcm]
@@ -626,5 +628,6 @@ proc fit::blocks {amp_folder slew_folder fbnet_folder photodiode_c photodiode_r 
         dict set parameters cin [expr {[dict get $parameters cin] + [dict get $dac cout]}]
     }
 
-    dict create parameters $parameters fit_a $fit_a fit_b $fit_b fit_c $fit_c slew_a $slew_a slew_b $slew_b
+    dict create parameters $parameters fit_a $fit_a fit_b $fit_b string_b $branch_b string_c $branch_c \
+        slew_a $slew_a slew_b $slew_b
 }

@@ -39,17 +39,17 @@ The transistor column is the run of `make records-ranges` on the two-range IP. T
 | Track error, range B | 0.71% | 0.84% |
 | Glitch on OUT, A to B at rest | 0.06 mV | 61.3 mV |
 | Glitch on OUT, B to A at rest | 0.35 mV | 62.9 mV |
-| Glitch on OUT, A to B at 4 uA | 10.7 mV | 29.7 mV |
-| Glitch on OUT, B to A at 4 uA | 40.2 mV | 46.8 mV |
+| Glitch on OUT, A to B at 4 uA | 10.8 mV | 29.7 mV |
+| Glitch on OUT, B to A at 4 uA | 40.3 mV | 46.8 mV |
 | IIN excursion, A to B at rest | 0.36 mV | 8.3 mV |
 | IIN excursion, B to A at rest | 0.32 mV | 11.6 mV |
 | IIN excursion, A to B at 4 uA | 6.4 mV | 6.6 mV |
-| IIN excursion, B to A at 4 uA | 47.7 mV | 51.7 mV |
+| IIN excursion, B to A at 4 uA | 47.6 mV | 51.7 mV |
 | Recovery of the ADC samples, every change | 150 ns | 150 ns |
 
 In both, range B's track error is mostly the offset that the photodiode's 10 MOhm shunt causes (VCM / 10 MOhm through Rf_B, about 3 mV or 0.8% of full scale), and every change is back within 1% of full scale at the first track end after it.
 
-The model misses the glitch at rest. On transistors a change at rest moves OUT by about 60 mV, from the charge of the Cc_X switch. The model blends its compensation and its feedback branches smoothly with the enables and carries no switch charge, so it shows almost nothing. At full scale it gives 10.7 mV and 40.2 mV against 29.7 mV and 46.8 mV. A system simulation that depends on the glitch at rest must add it.
+The model misses the glitch at rest. On transistors a change at rest moves OUT by about 60 mV, from the charge of the Cc_X switch. The model blends its compensation and its feedback branches smoothly with the enables and carries no switch charge, so it shows almost nothing. At full scale it gives 10.8 mV and 40.3 mV against 29.7 mV and 46.8 mV. A system simulation that depends on the glitch at rest must add it.
 
 ## Overload
 
@@ -57,10 +57,10 @@ The overload deck is the overload bench on the model: range B with the ADC switc
 
 | Figure | Model | Transistors |
 |---|---|---|
-| Recovery after 4 uA | 64.1 ns | 61.7 ns |
+| Recovery after 4 uA | 64.2 ns | 61.7 ns |
 | Recovery after 12 uA | 141 ns | 153 ns |
-| Extra time of the overload | 76.6 ns | 91.0 ns |
+| Extra time of the overload | 76.7 ns | 91.0 ns |
 | Highest OUT | 1.199 V | 1.200 V |
 | Largest excursion of IIN from VCM | 315 mV | 307 mV |
 
-The model recovers from the overload 12 ns (8%) sooner than the transistors, and from the full-scale pulse 2.5 ns later.
+The model recovers from the overload 12 ns (8%) sooner than the transistors, and from the full-scale pulse 2.6 ns later.
