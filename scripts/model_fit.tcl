@@ -308,10 +308,9 @@ proc fit::feedback {frequencies y_re y_im mid_re mid_im} {
 }
 
 # Through admittance of a string branch (ranges B and C), inn held and out
-# driven: the gate
-# ron into node mid, Cf from mid to out, and from mid to out the string of
-# resistance rf with cstr to substrate, as the ten sections of the model.
-# Returns {re im}.
+# driven: the gate ron into node mid, Cf from mid to out, and from mid to out
+# the string of resistance rf with cstr to substrate, as the ten sections of
+# the model. Returns {re im}.
 proc fit::string_admittance {f ron cf rf cstr} {
     variable pi
     set w [expr {2 * $pi * $f}]
