@@ -23,7 +23,7 @@ Every sample from 1 us on is judged (`scripts/train_post.tcl`). A sample is the 
 | A | 2000 | 39995 | 0.0039% | 0.0039% | -0.0003% | 0.0004% |
 | B | 2000 | 39995 | 0.041% | 0.041% | -0.0007% | 0.006% |
 
-Every sample, including the first one 150 ns after each edge, is within 0.05% of full scale, so the model settles well within the first track phase at every height. The worst samples of both ranges follow an edge. The records config runs ngspice at reltol=1e-3 to keep the trains to about 13 minutes a range (27 minutes for both in this run), and in that scratch run, on an earlier version of the model, the tolerance alone put the worst error at 0.011% of full scale against 0.003% at 1e-4. Range A's figures are at that level, and range B's worst is four times above it.
+Every sample, including the first one 150 ns after each edge, is within 0.05% of full scale, so the model settles well within the first track phase at every height. The worst samples of both ranges follow an edge. The records config runs ngspice at reltol=1e-3 to keep the trains to about 13 minutes a range (23 minutes for both in this run), and in that scratch run, on an earlier version of the model, the tolerance alone put the worst error at 0.011% of full scale against 0.003% at 1e-4. Range A's figures are at that level, and range B's worst is four times above it.
 
 No transistor bench runs a train. The nearest is the track row of the tran bench, which judges plateau samples against VCM + I Z with VCM from the operating point, so it also holds the offset. The ranges record below reads the same figure on the model.
 
