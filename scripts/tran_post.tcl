@@ -1,29 +1,39 @@
-# Track error and range-change figures of the tran bench
+# Track error and change figures of the tran bench
 #
 # Every track phase that ends on a settled plateau is judged: the 2 pF must
-# hold VCM + I*Z of the range at the end of the phase. Each range change
-# reports the output's glitch outside the span from its old level to its new
-# one, the time until the ADC samples are back within 1% of full scale, and
-# the largest summing-node excursion.
+# hold the range's level for the input at the end of the phase. Each range
+# change and each DAC step reports the output's glitch outside the span from
+# its old level to its new one, the time until the ADC samples are back
+# within 1% of full scale, and the largest summing-node excursion.
 
 source [file join [file dirname [info script]] measure.tcl]
 
-# photocurrent per volt of stim, and each range's full-scale current
+# photocurrent per volt of stim, each range's full-scale current, and the
+# DAC code that DARK3 alone sets
 set amps_per_volt 10e-6
-set full_scale {a 40e-6 b 4e-6}
+set full_scale {a 40e-6 b 4e-6 c 0.4e-6}
+set dark_code 8
 
-# a plateau is judged once the input has held this long, and the range 1 us
-set hold {a 140e-9 b 540e-9}
-set range_hold 1e-6
+# a plateau is judged once the input has held this long, and the range this long
+set hold {a 140e-9 b 540e-9 c 1.5e-6}
+set range_hold {a 1e-6 b 1e-6 c 1.5e-6}
 
-# window after a change, the span of the glitch before the next track phase
-# starts, the least judged track phases a range, and the end of start-up,
-# before which nothing is judged
-set window 0.8e-6
+# window after a change into each range, the span of the glitch before the
+# next track phase starts, and the least judged track phases a range
+set window {a 0.8e-6 b 0.8e-6 c 1.6e-6}
 set glitch_span 45e-9
 set edge_margin 2e-9
 set least_samples 4
-set first_judged 8e-6
+
+# The pins ramp with the supply, so no crossing before the end of the ramp is
+# a change. Edges of RANGE1 and RANGE0 this close together are one change.
+set powered 1.5e-6
+set first_judged 3e-6
+set skew 10e-9
+
+# what the deck does: range changes in order, and the DAC up and down
+set changes_made {bc_rest ca_rest ab_rest ba_rest ab_full ba_full ac_rest}
+set dac_steps {up down}
 
 proc last_change_before {changes t} {
     set found -1
@@ -34,20 +44,43 @@ proc last_change_before {changes t} {
     return $found
 }
 
+proc range_at {t} {
+    global times range1 range0 vdd
+    if {[measure::value_at $times $range1 $t] > $vdd / 2} {
+        return c
+    }
+    if {[measure::value_at $times $range0 $t] > $vdd / 2} {
+        return b
+    }
+    return a
+}
+
+proc edges {signal} {
+    global times vdd powered
+    set found [concat [measure::crossings $times $signal [expr {$vdd / 2}] rise] \
+        [measure::crossings $times $signal [expr {$vdd / 2}] fall]]
+    return [lsort -real [lmap t $found {if {$t < $powered} continue; set t}]]
+}
+
 measure::main {
     set folder [measure::run_dir]
-    set levels [measure::read_levels [file join $folder tran_levels.txt] {vdd vcm za zb}]
-    set vdd [dict get $levels vdd]
-    set vcm [dict get $levels vcm]
-    set z [dict create a [dict get $levels za] b [dict get $levels zb]]
+    set keys {vdd vcm za zb zc zero_c dark_c}
+    set levels [measure::read_levels [file join $folder tran_levels.txt] $keys]
+    foreach key $keys {
+        set $key [dict get $levels $key]
+    }
+    set z [dict create a $za b $zb c $zc]
 
     # a failed operating point leaves levels that no working IP gives
     if {[info exists ::env(SIGNOFF_VDD)] && abs($vdd - $::env(SIGNOFF_VDD)) > 0.01} {
         error "tran_post: the levels were taken at VDD = $vdd V, not at the corner's $::env(SIGNOFF_VDD) V"
     }
-    if {$vcm < 0.1 || $vcm > 0.6 || [dict get $z a] <= 0 || [dict get $z b] / [dict get $z a] < 5
-            || [dict get $z b] / [dict get $z a] > 20} {
-        error "tran_post: levels vcm $vcm V, za [dict get $z a], zb [dict get $z b] are not those of a working IP"
+    if {$vcm < 0.1 || $vcm > 0.6 || $za <= 0 || $zb / $za < 5 || $zb / $za > 20
+            || $zc / $zb < 5 || $zc / $zb > 20} {
+        error "tran_post: levels vcm $vcm V, za $za, zb $zb, zc $zc are not those of a working IP"
+    }
+    if {abs($zero_c - $vcm) > 0.15 || $dark_c > $zero_c + 0.005 || $dark_c < $zero_c - 0.3} {
+        error "tran_post: range C rests at $zero_c V and at $dark_c V with DAC code $dark_code, not as a working IP with VCM at $vcm V"
     }
 
     set table [measure::read_table [file join $folder tran.txt]]
@@ -56,7 +89,9 @@ measure::main {
     set out [measure::column $table v(out)]
     set sampled [measure::column $table v(xadc.samp)]
     set stim [measure::column $table v(stim)]
-    set range [measure::column $table v(range)]
+    set range1 [measure::column $table v(range1)]
+    set range0 [measure::column $table v(range0)]
+    set dark [measure::column $table v(dark3)]
     set track [measure::column $table v(track)]
     set summing [measure::column $table v(iin)]
 
@@ -69,29 +104,44 @@ measure::main {
         }
         set previous $s
     }
-    set range_changes [lsort -real [concat \
-        [measure::crossings $times $range [expr {$vdd / 2}] rise] \
-        [measure::crossings $times $range [expr {$vdd / 2}] fall]]]
-    if {[llength $range_changes] != 4} {
-        error "tran_post: [llength $range_changes] range changes found, the deck makes 4"
+    set dark_changes [edges $dark]
+    set input_changes [lsort -real [concat $stim_changes $dark_changes]]
+
+    # each range change from its first pin edge to its last
+    set groups {}
+    foreach edge [lsort -real [concat [edges $range1] [edges $range0]]] {
+        if {[llength $groups] > 0 && $edge - [lindex $groups end end] < $skew} {
+            lset groups end end+1 $edge
+        } else {
+            lappend groups [list $edge]
+        }
     }
+    set range_changes [lmap group $groups {lindex $group 0}]
 
     # track phases on settled plateaus
     set track_ends [measure::crossings $times $track [expr {$vdd / 2}] fall]
-    set errors {a {} b {}}
+    set errors {a {} b {} c {}}
     foreach t_end $track_ends {
-        set which [expr {[measure::value_at $times $range $t_end] > $vdd / 2 ? "b" : "a"}]
-        if {$t_end - [last_change_before $range_changes $t_end] < $range_hold} continue
         if {$t_end < $first_judged} continue
-        if {$t_end - [last_change_before $stim_changes $t_end] < [dict get $hold $which]} continue
+        set which [range_at $t_end]
+        if {$t_end - [last_change_before $range_changes $t_end] < [dict get $range_hold $which]} continue
+        if {$t_end - [last_change_before $input_changes $t_end] < [dict get $hold $which]} continue
+        set dark_on [expr {[measure::value_at $times $dark $t_end] > $vdd / 2}]
+        if {$which eq "c"} {
+            set base [expr {$dark_on ? $dark_c : $zero_c}]
+        } elseif {$dark_on} {
+            error "tran_post: DAC code $dark_code in range $which at $t_end s, where the levels hold none"
+        } else {
+            set base $vcm
+        }
         set current [expr {[measure::value_at $times $stim $t_end] * $amps_per_volt}]
-        set expected [expr {$vcm + $current * [dict get $z $which]}]
+        set expected [expr {$base + $current * [dict get $z $which]}]
         set span [expr {[dict get $full_scale $which] * [dict get $z $which]}]
         set error [expr {abs([measure::value_at $times $sampled $t_end] - $expected) / $span * 100}]
         dict lappend errors $which $error
     }
     set worst 0
-    foreach which {a b} {
+    foreach which {a b c} {
         set list [dict get $errors $which]
         if {[llength $list] < $least_samples} {
             error "tran_post: only [llength $list] judged track phases in range $which"
@@ -102,29 +152,51 @@ measure::main {
         set worst [expr {max($worst, $largest)}]
     }
     measure::figure track_err_pct $worst
+    measure::figure offset_c_mv [expr {($zero_c - $vcm) * 1e3}]
+    measure::figure dark_step_c_mv [expr {($dark_c - $zero_c) * 1e3}]
 
-    # range changes
+    # names of the changes
+    set named {}
+    foreach group $groups {
+        set start [lindex $group 0]
+        set old [range_at [expr {$start - $edge_margin}]]
+        set new [range_at [expr {[lindex $group end] + 5e-9}]]
+        if {$old eq $new} {
+            error "tran_post: the range pins change at $start s, but the range stays $old"
+        }
+        set current [expr {[measure::value_at $times $stim $start] * $amps_per_volt}]
+        set input [expr {$current < 0.1 * [dict get $full_scale c] ? "rest" : "full"}]
+        lappend named $start $new ${old}${new}_$input
+    }
+    set found [lmap {start new name} $named {set name}]
+    if {$found ne $changes_made} {
+        error "tran_post: range changes '$found' found, the deck makes '$changes_made'"
+    }
+    if {[llength $dark_changes] != [llength $dac_steps]} {
+        error "tran_post: [llength $dark_changes] DAC steps found, the deck makes [llength $dac_steps]"
+    }
+    foreach start $dark_changes name $dac_steps {
+        lappend named $start c dac_$name
+    }
+    set every_change [lsort -real [concat $range_changes $input_changes]]
+
+    # glitch, recovery and summing node of each change
     # The ADC kicks OUT at every track edge, so the glitch is read on OUT only
     # up to the next track phase, and the recovery on the track-end samples:
     # the time until every later sample in the window is within 1% of full
     # scale of the last one.
-    set reported {}
-    foreach change $range_changes {
-        set which [expr {[measure::value_at $times $range [expr {$change + 5e-9}]] > $vdd / 2 ? "b" : "a"}]
-        set direction [expr {$which eq "b" ? "ab" : "ba"}]
-        set current [expr {[measure::value_at $times $stim $change] * $amps_per_volt}]
-        set input [expr {$current < 0.1e-6 ? "rest" : "full"}]
-        if {"$direction$input" in $reported} {
-            error "tran_post: a second change $direction at $input input at $change s"
-        }
-        lappend reported $direction$input
-
+    foreach {change which name} $named {
         set ends [lmap t $track_ends {
-            if {$t <= $change || $t > $change + $window} continue
+            if {$t <= $change || $t > $change + [dict get $window $which]} continue
             set t
         }]
         if {[llength $ends] < 2} {
-            error "tran_post: fewer than two track phases end within $window s of the change at $change s"
+            error "tran_post: fewer than two track phases end within [dict get $window $which] s of the change at $change s"
+        }
+        foreach other $every_change {
+            if {$other > $change + $skew && $other < [lindex $ends end]} {
+                error "tran_post: the change at $other s falls within the window of the change $name at $change s"
+            }
         }
         set samples [lmap t $ends {measure::value_at $times $sampled $t}]
         set level [lindex $samples end]
@@ -149,8 +221,8 @@ measure::main {
             set glitch [expr {max($glitch, $low - $v, $v - $high)}]
             set excursion [expr {max($excursion, abs($s - $vcm))}]
         }
-        measure::figure glitch_${direction}_${input}_mv [expr {$glitch * 1e3}]
-        measure::figure recover_${direction}_${input}_ns [expr {($recovered - $change) * 1e9}]
-        measure::figure summing_${direction}_${input}_mv [expr {$excursion * 1e3}]
+        measure::figure glitch_${name}_mv [expr {$glitch * 1e3}]
+        measure::figure recover_${name}_ns [expr {($recovered - $change) * 1e9}]
+        measure::figure summing_${name}_mv [expr {$excursion * 1e3}]
     }
 }

@@ -411,7 +411,7 @@ test tran-dead-levels {levels from a failed operating point fail} -body {
     set folder [fresh tran_dead]
     cases::tran_run $folder 0 0 0 0
     set channel [open [file join $folder tran_levels.txt] w]
-    puts $channel "vdd 1.2 vcm 0.0009 za 19482 zb 74586"
+    puts $channel "vdd 1.2 vcm 0.0009 za 19482 zb 74586 zc 745860 zero_c 0.003 dark_c 0.003"
     close $channel
     lassign [post tran_post.tcl $folder] code output
     list $code [string match "*not those of a working IP*" $output]
@@ -428,6 +428,137 @@ test tran-truncated {a run cut short fails} -body {
     close $channel
     lindex [post tran_post.tcl $folder] 0
 } -result 1
+
+test tran-range-c-worse {planted track errors, range C's the larger, judged on its DAC plateau} -body {
+    set folder [fresh tran_c]
+    # 1.55 us after DAC code 8 is set, where range C rests 80 mV lower
+    cases::tran_run $folder 0.005 9.1005e-6 0.003 14.3005e-6 0.014 25.1005e-6
+    lassign [post tran_post.tcl $folder] code output
+    list $code [format %.2f [figure $output track_err_c_pct]] [format %.2f [figure $output track_err_b_pct]] \
+        [format %.2f [figure $output track_err_pct]] [figure $output track_phases_c]
+} -result {0 1.40 0.30 1.40 7}
+
+test tran-range-c-lesser {planted track errors, range C's below range B's, judged at full scale} -body {
+    set folder [fresh tran_c_lesser]
+    cases::tran_run $folder 0.005 9.1005e-6 0.012 14.3005e-6 0.006 5.3005e-6
+    lassign [post tran_post.tcl $folder] code output
+    list $code [format %.2f [figure $output track_err_c_pct]] [format %.2f [figure $output track_err_pct]]
+} -result {0 0.60 1.20}
+
+test tran-range-c-levels {range C is judged from its own rest level, and its offset and DAC step are printed} -body {
+    set folder [fresh tran_c_levels]
+    cases::tran_run $folder 0 0 0 0
+    lassign [post tran_post.tcl $folder] code output
+    list $code [expr {[figure $output track_err_c_pct] < 0.1}] [format %.1f [figure $output offset_c_mv]] \
+        [format %.1f [figure $output dark_step_c_mv]]
+} -result {0 1 30.0 -80.0}
+
+test tran-range-c-unsettled {a range C track phase inside its hold time is not judged} -body {
+    set folder [fresh tran_c_hold]
+    # 1.35 us after DAC code 8 is set: past range B's hold, inside range C's
+    cases::tran_run $folder 0 0 0 0 0.5 24.9005e-6
+    lassign [post tran_post.tcl $folder] code output
+    list $code [expr {[figure $output track_err_c_pct] < 0.1}]
+} -result {0 1}
+
+test tran-range-c-recovery {recovery after the changes into and out of range C and the DAC steps} -body {
+    set folder [fresh tran_c_recovery]
+    cases::tran_run $folder 0 0 0 0
+    lassign [post tran_post.tcl $folder] code output
+    # 30 mV from B's or A's rest up to C's with 150 ns is 10.9 mV off at the
+    # track end 151.5 ns after the change and 2.9 mV at the next; the DAC's
+    # 80 mV is 7.7 mV off at 351.5 ns and 2.0 mV at 551.5 ns; A settles at once
+    lmap name {bc_rest ac_rest dac_up dac_down ca_rest} {
+        expr {round([figure $output recover_${name}_ns] / 10) * 10}
+    }
+} -result {350 350 550 550 150}
+
+test tran-range-c-glitch {glitches of the change out of range C and of the DAC's step down} -body {
+    set folder [fresh tran_c_glitch]
+    cases::tran_run $folder 0 0 0 0
+    # C to A at 6.949 us goes from 0.33 V down to 0.30 V, and one sample goes
+    # 18 mV under; DAC code 8 to 0 at 25.349 us goes from 0.25 V up to 0.33 V,
+    # and one sample goes 11 mV over
+    set path [file join $folder tran.txt]
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set changed {}
+    foreach line $lines {
+        set t [lindex $line 0]
+        if {[string is double -strict $t] && abs($t - 6.952e-6) < 0.5e-9} {
+            set line [lreplace $line 1 1 0.282]
+        } elseif {[string is double -strict $t] && abs($t - 25.352e-6) < 0.5e-9} {
+            set line [lreplace $line 1 1 0.341]
+        }
+        lappend changed $line
+    }
+    set channel [open $path w]
+    puts $channel [join $changed \n]
+    close $channel
+    lassign [post tran_post.tcl $folder] code output
+    list $code [format %.1f [figure $output glitch_ca_rest_mv]] [format %.1f [figure $output glitch_dac_down_mv]] \
+        [expr {[figure $output glitch_bc_rest_mv] < 0.1}] [expr {[figure $output glitch_dac_up_mv] < 0.1}]
+} -result {0 18.0 11.0 1 1}
+
+test tran-no-zc {levels without range C's transimpedance fail} -body {
+    set folder [fresh tran_no_zc]
+    cases::tran_run $folder 0 0 0 0
+    set channel [open [file join $folder tran_levels.txt] w]
+    puts $channel "vdd 1.2 vcm 0.3 za 1e4 zb 1e5 zero_c 0.33 dark_c 0.25"
+    close $channel
+    lassign [post tran_post.tcl $folder] code output
+    list $code [string match "*has no zc*" $output]
+} -result {1 1}
+
+test tran-garbled-dark {a garbled DAC level fails} -body {
+    set folder [fresh tran_garbled_dark]
+    cases::tran_run $folder 0 0 0 0
+    set channel [open [file join $folder tran_levels.txt] w]
+    puts $channel "vdd 1.2 vcm 0.3 za 1e4 zb 1e5 zc 1e6 zero_c 0.33 dark_c 0.2S"
+    close $channel
+    lassign [post tran_post.tcl $folder] code output
+    list $code [string match "*dark_c*is not a number*" $output]
+} -result {1 1}
+
+test tran-no-dark-column {a run without the DAC pin fails} -body {
+    set folder [fresh tran_no_dark]
+    cases::tran_run $folder 0 0 0 0
+    set path [file join $folder tran.txt]
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set channel [open $path w]
+    foreach line $lines {
+        puts $channel [join [lreplace $line 6 6] " "]
+    }
+    close $channel
+    lassign [post tran_post.tcl $folder] code output
+    list $code [string match "*no column v(dark3)*" $output]
+} -result {1 1}
+
+test tran-skew-apart {RANGE1 and RANGE0 too far apart read as two changes, one of which keeps range C, and fail} -body {
+    set folder [fresh tran_skew]
+    cases::tran_run $folder 0 0 0 0
+    # RANGE0 falls 40 ns after RANGE1 rises instead of 3 ns
+    set path [file join $folder tran.txt]
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set changed {}
+    foreach line $lines {
+        set t [lindex $line 0]
+        if {[string is double -strict $t] && $t > 2.153e-6 && $t < 2.19e-6} {
+            set line [lreplace $line 5 5 1.2]
+        }
+        lappend changed $line
+    }
+    set channel [open $path w]
+    puts $channel [join $changed \n]
+    close $channel
+    lassign [post tran_post.tcl $folder] code output
+    list $code [string match "*the range stays c*" $output]
+} -result {1 1}
 
 # overload recovery
 

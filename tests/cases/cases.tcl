@@ -115,35 +115,53 @@ proc cases::startup_run {folder taus {offsets {}} {supply_ma 1.2}} {
 
 # Whole-IP run on the tran bench's schedule, with track errors planted
 #
-# OUT follows VCM + I*Z with a first-order lag, 10 ns in range A and 40 ns
-# in range B. The change from A to B at rest adds a 50 mV glitch decaying
-# with 100 ns on OUT and a 10 mV one on the summing node. The sampled node
-# equals OUT except at the track end given for each range, where the error
-# given (a share of full scale) is added.
-proc cases::tran_run {folder error_a end_a error_b end_b} {
+# OUT follows its level with a first-order lag, 10 ns in range A, 40 ns in
+# range B and 150 ns in range C. Range C rests 30 mV above VCM, as the
+# photodiode's shunt lifts it, and 80 mV lower with DAC code 8. The change
+# from A to B at rest adds a 50 mV glitch decaying with 100 ns on OUT and a
+# 10 mV one on the summing node. The sampled node equals OUT except at the
+# track end given for each range, where the error given (a share of full
+# scale) is added.
+proc cases::tran_run {folder error_a end_a error_b end_b {error_c 0} {end_c 0}} {
     set vdd 1.2
     set vcm 0.3
-    set z {a 1e4 b 1e5}
-    set full {a 40e-6 b 4e-6}
-    set tau {a 10e-9 b 40e-9}
-    set stim_events {8.15 4 8.55 0 8.95 4 9.35 0 9.75 2 10.15 0 12.15 0.4 12.95 0 13.75 0.4
-        14.55 0 16.15 0.4 20.15 0 21.15 4 21.55 0}
-    set range_events {10.55 b 15.35 a 17.15 b 19.15 a}
+    set zero_c 0.33
+    set dark_c 0.25
+    set z {a 1e4 b 1e5 c 1e6}
+    set full {a 40e-6 b 4e-6 c 0.4e-6}
+    set tau {a 10e-9 b 40e-9 c 150e-9}
+    set stim_events {3.75 0.04 5.35 0 8.15 4 8.55 0 8.95 4 9.35 0 9.75 2 10.15 0 12.15 0.4
+        12.95 0 13.75 0.4 14.55 0 16.15 0.4 20.15 0 21.15 4 21.55 0}
+
+    # RANGE1 and RANGE0 at each edge, B to C through 11, and DARK3
+    set pin_events {2.15 {1 1} 2.153 {1 0} 6.95 {0 0} 10.55 {0 1} 15.35 {0 0} 17.15 {0 1}
+        19.15 {0 0} 21.95 {1 0}}
+    set dark_events {23.55 1 25.35 0}
 
     set stim 0
-    set range a
+    set pins {0 1}
+    set dark 0
     set out $vcm
     set step 2e-9
     set rows {}
-    for {set i 0} {$i <= 11200} {incr i} {
+    for {set i 0} {$i <= 13500} {incr i} {
         set t [expr {$i * $step}]
         foreach {at value} $stim_events {
             if {abs($t - ($at * 1e-6 + 0.5e-9)) < $step / 2} {set stim $value}
         }
-        foreach {at value} $range_events {
-            if {abs($t - ($at * 1e-6 + 0.5e-9)) < $step / 2} {set range $value}
+        foreach {at value} $pin_events {
+            if {abs($t - ($at * 1e-6 + 0.5e-9)) < $step / 2} {set pins $value}
         }
-        set level [expr {$vcm + $stim * 10e-6 * [dict get $z $range]}]
+        foreach {at value} $dark_events {
+            if {abs($t - ($at * 1e-6 + 0.5e-9)) < $step / 2} {set dark $value}
+        }
+        lassign $pins range1 range0
+        set range [expr {$range1 ? "c" : ($range0 ? "b" : "a")}]
+        set base $vcm
+        if {$range eq "c"} {
+            set base [expr {$dark ? $dark_c : $zero_c}]
+        }
+        set level [expr {$base + $stim * 10e-6 * [dict get $z $range]}]
         set out [expr {$out + ($level - $out) * (1 - exp(-$step / [dict get $tau $range]))}]
         set glitch 0
         set summing $vcm
@@ -163,17 +181,21 @@ proc cases::tran_run {folder error_a end_a error_b end_b} {
             set track 0
         }
         set sampled [expr {$out + $glitch}]
-        foreach {which error end} [list a $error_a $end_a b $error_b $end_b] {
+        foreach {which error end} [list a $error_a $end_a b $error_b $end_b c $error_c $end_c] {
             if {abs($t - $end) < 4e-9} {
                 set sampled [expr {$sampled + $error * [dict get $full $which] * [dict get $z $which]}]
             }
         }
-        set range_volts [expr {$range eq "b" ? $vdd : 0}]
-        lappend rows [list $t [expr {$out + $glitch}] $sampled $stim $range_volts $track $summing]
+
+        # RANGE0 ramps with the supply over the first microsecond
+        set range0_volts [expr {$range0 * $vdd * min($t / 1e-6, 1)}]
+        lappend rows [list $t [expr {$out + $glitch}] $sampled $stim [expr {$range1 * $vdd}] $range0_volts \
+            [expr {$dark * $vdd}] $track $summing]
     }
-    write [file join $folder tran.txt] " time v(out) v(xadc.samp) v(stim) v(range) v(track) v(iin)" $rows
+    write [file join $folder tran.txt] \
+        " time v(out) v(xadc.samp) v(stim) v(range1) v(range0) v(dark3) v(track) v(iin)" $rows
     set channel [open [file join $folder tran_levels.txt] w]
-    puts $channel "vdd $vdd vcm $vcm za 1e4 zb 1e5"
+    puts $channel "vdd $vdd vcm $vcm za 1e4 zb 1e5 zc 1e6 zero_c $zero_c dark_c $dark_c"
     close $channel
 }
 
