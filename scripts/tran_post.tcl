@@ -3,8 +3,9 @@
 # Every track phase that ends on a settled plateau is judged: the 2 pF must
 # hold the range's level for the input at the end of the phase. Each range
 # change and each DAC step reports the output's glitch outside the span from
-# its old level to its new one, the time until the ADC samples are back
-# within 1% of full scale, and the largest summing-node excursion.
+# its old level to its new one, on OUT and in the ADC samples, the time until
+# the samples are back within 1% of full scale, and the largest summing-node
+# excursion.
 
 source [file join [file dirname [info script]] measure.tcl]
 
@@ -213,6 +214,13 @@ measure::main {
         set before [measure::value_at $times $out [expr {$change - $edge_margin}]]
         set low [expr {min($before, $level)}]
         set high [expr {max($before, $level)}]
+
+        # Range C recovers over several track phases, so what the ADC reads
+        # outside the span is printed beside the glitch on OUT.
+        set sampled_glitch 0
+        foreach value $samples {
+            set sampled_glitch [expr {max($sampled_glitch, $low - $value, $value - $high)}]
+        }
         set glitch 0
         set excursion 0
         foreach t $times v $out s $summing {
@@ -222,6 +230,7 @@ measure::main {
             set excursion [expr {max($excursion, abs($s - $vcm))}]
         }
         measure::figure glitch_${name}_mv [expr {$glitch * 1e3}]
+        measure::figure sampled_glitch_${name}_mv [expr {$sampled_glitch * 1e3}]
         measure::figure recover_${name}_ns [expr {($recovered - $change) * 1e9}]
         measure::figure summing_${name}_mv [expr {$excursion * 1e3}]
     }

@@ -501,6 +501,17 @@ test tran-range-c-glitch {glitches of the change out of range C and of the DAC's
         [expr {[figure $output glitch_bc_rest_mv] < 0.1}] [expr {[figure $output glitch_dac_up_mv] < 0.1}]
 } -result {0 18.0 11.0 1 1}
 
+test tran-sampled-glitch {the glitch the ADC samples read, outside the span of the two levels} -body {
+    set folder [fresh tran_sampled_glitch]
+    cases::tran_run $folder 0 0 0 0
+    lassign [post tran_post.tcl $folder] code output
+    # the 50 mV glitch of A to B at rest is 11.2 mV at its first track end,
+    # 150 ns after it starts, less the 0.2 mV left at the last one in the
+    # window; range C's rise from B's rest stays inside its span
+    list $code [format %.1f [figure $output sampled_glitch_ab_rest_mv]] \
+        [expr {[figure $output sampled_glitch_bc_rest_mv] < 0.1}]
+} -result {0 11.0 1}
+
 test tran-no-zc {levels without range C's transimpedance fail} -body {
     set folder [fresh tran_no_zc]
     cases::tran_run $folder 0 0 0 0
