@@ -9,16 +9,16 @@ anklet-tia tran: whole IP from power-up, pulses, range changes and a DAC step, A
 vsup VDD 0 dc {vdd} pwl(0 0 1u {vdd})
 vsup_adc VDDA 0 {vdd}
 .include lib/pins.spice
+* EN is tied high, so it ramps with the supply
 ven en_drive 0 dc {vdd} pwl(0 0 1u {vdd})
 ren en_drive EN 1k
 
 * photocurrent, 10 uA per volt of stim; edges sit mid-way through a hold phase
-vstim stim 0 dc 0 pwl(0 0 3.75u 0 3.751u 0.04 5.35u 0.04 5.351u 0
-+ 8.15u 0 8.151u 4 8.55u 4 8.551u 0 8.95u 0 8.951u 4 9.35u 4
+vstim stim 0 dc 0 pwl(0 0 8.15u 0 8.151u 4 8.55u 4 8.551u 0 8.95u 0 8.951u 4 9.35u 4
 + 9.351u 0 9.75u 0 9.751u 2 10.15u 2 10.151u 0 12.15u 0 12.151u 0.4
 + 12.95u 0.4 12.951u 0 13.75u 0 13.751u 0.4 14.55u 0.4 14.551u 0
 + 16.15u 0 16.151u 0.4 20.15u 0.4 20.151u 0 21.15u 0 21.151u 4 21.55u 4
-+ 21.551u 0)
++ 21.551u 0 26.75u 0 26.751u 0.04)
 gph IIN 0 stim 0 10u
 
 * ADC at 5 MHz: track for 100 ns, hold for 100 ns
@@ -73,15 +73,14 @@ alter vdark3 dc = 0
 alter vrange1 dc = 0
 echo "vdd $vsupply vcm $vcm za $za zb $zb zc $zc zero_c $zero_c dark_c $dark_c" > tran_levels.txt
 
-* Control pins. The IP powers up in range B with RANGE0 ramped with the
-* supply, goes to C at rest through the fourth code (RANGE0 falls 3 ns after
-* RANGE1 rises), takes a full-scale pulse there and returns to A; the changes
-* between A and B follow, then C again at rest for DAC code 8 and back.
-alter @vrange1[pwl] = [ 0 0 2.15u 0 2.151u $vsupply 6.95u $vsupply 6.951u 0 21.95u 0 21.951u $vsupply ]
-alter @vrange0[pwl] = [ 0 0 1u $vsupply 2.153u $vsupply 2.154u 0 10.55u 0 10.551u $vsupply 15.35u $vsupply 15.351u 0 17.15u 0 17.151u $vsupply 19.15u $vsupply 19.151u 0 ]
-alter @vdark3[pwl] = [ 0 0 23.55u 0 23.551u $vsupply 25.35u $vsupply 25.351u 0 ]
+* Range changes: A to B and back at rest, then again at range B's full
+* scale; A to C at rest, DAC code 8 and back, a full-scale step, and C to B
+* through the fourth code (RANGE1 falls 3 ns after RANGE0 rises)
+alter @vrange0[pwl] = [ 0 0 10.55u 0 10.551u $vsupply 15.35u $vsupply 15.351u 0 17.15u 0 17.151u $vsupply 19.15u $vsupply 19.151u 0 28.35u 0 28.351u $vsupply ]
+alter @vrange1[pwl] = [ 0 0 21.95u 0 21.951u $vsupply 28.353u $vsupply 28.354u 0 ]
+alter @vdark3[pwl] = [ 0 0 23.55u 0 23.551u $vsupply 25.15u $vsupply 25.151u 0 ]
 
-tran 0.5n 27u 0 2n uic
+tran 0.5n 29.2u 0 2n uic
 wrdata tran.txt v(OUT) v(xadc.samp) v(stim) v(RANGE1) v(RANGE0) v(DARK3) v(track) v(IIN)
 .endc
 .end

@@ -26,14 +26,13 @@ set glitch_span 45e-9
 set edge_margin 2e-9
 set least_samples 4
 
-# The pins ramp with the supply, so no crossing before the end of the ramp is
-# a change. Edges of RANGE1 and RANGE0 this close together are one change.
-set powered 1.5e-6
-set first_judged 3e-6
+# end of start-up, before which nothing is judged, and the most that
+# RANGE1 and RANGE0 can lie apart within one change
+set first_judged 8e-6
 set skew 10e-9
 
 # what the deck does: range changes in order, and the DAC up and down
-set changes_made {bc_rest ca_rest ab_rest ba_rest ab_full ba_full ac_rest}
+set changes_made {ab_rest ba_rest ab_full ba_full ac_rest cb_full}
 set dac_steps {up down}
 
 proc last_change_before {changes t} {
@@ -57,10 +56,9 @@ proc range_at {t} {
 }
 
 proc edges {signal} {
-    global times vdd powered
-    set found [concat [measure::crossings $times $signal [expr {$vdd / 2}] rise] \
-        [measure::crossings $times $signal [expr {$vdd / 2}] fall]]
-    return [lsort -real [lmap t $found {if {$t < $powered} continue; set t}]]
+    global times vdd
+    return [lsort -real [concat [measure::crossings $times $signal [expr {$vdd / 2}] rise] \
+        [measure::crossings $times $signal [expr {$vdd / 2}] fall]]]
 }
 
 measure::main {
@@ -127,6 +125,8 @@ measure::main {
         set which [range_at $t_end]
         if {$t_end - [last_change_before $range_changes $t_end] < [dict get $range_hold $which]} continue
         if {$t_end - [last_change_before $input_changes $t_end] < [dict get $hold $which]} continue
+        # Range C's line starts from its rest level at zero input, which the
+        # photodiode's shunt and any leakage into IIN lift off VCM.
         set dark_on [expr {[measure::value_at $times $dark $t_end] > $vdd / 2}]
         if {$which eq "c"} {
             set base [expr {$dark_on ? $dark_c : $zero_c}]

@@ -436,11 +436,11 @@ test tran-range-c-worse {planted track errors, range C's the larger, judged on i
     lassign [post tran_post.tcl $folder] code output
     list $code [format %.2f [figure $output track_err_c_pct]] [format %.2f [figure $output track_err_b_pct]] \
         [format %.2f [figure $output track_err_pct]] [figure $output track_phases_c]
-} -result {0 1.40 0.30 1.40 7}
+} -result {0 1.40 0.30 1.40 4}
 
 test tran-range-c-lesser {planted track errors, range C's below range B's, judged at full scale} -body {
     set folder [fresh tran_c_lesser]
-    cases::tran_run $folder 0.005 9.1005e-6 0.012 14.3005e-6 0.006 5.3005e-6
+    cases::tran_run $folder 0.005 9.1005e-6 0.012 14.3005e-6 0.006 28.3005e-6
     lassign [post tran_post.tcl $folder] code output
     list $code [format %.2f [figure $output track_err_c_pct]] [format %.2f [figure $output track_err_pct]]
 } -result {0 0.60 1.20}
@@ -465,19 +465,20 @@ test tran-range-c-recovery {recovery after the changes into and out of range C a
     set folder [fresh tran_c_recovery]
     cases::tran_run $folder 0 0 0 0
     lassign [post tran_post.tcl $folder] code output
-    # 30 mV from B's or A's rest up to C's with 150 ns is 10.9 mV off at the
-    # track end 151.5 ns after the change and 2.9 mV at the next; the DAC's
-    # 80 mV is 7.7 mV off at 351.5 ns and 2.0 mV at 551.5 ns; A settles at once
-    lmap name {bc_rest ac_rest dac_up dac_down ca_rest} {
+    # 30 mV from A's rest up to C's with 150 ns is 10.9 mV off at the track
+    # end 151.5 ns after the change and 2.9 mV at the next; the DAC's 80 mV
+    # is 7.7 mV off at 351.5 ns and 2.0 mV at 551.5 ns; 0.39 V from C's full
+    # scale down to B's level with 40 ns is 8.9 mV off at 151.5 ns
+    lmap name {ac_rest dac_up dac_down cb_full} {
         expr {round([figure $output recover_${name}_ns] / 10) * 10}
     }
-} -result {350 350 550 550 150}
+} -result {350 550 550 350}
 
 test tran-range-c-glitch {glitches of the change out of range C and of the DAC's step down} -body {
     set folder [fresh tran_c_glitch]
     cases::tran_run $folder 0 0 0 0
-    # C to A at 6.949 us goes from 0.33 V down to 0.30 V, and one sample goes
-    # 18 mV under; DAC code 8 to 0 at 25.349 us goes from 0.25 V up to 0.33 V,
+    # C to B at 28.349 us goes from 0.73 V down to 0.34 V, and one sample goes
+    # 18 mV under; DAC code 8 to 0 at 25.149 us goes from 0.25 V up to 0.33 V,
     # and one sample goes 11 mV over
     set path [file join $folder tran.txt]
     set channel [open $path r]
@@ -486,9 +487,9 @@ test tran-range-c-glitch {glitches of the change out of range C and of the DAC's
     set changed {}
     foreach line $lines {
         set t [lindex $line 0]
-        if {[string is double -strict $t] && abs($t - 6.952e-6) < 0.5e-9} {
-            set line [lreplace $line 1 1 0.282]
-        } elseif {[string is double -strict $t] && abs($t - 25.352e-6) < 0.5e-9} {
+        if {[string is double -strict $t] && abs($t - 28.352e-6) < 0.5e-9} {
+            set line [lreplace $line 1 1 0.322]
+        } elseif {[string is double -strict $t] && abs($t - 25.152e-6) < 0.5e-9} {
             set line [lreplace $line 1 1 0.341]
         }
         lappend changed $line
@@ -497,8 +498,8 @@ test tran-range-c-glitch {glitches of the change out of range C and of the DAC's
     puts $channel [join $changed \n]
     close $channel
     lassign [post tran_post.tcl $folder] code output
-    list $code [format %.1f [figure $output glitch_ca_rest_mv]] [format %.1f [figure $output glitch_dac_down_mv]] \
-        [expr {[figure $output glitch_bc_rest_mv] < 0.1}] [expr {[figure $output glitch_dac_up_mv] < 0.1}]
+    list $code [format %.1f [figure $output glitch_cb_full_mv]] [format %.1f [figure $output glitch_dac_down_mv]] \
+        [expr {[figure $output glitch_ac_rest_mv] < 0.1}] [expr {[figure $output glitch_dac_up_mv] < 0.1}]
 } -result {0 18.0 11.0 1 1}
 
 test tran-sampled-glitch {the glitch the ADC samples read, outside the span of the two levels} -body {
@@ -507,9 +508,9 @@ test tran-sampled-glitch {the glitch the ADC samples read, outside the span of t
     lassign [post tran_post.tcl $folder] code output
     # the 50 mV glitch of A to B at rest is 11.2 mV at its first track end,
     # 150 ns after it starts, less the 0.2 mV left at the last one in the
-    # window; range C's rise from B's rest stays inside its span
+    # window; range C's rise from A's rest stays inside its span
     list $code [format %.1f [figure $output sampled_glitch_ab_rest_mv]] \
-        [expr {[figure $output sampled_glitch_bc_rest_mv] < 0.1}]
+        [expr {[figure $output sampled_glitch_ac_rest_mv] < 0.1}]
 } -result {0 11.0 1}
 
 test tran-no-zc {levels without range C's transimpedance fail} -body {
@@ -551,7 +552,7 @@ test tran-no-dark-column {a run without the DAC pin fails} -body {
 test tran-skew-apart {RANGE1 and RANGE0 too far apart read as two changes, one of which keeps range C, and fail} -body {
     set folder [fresh tran_skew]
     cases::tran_run $folder 0 0 0 0
-    # RANGE0 falls 40 ns after RANGE1 rises instead of 3 ns
+    # RANGE1 falls 40 ns after RANGE0 rises instead of 3 ns
     set path [file join $folder tran.txt]
     set channel [open $path r]
     set lines [split [string trim [read $channel]] \n]
@@ -559,8 +560,8 @@ test tran-skew-apart {RANGE1 and RANGE0 too far apart read as two changes, one o
     set changed {}
     foreach line $lines {
         set t [lindex $line 0]
-        if {[string is double -strict $t] && $t > 2.153e-6 && $t < 2.19e-6} {
-            set line [lreplace $line 5 5 1.2]
+        if {[string is double -strict $t] && $t > 28.353e-6 && $t < 28.39e-6} {
+            set line [lreplace $line 4 4 1.2]
         }
         lappend changed $line
     }

@@ -130,21 +130,21 @@ proc cases::tran_run {folder error_a end_a error_b end_b {error_c 0} {end_c 0}} 
     set z {a 1e4 b 1e5 c 1e6}
     set full {a 40e-6 b 4e-6 c 0.4e-6}
     set tau {a 10e-9 b 40e-9 c 150e-9}
-    set stim_events {3.75 0.04 5.35 0 8.15 4 8.55 0 8.95 4 9.35 0 9.75 2 10.15 0 12.15 0.4
-        12.95 0 13.75 0.4 14.55 0 16.15 0.4 20.15 0 21.15 4 21.55 0}
+    set stim_events {8.15 4 8.55 0 8.95 4 9.35 0 9.75 2 10.15 0 12.15 0.4 12.95 0 13.75 0.4
+        14.55 0 16.15 0.4 20.15 0 21.15 4 21.55 0 26.75 0.04}
 
-    # RANGE1 and RANGE0 at each edge, B to C through 11, and DARK3
-    set pin_events {2.15 {1 1} 2.153 {1 0} 6.95 {0 0} 10.55 {0 1} 15.35 {0 0} 17.15 {0 1}
-        19.15 {0 0} 21.95 {1 0}}
-    set dark_events {23.55 1 25.35 0}
+    # RANGE1 and RANGE0 at each edge, C to B through 11, and DARK3
+    set pin_events {10.55 {0 1} 15.35 {0 0} 17.15 {0 1} 19.15 {0 0} 21.95 {1 0} 28.35 {1 1}
+        28.353 {0 1}}
+    set dark_events {23.55 1 25.15 0}
 
     set stim 0
-    set pins {0 1}
+    set pins {0 0}
     set dark 0
     set out $vcm
     set step 2e-9
     set rows {}
-    for {set i 0} {$i <= 13500} {incr i} {
+    for {set i 0} {$i <= 14600} {incr i} {
         set t [expr {$i * $step}]
         foreach {at value} $stim_events {
             if {abs($t - ($at * 1e-6 + 0.5e-9)) < $step / 2} {set stim $value}
@@ -186,11 +186,8 @@ proc cases::tran_run {folder error_a end_a error_b end_b {error_c 0} {end_c 0}} 
                 set sampled [expr {$sampled + $error * [dict get $full $which] * [dict get $z $which]}]
             }
         }
-
-        # RANGE0 ramps with the supply over the first microsecond
-        set range0_volts [expr {$range0 * $vdd * min($t / 1e-6, 1)}]
-        lappend rows [list $t [expr {$out + $glitch}] $sampled $stim [expr {$range1 * $vdd}] $range0_volts \
-            [expr {$dark * $vdd}] $track $summing]
+        lappend rows [list $t [expr {$out + $glitch}] $sampled $stim [expr {$range1 * $vdd}] \
+            [expr {$range0 * $vdd}] [expr {$dark * $vdd}] $track $summing]
     }
     write [file join $folder tran.txt] \
         " time v(out) v(xadc.samp) v(stim) v(range1) v(range0) v(dark3) v(track) v(iin)" $rows
