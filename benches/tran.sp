@@ -76,11 +76,11 @@ echo "vdd $vsupply vcm $vcm za $za zb $zb zc $zc zero_c $zero_c dark_c $dark_c" 
 * Range changes: A to B and back at rest, then again at range B's full
 * scale; A to C at rest, DAC code 8 and back, a full-scale step, and C to B
 * through the fourth code (RANGE1 falls 3 ns after RANGE0 rises)
-alter @vrange0[pwl] = [ 0 0 10.55u 0 10.551u $vsupply 15.35u $vsupply 15.351u 0 17.15u 0 17.151u $vsupply 19.15u $vsupply 19.151u 0 28.35u 0 28.351u $vsupply ]
-alter @vrange1[pwl] = [ 0 0 21.95u 0 21.951u $vsupply 28.353u $vsupply 28.354u 0 ]
+alter @vrange0[pwl] = [ 0 0 10.55u 0 10.551u $vsupply 15.35u $vsupply 15.351u 0 17.15u 0 17.151u $vsupply 19.15u $vsupply 19.151u 0 28.55u 0 28.551u $vsupply ]
+alter @vrange1[pwl] = [ 0 0 21.95u 0 21.951u $vsupply 28.553u $vsupply 28.554u 0 ]
 alter @vdark3[pwl] = [ 0 0 23.55u 0 23.551u $vsupply 25.15u $vsupply 25.151u 0 ]
 
-tran 0.5n 29.2u 0 2n uic
+tran 0.5n 29.4u 0 2n uic
 wrdata tran.txt v(OUT) v(xadc.samp) v(stim) v(RANGE1) v(RANGE0) v(DARK3) v(track) v(IIN)
 .endc
 .end

@@ -1,11 +1,12 @@
 # Track error and change figures of the tran bench
 #
-# Every track phase that ends on a settled plateau is judged: the 2 pF must
-# hold the range's level for the input at the end of the phase. Each range
-# change and each DAC step reports the output's glitch outside the span from
-# its old level to its new one, on OUT and in the ADC samples, the time until
-# the samples are back within 1% of full scale, and the largest summing-node
-# excursion.
+# Every track phase that ends on a settled plateau with the DAC at zero is
+# judged: the 2 pF must hold the range's level for the input at the end of
+# the phase. Each range change and each DAC step reports the output's glitch
+# outside the span from its old level to its new one, on OUT and in the ADC
+# samples, the time until the samples are back within 1% of full scale, and
+# the largest summing-node excursion. A DAC step also reports how far its
+# last sample lies from the level of its code.
 
 source [file join [file dirname [info script]] measure.tcl]
 
@@ -125,16 +126,11 @@ measure::main {
         set which [range_at $t_end]
         if {$t_end - [last_change_before $range_changes $t_end] < [dict get $range_hold $which]} continue
         if {$t_end - [last_change_before $input_changes $t_end] < [dict get $hold $which]} continue
-        # Range C's line starts from its rest level at zero input, which the
-        # photodiode's shunt and any leakage into IIN lift off VCM.
-        set dark_on [expr {[measure::value_at $times $dark $t_end] > $vdd / 2}]
-        if {$which eq "c"} {
-            set base [expr {$dark_on ? $dark_c : $zero_c}]
-        } elseif {$dark_on} {
-            error "tran_post: DAC code $dark_code in range $which at $t_end s, where the levels hold none"
-        } else {
-            set base $vcm
-        }
+        # The rows run with the DAC at zero. Range C's line starts from its
+        # rest level at zero input, which the photodiode's shunt and any
+        # leakage into IIN lift off VCM.
+        if {[measure::value_at $times $dark $t_end] > $vdd / 2} continue
+        set base [expr {$which eq "c" ? $zero_c : $vcm}]
         set current [expr {[measure::value_at $times $stim $t_end] * $amps_per_volt}]
         set expected [expr {$base + $current * [dict get $z $which]}]
         set span [expr {[dict get $full_scale $which] * [dict get $z $which]}]
@@ -177,6 +173,9 @@ measure::main {
         error "tran_post: [llength $dark_changes] DAC steps found, the deck makes [llength $dac_steps]"
     }
     foreach start $dark_changes name $dac_steps {
+        if {[range_at $start] ne "c"} {
+            error "tran_post: the DAC steps at $start s in range [range_at $start], where the levels hold no code"
+        }
         lappend named $start c dac_$name
     }
     set every_change [lsort -real [concat $range_changes $input_changes]]
@@ -233,5 +232,12 @@ measure::main {
         measure::figure sampled_glitch_${name}_mv [expr {$sampled_glitch * 1e3}]
         measure::figure recover_${name}_ns [expr {($recovered - $change) * 1e9}]
         measure::figure summing_${name}_mv [expr {$excursion * 1e3}]
+
+        # a DAC step settles to the level of its code at rest
+        if {[string match dac_* $name]} {
+            set code_level [expr {$name eq "dac_up" ? $dark_c : $zero_c}]
+            set span [expr {[dict get $full_scale c] * $zc}]
+            measure::figure settle_err_${name}_pct [expr {abs($level - $code_level) / $span * 100}]
+        }
     }
 }

@@ -429,10 +429,10 @@ test tran-truncated {a run cut short fails} -body {
     lindex [post tran_post.tcl $folder] 0
 } -result 1
 
-test tran-range-c-worse {planted track errors, range C's the larger, judged on its DAC plateau} -body {
+test tran-range-c-worse {planted track errors, range C's the larger} -body {
     set folder [fresh tran_c]
-    # 1.55 us after DAC code 8 is set, where range C rests 80 mV lower
-    cases::tran_run $folder 0.005 9.1005e-6 0.003 14.3005e-6 0.014 25.1005e-6
+    # 1.55 us after the change from A to C at rest
+    cases::tran_run $folder 0.005 9.1005e-6 0.003 14.3005e-6 0.014 23.5005e-6
     lassign [post tran_post.tcl $folder] code output
     list $code [format %.2f [figure $output track_err_c_pct]] [format %.2f [figure $output track_err_b_pct]] \
         [format %.2f [figure $output track_err_pct]] [figure $output track_phases_c]
@@ -453,10 +453,20 @@ test tran-range-c-levels {range C is judged from its own rest level, and its off
         [format %.1f [figure $output dark_step_c_mv]]
 } -result {0 1 30.0 -80.0}
 
+test tran-dac-plateau {the DAC's plateau is read by its step's settling error, not by track} -body {
+    set folder [fresh tran_dac_plateau]
+    # 1.55 us after DAC code 8 is set, where range C rests 80 mV lower, the
+    # last sample in the step's window
+    cases::tran_run $folder 0 0 0 0 0.014 25.1005e-6
+    lassign [post tran_post.tcl $folder] code output
+    list $code [expr {[figure $output track_err_c_pct] < 0.1}] [format %.2f [figure $output settle_err_dac_up_pct]] \
+        [expr {[figure $output settle_err_dac_down_pct] < 0.01}]
+} -result {0 1 1.40 1}
+
 test tran-range-c-unsettled {a range C track phase inside its hold time is not judged} -body {
     set folder [fresh tran_c_hold]
-    # 1.35 us after DAC code 8 is set: past range B's hold, inside range C's
-    cases::tran_run $folder 0 0 0 0 0.5 24.9005e-6
+    # 1.35 us after the DAC is back at zero: past range B's hold, inside range C's
+    cases::tran_run $folder 0 0 0 0 0.5 26.5005e-6
     lassign [post tran_post.tcl $folder] code output
     list $code [expr {[figure $output track_err_c_pct] < 0.1}]
 } -result {0 1}
@@ -477,7 +487,7 @@ test tran-range-c-recovery {recovery after the changes into and out of range C a
 test tran-range-c-glitch {glitches of the change out of range C and of the DAC's step down} -body {
     set folder [fresh tran_c_glitch]
     cases::tran_run $folder 0 0 0 0
-    # C to B at 28.349 us goes from 0.73 V down to 0.34 V, and one sample goes
+    # C to B at 28.549 us goes from 0.73 V down to 0.34 V, and one sample goes
     # 18 mV under; DAC code 8 to 0 at 25.149 us goes from 0.25 V up to 0.33 V,
     # and one sample goes 11 mV over
     set path [file join $folder tran.txt]
@@ -487,7 +497,7 @@ test tran-range-c-glitch {glitches of the change out of range C and of the DAC's
     set changed {}
     foreach line $lines {
         set t [lindex $line 0]
-        if {[string is double -strict $t] && abs($t - 28.352e-6) < 0.5e-9} {
+        if {[string is double -strict $t] && abs($t - 28.552e-6) < 0.5e-9} {
             set line [lreplace $line 1 1 0.322]
         } elseif {[string is double -strict $t] && abs($t - 25.152e-6) < 0.5e-9} {
             set line [lreplace $line 1 1 0.341]
@@ -560,7 +570,7 @@ test tran-skew-apart {RANGE1 and RANGE0 too far apart read as two changes, one o
     set changed {}
     foreach line $lines {
         set t [lindex $line 0]
-        if {[string is double -strict $t] && $t > 28.353e-6 && $t < 28.39e-6} {
+        if {[string is double -strict $t] && $t > 28.553e-6 && $t < 28.59e-6} {
             set line [lreplace $line 4 4 1.2]
         }
         lappend changed $line

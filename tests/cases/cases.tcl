@@ -134,8 +134,8 @@ proc cases::tran_run {folder error_a end_a error_b end_b {error_c 0} {end_c 0}} 
         14.55 0 16.15 0.4 20.15 0 21.15 4 21.55 0 26.75 0.04}
 
     # RANGE1 and RANGE0 at each edge, C to B through 11, and DARK3
-    set pin_events {10.55 {0 1} 15.35 {0 0} 17.15 {0 1} 19.15 {0 0} 21.95 {1 0} 28.35 {1 1}
-        28.353 {0 1}}
+    set pin_events {10.55 {0 1} 15.35 {0 0} 17.15 {0 1} 19.15 {0 0} 21.95 {1 0} 28.55 {1 1}
+        28.553 {0 1}}
     set dark_events {23.55 1 25.15 0}
 
     set stim 0
@@ -144,7 +144,7 @@ proc cases::tran_run {folder error_a end_a error_b end_b {error_c 0} {end_c 0}} 
     set out $vcm
     set step 2e-9
     set rows {}
-    for {set i 0} {$i <= 14600} {incr i} {
+    for {set i 0} {$i <= 14700} {incr i} {
         set t [expr {$i * $step}]
         foreach {at value} $stim_events {
             if {abs($t - ($at * 1e-6 + 0.5e-9)) < $step / 2} {set stim $value}
