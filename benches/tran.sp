@@ -65,6 +65,8 @@ let zc = (v(OUT)[1] - v(OUT)[0])/0.4u
 let zero_c = v(OUT)[0]
 set zc = "$&zc"
 set zero_c = "$&zero_c"
+
+* range C at rest with DAC code 8
 alter vdark3 dc = $vsupply
 op
 let dark_c = v(OUT)
