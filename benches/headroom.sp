@@ -62,12 +62,18 @@ foreach current 0 40u
 end
 
 * bias generator, at rest only (it does not see the input)
-foreach device mn1 mn2 mn3 mn4 mn5 mn6 mn7 mn8 mnb
+foreach device mn1 mn2 mn3 mn4 mn5 mn6 mnb
   let hr_bias_{$device}_mv = 1e3*(abs(@n.xdut.xcore.xbias.x{$device}.nsg13_lv_nmos[vds]) - @n.xdut.xcore.xbias.x{$device}.nsg13_lv_nmos[vdss])
   print hr_bias_{$device}_mv
 end
+
+* The weak-inversion devices are read as Vds in units of kT/q, because their
+* drain current goes as 1 - exp(-Vds q/kT) and the model's vdss, near Vgs - Vth,
+* reads negative for them when hot. For the diode MN7 that factor only sets its
+* own Vgs; its copy MN8 carries the same current to the extent that the two
+* factors agree (2.7 and 3.0 kT/q at fast_hot give 1.8%).
 let ut = v(thermal)
-foreach device mn1 mn2 mn5
+foreach device mn1 mn2 mn5 mn7 mn8
   let vds_bias_{$device}_ut = abs(@n.xdut.xcore.xbias.x{$device}.nsg13_lv_nmos[vds])/ut
   print vds_bias_{$device}_ut
 end
@@ -82,5 +88,30 @@ print iu_ua ivbp_ua
 
 let hr_amp_worst_mv = worst_mv
 print hr_amp_worst_mv
+* dark-current DAC at full code, range A, no photocurrent. The units of one
+* bit share every node, so one of each bit stands for all of them; the
+* switches run in triode and print their drop.
+alter iph dc = 0
+let level = v(VDD)
+set level = "$&level"
+foreach pin 5 4 3 2 1 0
+  alter vdark{$pin} dc = $level
+end
+op
+foreach device mu0_1 mu1_1 mu2_1 mu3_1 mu4_1 mu5_1 mr1 muk mpc
+  let hr_dac_{$device}_mv = 1e3*(abs(@n.xdut.xcore.xdac.x{$device}.nsg13_lv_pmos[vds]) - @n.xdut.xcore.xdac.x{$device}.nsg13_lv_pmos[vdss])
+  print hr_dac_{$device}_mv
+end
+foreach device mna mnb
+  let hr_dac_{$device}_mv = 1e3*(abs(@n.xdut.xcore.xdac.x{$device}.nsg13_lv_nmos[vds]) - @n.xdut.xcore.xdac.x{$device}.nsg13_lv_nmos[vdss])
+  print hr_dac_{$device}_mv
+end
+foreach device ms0 ms1 ms2 ms3 ms4 ms5
+  let vds_dac_{$device}_mv = 1e3*abs(@n.xdut.xcore.xdac.x{$device}.nsg13_lv_nmos[vds])
+  print vds_dac_{$device}_mv
+end
+foreach pin 5 4 3 2 1 0
+  alter vdark{$pin} dc = 0
+end
 .endc
 .end
