@@ -2,14 +2,15 @@
 #
 # make            netlists of the xschem cells
 # make test       tcltest suite of the measurement scripts
-# make tran       whole-IP transient at tt, printing its figures
+# make tran       netlists and the drawn core, then the whole-IP transient at tt
 # make review     block benches of the design review at every corner
 # make signoff    the drawn core, then signoff run on signoff/tia.toml (about 11 minutes on 8 cores)
 # make layout     the drawn core, build/layout/tia_opamp.gds and .mag
 # make rules      LU.b and wide-metal spacing measured on the drawn core
 # make extracted  after make signoff: the rows' benches simulated the extracted core
-# make logic      kit cells and the model for the range control's bench
-# make flow       the range control through the stock OpenROAD flow, with its timing at both corners
+# make logic      kit cells and the model for the control's bench
+# make ctl-check  spice/tia_ctl.spice against a fresh synthesis of rtl/tia_ctl.sv
+# make flow       the control through the stock OpenROAD flow, with its timing at both corners
 # make model      the Verilog-A model, build/model/tia_amp.osdi
 # make datasheet  every datasheet bench at every corner, into build/ds
 # make plots      the datasheet's plots from RUN (default build/ds)
