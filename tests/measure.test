@@ -413,7 +413,7 @@ test tran-dead-levels {levels from a failed operating point fail} -body {
     set folder [fresh tran_dead]
     cases::tran_run $folder 0 0 0 0
     set channel [open [file join $folder tran_levels.txt] w]
-    puts $channel "vdd 1.2 vcm 0.0009 za 19482 zb 74586"
+    puts $channel "vdd 1.2 vcm 0.0009 za 19482 zb 74586 zc 745860 zero_c 0.003 dark_c 0.003"
     close $channel
     lassign [post tran_post.tcl $folder] code output
     list $code [string match "*not those of a working IP*" $output]
@@ -430,6 +430,159 @@ test tran-truncated {a run cut short fails} -body {
     close $channel
     lindex [post tran_post.tcl $folder] 0
 } -result 1
+
+test tran-range-c-worse {planted track errors, range C's the larger} -body {
+    set folder [fresh tran_c]
+    # 1.55 us after the change from A to C at rest
+    cases::tran_run $folder 0.005 9.1005e-6 0.003 14.3005e-6 0.014 23.5005e-6
+    lassign [post tran_post.tcl $folder] code output
+    list $code [format %.2f [figure $output track_err_c_pct]] [format %.2f [figure $output track_err_b_pct]] \
+        [format %.2f [figure $output track_err_pct]] [figure $output track_phases_c]
+} -result {0 1.40 0.30 1.40 4}
+
+test tran-range-c-lesser {planted track errors, range C's below range B's, judged at full scale} -body {
+    set folder [fresh tran_c_lesser]
+    cases::tran_run $folder 0.005 9.1005e-6 0.012 14.3005e-6 0.006 28.3005e-6
+    lassign [post tran_post.tcl $folder] code output
+    list $code [format %.2f [figure $output track_err_c_pct]] [format %.2f [figure $output track_err_pct]]
+} -result {0 0.60 1.20}
+
+test tran-range-c-levels {range C is judged from its own rest level, and its offset and DAC step are printed} -body {
+    set folder [fresh tran_c_levels]
+    cases::tran_run $folder 0 0 0 0
+    lassign [post tran_post.tcl $folder] code output
+    list $code [expr {[figure $output track_err_c_pct] < 0.1}] [format %.1f [figure $output offset_c_mv]] \
+        [format %.1f [figure $output dark_step_c_mv]]
+} -result {0 1 30.0 -80.0}
+
+test tran-dac-plateau {the DAC's plateau is read by its step's settling error, not by track} -body {
+    set folder [fresh tran_dac_plateau]
+    # 1.55 us after DAC code 8 is set, where range C rests 80 mV lower, the
+    # last sample in the step's window
+    cases::tran_run $folder 0 0 0 0 0.014 25.1005e-6
+    lassign [post tran_post.tcl $folder] code output
+    list $code [expr {[figure $output track_err_c_pct] < 0.1}] [format %.2f [figure $output settle_err_dac_up_pct]] \
+        [expr {[figure $output settle_err_dac_down_pct] < 0.01}]
+} -result {0 1 1.40 1}
+
+test tran-range-c-unsettled {a range C track phase inside its hold time is not judged} -body {
+    set folder [fresh tran_c_hold]
+    # 1.35 us after the DAC is back at zero: past range B's hold, inside range C's
+    cases::tran_run $folder 0 0 0 0 0.5 26.5005e-6
+    lassign [post tran_post.tcl $folder] code output
+    list $code [expr {[figure $output track_err_c_pct] < 0.1}]
+} -result {0 1}
+
+test tran-range-c-recovery {recovery after the changes into and out of range C and the DAC steps} -body {
+    set folder [fresh tran_c_recovery]
+    cases::tran_run $folder 0 0 0 0
+    lassign [post tran_post.tcl $folder] code output
+    # 30 mV from A's rest up to C's with 150 ns is 10.9 mV off at the track
+    # end 151.5 ns after the change and 2.9 mV at the next; the DAC's 80 mV
+    # is 7.7 mV off at 351.5 ns and 2.0 mV at 551.5 ns; 0.39 V from C's full
+    # scale down to B's level with 40 ns is 8.9 mV off at 151.5 ns
+    lmap name {ac_rest dac_up dac_down cb_full} {
+        expr {round([figure $output recover_${name}_ns] / 10) * 10}
+    }
+} -result {350 550 550 350}
+
+test tran-range-c-glitch {glitches of the change out of range C and of the DAC's step down} -body {
+    set folder [fresh tran_c_glitch]
+    cases::tran_run $folder 0 0 0 0
+    # C to B at 28.549 us goes from 0.73 V down to 0.34 V, and one sample goes
+    # 18 mV under; DAC code 8 to 0 at 25.149 us goes from 0.25 V up to 0.33 V,
+    # and one sample goes 11 mV over
+    set path [file join $folder tran.txt]
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set changed {}
+    foreach line $lines {
+        set t [lindex $line 0]
+        if {[string is double -strict $t] && abs($t - 28.552e-6) < 0.5e-9} {
+            set line [lreplace $line 1 1 0.322]
+        } elseif {[string is double -strict $t] && abs($t - 25.152e-6) < 0.5e-9} {
+            set line [lreplace $line 1 1 0.341]
+        }
+        lappend changed $line
+    }
+    set channel [open $path w]
+    puts $channel [join $changed \n]
+    close $channel
+    lassign [post tran_post.tcl $folder] code output
+    list $code [format %.1f [figure $output glitch_cb_full_mv]] [format %.1f [figure $output glitch_dac_down_mv]] \
+        [expr {[figure $output glitch_ac_rest_mv] < 0.1}] [expr {[figure $output glitch_dac_up_mv] < 0.1}]
+} -result {0 18.0 11.0 1 1}
+
+test tran-sampled-glitch {the glitch the ADC samples read, outside the span of the two levels} -body {
+    set folder [fresh tran_sampled_glitch]
+    cases::tran_run $folder 0 0 0 0
+    lassign [post tran_post.tcl $folder] code output
+    # the 50 mV glitch of A to B at rest is 11.2 mV at its first track end,
+    # 150 ns after it starts, less the 0.2 mV left at the last one in the
+    # window; range C's rise from A's rest stays inside its span
+    list $code [format %.1f [figure $output sampled_glitch_ab_rest_mv]] \
+        [expr {[figure $output sampled_glitch_ac_rest_mv] < 0.1}]
+} -result {0 11.0 1}
+
+test tran-no-zc {levels without range C's transimpedance fail} -body {
+    set folder [fresh tran_no_zc]
+    cases::tran_run $folder 0 0 0 0
+    set channel [open [file join $folder tran_levels.txt] w]
+    puts $channel "vdd 1.2 vcm 0.3 za 1e4 zb 1e5 zero_c 0.33 dark_c 0.25"
+    close $channel
+    lassign [post tran_post.tcl $folder] code output
+    list $code [string match "*has no zc*" $output]
+} -result {1 1}
+
+test tran-garbled-dark {a garbled DAC level fails} -body {
+    set folder [fresh tran_garbled_dark]
+    cases::tran_run $folder 0 0 0 0
+    set channel [open [file join $folder tran_levels.txt] w]
+    puts $channel "vdd 1.2 vcm 0.3 za 1e4 zb 1e5 zc 1e6 zero_c 0.33 dark_c 0.2S"
+    close $channel
+    lassign [post tran_post.tcl $folder] code output
+    list $code [string match "*dark_c*is not a number*" $output]
+} -result {1 1}
+
+test tran-no-dark-column {a run without the DAC pin fails} -body {
+    set folder [fresh tran_no_dark]
+    cases::tran_run $folder 0 0 0 0
+    set path [file join $folder tran.txt]
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set channel [open $path w]
+    foreach line $lines {
+        puts $channel [join [lreplace $line 6 6] " "]
+    }
+    close $channel
+    lassign [post tran_post.tcl $folder] code output
+    list $code [string match "*no column v(dark3)*" $output]
+} -result {1 1}
+
+test tran-skew-apart {RANGE1 and RANGE0 too far apart read as two changes, one of which keeps range C, and fail} -body {
+    set folder [fresh tran_skew]
+    cases::tran_run $folder 0 0 0 0
+    # RANGE1 falls 40 ns after RANGE0 rises instead of 3 ns
+    set path [file join $folder tran.txt]
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set changed {}
+    foreach line $lines {
+        set t [lindex $line 0]
+        if {[string is double -strict $t] && $t > 28.553e-6 && $t < 28.59e-6} {
+            set line [lreplace $line 4 4 1.2]
+        }
+        lappend changed $line
+    }
+    set channel [open $path w]
+    puts $channel [join $changed \n]
+    close $channel
+    lassign [post tran_post.tcl $folder] code output
+    list $code [string match "*the range stays c*" $output]
+} -result {1 1}
 
 # overload recovery
 
