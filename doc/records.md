@@ -2,7 +2,7 @@
 
 The Verilog-A model of the IP (module tia_amp, compiled by `make model`) is fast enough to run events that the transistor netlist can't afford, such as thousands of photodiode pulses with the ADC clocked. We run three records on it at tt, with the model's default parameters, which are its tt fit. Where a bench of the transistors covers the same event, its record runs that bench too and prints both.
 
-The records are benches of their own configuration, `records/records.toml`, which loads `build/model/tia_amp.osdi` and has no rows. Each deck places the model as `nx VDD 0 IIN OUT sel_a sel_b sel_c pd dark dark dark dark dark dark tiamod`, with the photodiode (1.5 pF and 10 MOhm) on IIN and the ADC stand-in of the benches on OUT. The model has no control logic inside, so the decks drive the enables themselves, and they hold range C off, pd low and the DAC at code zero. A record is a make target, and `make -j3 records` runs all three.
+The records are benches of their own configuration, `records/records.toml`, which loads `build/model/tia_amp.osdi` and has no rows. The train and overload decks place the model as `nx VDD 0 IIN OUT sel_a sel_b sel_c pd dark dark dark dark dark dark tiamod`, with the photodiode (1.5 pF and 10 MOhm) on IIN and the ADC stand-in of the benches on OUT. The model has no control logic inside, so these decks drive the enables themselves, and they hold range C off, pd low and the DAC at code zero. The range record uses the model's top level instead, with tia_ctl's gates in front. A record is a make target, and `make -j3 records` runs all three.
 
 | Record | Command | What it runs |
 |---|---|---|
@@ -10,7 +10,7 @@ The records are benches of their own configuration, `records/records.toml`, whic
 | Range changes | `make records-ranges` | the same for ranges, then `signoff sim signoff/tia.toml tran --corner tt -j 1 --out build/records/ranges-transistors` |
 | Overload | `make records-overload` | the same for overload, then `signoff sim signoff/tia.toml overload --corner tt -j 1 --out build/records/overload-transistors` |
 
-The figures below are from these commands, run with the model compiled from its fitted tt defaults, which hold range C's strings and the DAC. The records do not cover range C yet. The range record reads its figures with the tran bench's post script, which knows two ranges and four changes, so range C's pulses and a change into and out of it need that script to grow first.
+The figures below are from these commands, run with the model compiled from its fitted tt defaults, which hold range C's strings and the DAC. The train and the overload record run in ranges A and B, and the range record covers range C and the DAC as well.
 
 ## Pulse train
 
@@ -29,27 +29,37 @@ No transistor bench runs a train. The nearest is the track row of the tran bench
 
 ## Range changes
 
-The ranges deck copies the tran bench's schedule: the same photocurrent, the same four changes of RANGE (A to B and back at rest, then again at range B's full scale) and the same ADC clock and reset. RANGE itself only feeds the post script. The deck drives the model's enables make-before-break, turning the new range on 0.5 ns after the RANGE edge and the old one off 1 ns after that. The tran bench's own post script (`scripts/tran_post.tcl`) reads both runs.
+The ranges deck is the tran bench with tia_top replaced by the model's top level (`benches/model/tia_top_model.spice`), so tia_ctl's gates drive the model from the same pins on the same schedule: power-up in range A, the photocurrent pulses, A to B and back at rest and at range B's full scale, A to C at rest, DAC code 8 and back in range C, a full-scale step in C, and C to B through the fourth code. The one change is VCM, which the model holds inside, so the deck takes the rest output in range A for it (0.03% above VCM, from the photodiode's shunt). The tran bench's own post script (`scripts/tran_post.tcl`) reads both runs. The transistor run took 11 minutes, the model's well under one.
 
-The transistor column is the run of `make records-ranges` on the two-range IP. The tran bench does not drive tia_top's new pins yet, so `signoff sim signoff/tia.toml tran --corner tt` now stops with "Too few parameters for subcircuit type tia_top", and the column could not be run again.
-
-| Figure | Model | Transistors, two-range IP |
+| Figure | Model | Transistors |
 |---|---|---|
-| Track error, range A | 0.01% | 0.10% |
-| Track error, range B | 0.71% | 0.84% |
-| Glitch on OUT, A to B at rest | 0.06 mV | 61.3 mV |
-| Glitch on OUT, B to A at rest | 0.35 mV | 62.9 mV |
-| Glitch on OUT, A to B at 4 uA | 10.8 mV | 29.7 mV |
-| Glitch on OUT, B to A at 4 uA | 40.3 mV | 46.8 mV |
-| IIN excursion, A to B at rest | 0.36 mV | 8.3 mV |
-| IIN excursion, B to A at rest | 0.32 mV | 11.6 mV |
-| IIN excursion, A to B at 4 uA | 6.4 mV | 6.6 mV |
-| IIN excursion, B to A at 4 uA | 47.6 mV | 51.7 mV |
-| Recovery of the ADC samples, every change | 150 ns | 150 ns |
+| Track error, range A | 0.02% | 0.13% |
+| Track error, range B | 0.71% | 0.95% |
+| Track error, range C, against its own rest level | 0.08% | 0.10% |
+| Range C's rest above VCM | 30.9 mV | 37.1 mV |
+| Step of DAC code 8 at OUT in range C | -79.9 mV | -80.1 mV |
+| Glitch on OUT, A to B at rest | 0.06 mV | 60.9 mV |
+| Glitch on OUT, B to A at rest | 0.42 mV | 61.2 mV |
+| Glitch on OUT, A to B at 4 uA | 10.9 mV | 29.1 mV |
+| Glitch on OUT, B to A at 4 uA | 44.8 mV | 45.6 mV |
+| Glitch on OUT, A to C at rest | 128 mV | 69 mV |
+| Glitch on OUT, C to B at full scale | 87.9 mV | 97.2 mV |
+| IIN excursion, A to B at rest | 0.37 mV | 8.2 mV |
+| IIN excursion, B to A at rest | 0.33 mV | 11.5 mV |
+| IIN excursion, A to B at 4 uA | 6.3 mV | 6.5 mV |
+| IIN excursion, B to A at 4 uA | 47.5 mV | 51.5 mV |
+| IIN excursion, A to C at rest | 5.3 mV | 7.5 mV |
+| IIN excursion, C to B at full scale | 22.3 mV | 24.6 mV |
+| Recovery of the ADC samples, A to C at rest | 950 ns | 950 ns |
+| Recovery of the ADC samples, every other change | 150 ns | 150 ns |
+| Recovery after DAC code 8 is set, and after it is cleared | 750 ns, 750 ns | 350 ns, 750 ns |
+| Last sample's error after code 8 is set | 0.008% | 6.9% |
 
-In both, range B's track error is mostly the offset that the photodiode's 10 MOhm shunt causes (VCM / 10 MOhm through Rf_B, about 3 mV or 0.8% of full scale), and every change is back within 1% of full scale at the first track end after it.
+Range B's track error is mostly the offset that the photodiode's 10 MOhm shunt causes (VCM / 10 MOhm through Rf_B, about 3 mV or 0.8% of full scale), and range C is judged from its own rest level for the same reason. Range C's rest sits 6 mV higher on the transistors than VCM / 10 MOhm through Rf_C gives, so about 6 nA more leaves IIN there than the model knows of.
 
-The model misses the glitch at rest. On transistors a change at rest moves OUT by about 60 mV, from the charge of the Cc_X switch. The model blends its compensation and its feedback branches smoothly with the enables and carries no switch charge, so it shows almost nothing. At full scale it gives 10.8 mV and 40.3 mV against 29.7 mV and 46.8 mV. A system simulation that depends on the glitch at rest must add it.
+The model misses the glitch at rest between A and B. On transistors such a change moves OUT by about 60 mV, from the charge of the Cc_X switch. The model blends its compensation and its feedback branches smoothly with the enables and carries no switch charge, so it shows almost nothing. At full scale it gives 10.9 mV and 44.8 mV against 29.1 mV and 45.6 mV, and into and out of range C it is within a factor of two, larger from A to C at rest. A system simulation that depends on the glitch at rest must add it.
+
+The model's DAC is a current that follows its bits at once. On the transistors the step of code 8 settles more slowly, and the last sample before the code is cleared is still 6.9% of the step away from its level. The model's DAC step is right at DC and fast in time.
 
 ## Overload
 
