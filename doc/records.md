@@ -29,7 +29,7 @@ No transistor bench runs a train. The nearest is the track row of the tran bench
 
 ## Range changes
 
-The ranges deck is the tran bench with tia_top replaced by the model's top level (`benches/model/tia_top_model.spice`), so tia_ctl's gates drive the model from the same pins on the same schedule: power-up in range A, the photocurrent pulses, A to B and back at rest and at range B's full scale, A to C at rest, DAC code 8 and back in range C, a full-scale step in C, and C to B through the fourth code. The one change is VCM, which the model holds inside, so the deck takes the rest output in range A for it (0.03% above VCM, from the photodiode's shunt). The tran bench's own post script (`scripts/tran_post.tcl`) reads both runs. The transistor run took 11 minutes, the model's well under one.
+The ranges deck is the tran bench with tia_top replaced by the model's top level (`benches/model/tia_top_model.spice`), so tia_ctl's gates drive the model from the same pins on the same schedule: power-up in range A, the photocurrent pulses, A to B and back at rest and at range B's full scale, A to C at rest, DAC code 8 and back in range C, a full-scale step in C, and C to B through the fourth code. The one change is VCM, which the model holds inside, so the deck takes the rest output in range A for it (0.03% above VCM, from the photodiode's shunt). The tran bench's own post script (`scripts/tran_post.tcl`) reads both runs. The transistor run took 11 minutes, the model's 1.5 minutes.
 
 | Figure | Model | Transistors |
 |---|---|---|
@@ -53,13 +53,13 @@ The ranges deck is the tran bench with tia_top replaced by the model's top level
 | Recovery of the ADC samples, A to C at rest | 950 ns | 950 ns |
 | Recovery of the ADC samples, every other change | 150 ns | 150 ns |
 | Recovery after DAC code 8 is set, and after it is cleared | 750 ns, 750 ns | 350 ns, 750 ns |
-| Last sample's error after code 8 is set | 0.008% | 6.9% |
+| Last sample's distance from code 8's rest level, share of range C's full scale | 0.008% | 6.9% |
 
 Range B's track error is mostly the offset that the photodiode's 10 MOhm shunt causes (VCM / 10 MOhm through Rf_B, about 3 mV or 0.8% of full scale), and range C is judged from its own rest level for the same reason. Range C's rest sits 6 mV higher on the transistors than VCM / 10 MOhm through Rf_C gives, so about 6 nA more leaves IIN there than the model knows of.
 
 The model misses the glitch at rest between A and B. On transistors such a change moves OUT by about 60 mV, from the charge of the Cc_X switch. The model blends its compensation and its feedback branches smoothly with the enables and carries no switch charge, so it shows almost nothing. At full scale it gives 10.9 mV and 44.8 mV against 29.1 mV and 45.6 mV, and into and out of range C it is within a factor of two, larger from A to C at rest. A system simulation that depends on the glitch at rest must add it.
 
-The model's DAC is a current that follows its bits at once. On the transistors the step of code 8 settles more slowly, and the last sample before the code is cleared is still 6.9% of the step away from its level. The model's DAC step is right at DC and fast in time.
+The model's DAC is a current that follows its bits at once. On the transistors the step of code 8 settles more slowly, and the last sample before the code is cleared still lies 6.9% of range C's full scale (28 mV) from the level that code 8 gives at rest. The model's DAC step is right at DC and fast in time.
 
 ## Overload
 
