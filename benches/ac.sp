@@ -4,6 +4,10 @@ anklet-tia ac: transimpedance bandwidth of each range at zero and full-scale inp
 .include lib/adc_load.spice
 .include lib/nodeset.spice
 
+* KLU: at ss with bcs passives, 1.08 V and -40 C the whole IP's operating point
+* fails in every stepping with ngspice's default solver
+.option klu
+
 vsup VDD 0 {vdd}
 vsup_adc VDDA 0 {vdd}
 .include lib/pins.spice

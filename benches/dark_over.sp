@@ -4,6 +4,10 @@ anklet-tia dark_over: range C with a DAC code far above the dark current, then t
 .include lib/adc_load.spice
 .include lib/nodeset.spice
 
+* KLU: at ss with bcs passives, 1.08 V and -40 C the whole IP's operating point
+* fails in every stepping with ngspice's default solver
+.option klu
+
 .options method=gear reltol=1e-4
 
 vsup VDD 0 {vdd}

@@ -4,6 +4,11 @@ anklet-tia noise: input-referred current noise of ranges B and C
 .include lib/adc_load.spice
 .include lib/nodeset.spice
 
+* The operating points are solved with KLU, because with ngspice's default
+* solver the whole IP's fails at slow_cold; .noise refuses KLU, so each noise
+* run switches to the default solver, which starts from KLU's solution.
+.option klu
+
 vsup VDD 0 {vdd}
 vsup_adc VDDA 0 {vdd}
 ven en_drive 0 {vdd}
@@ -30,7 +35,9 @@ if op_supply_ma lt 0.2
   echo "error: the operating point draws $&op_supply_ma mA, so the bias is off"
   quit 1
 end
+option sparse
 noise v(OUT) iph lin 2 100k 1meg
+option klu
 setplot previous
 let f_high = real(frequency[1])
 if abs(f_high - 1meg) gt 1
@@ -53,7 +60,9 @@ if op_supply_ma lt 0.2
   echo "error: the operating point in range C draws $&op_supply_ma mA, so the bias is off"
   quit 1
 end
+option sparse
 noise v(OUT) iph lin 2 100k 1meg
+option klu
 setplot previous
 let f_low = real(frequency[0])
 if abs(f_low - 100k) gt 1

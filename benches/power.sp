@@ -3,6 +3,10 @@ anklet-tia power: supply power at rest after a supply ramp
 .include lib/photodiode.spice
 .include lib/adc_load.spice
 
+* KLU: at ss with bcs passives, 1.08 V and -40 C the whole IP's operating point
+* fails in every stepping with ngspice's default solver
+.option klu
+
 vsup VDD 0 pwl(0 0 1u {vdd})
 vsup_adc VDDA 0 {vdd}
 .include lib/pins.spice

@@ -4,6 +4,10 @@ anklet-tia startup: output at rest after supply ramps from zero, 1 us to 300 us
 .include lib/adc_load.spice
 .include lib/nodeset.spice
 
+* KLU: at ss with bcs passives, 1.08 V and -40 C the whole IP's operating point
+* fails in every stepping with ngspice's default solver
+.option klu
+
 vsup VDD 0 dc {vdd} pwl(0 0 1u {vdd})
 vsup_adc VDDA 0 {vdd}
 .include lib/pins.spice
