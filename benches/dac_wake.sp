@@ -20,7 +20,7 @@ xctl VDD 0 VDD VDD VDD VDD VDD VDD VDD VDD en sel_a sel_a_n sel_b sel_b_n sel_c 
 + d5 d4 d3 d2 d1 d0 d5_n d4_n d3_n d2_n d1_n d0_n pd pd_n tia_ctl
 
 .control
-save i(vmeas) i(vsup) v(byp) v(pd) v(VDD) v(xdac.vgd) v(xdac.vgr)
+save i(vmeas) i(vsup) v(byp) v(pd) v(xdac.boost) v(xdac.vgd) v(xdac.vgr)
 
 * final level: the operating point at full code, awake, the bypass timer run out
 op
@@ -32,6 +32,11 @@ end
 let byp_op = v(byp)
 if byp_op gt 0.3
   echo "error: byp is $&byp_op V at the operating point, so the bypass is still on"
+  quit 1
+end
+let boost_op = v(xdac.boost)
+if boost_op gt 0.3
+  echo "error: tia_dac's boost is $&boost_op V at the operating point, so its timer has not run out"
   quit 1
 end
 let dac_final_na = -i(vmeas)*1e9
