@@ -28,7 +28,7 @@ benches/dac.sp holds iout at vref (the level the VCM follower copies onto IIN) w
 | dac_lsb_na, largest step | at most 20 | 10.07 | 5.30 | 18.18 |
 | dac_lsb_mean_na | | 9.97 | 5.21 | 18.15 |
 | dac_dnl_lsb, nominal | | 0.011 | 0.018 | 0.033 |
-| dac_dnl_lsb, worst of 30 samples | at most 0.5 | 0.276 | | |
+| dac_dnl_lsb, worst of 30 samples | at most 0.5 | 0.376 | | |
 | dac_inl_lsb, nominal | | 0.007 | 0.011 | 0.051 |
 | dac_leak_na, code zero | 1 nA (budget) | -0.031 | -0.024 | -0.039 |
 | dac_supply_zero_ua, reference and dump at code zero | 20 (budget) | 6.28 | 3.18 | 11.93 |
@@ -42,7 +42,7 @@ benches/dac.sp holds iout at vref (the level the VCM follower copies onto IIN) w
 | dac_settle_power_us, from 90% supply to within 0.5 LSB | 20 (target) | 11.0 | not settled | 24.9 |
 | dac_settle_wake_us, from pd falling to within 0.5 LSB | 20 (target) | 11.3 | not settled | 25.8 |
 
-The leakage at code zero is the 10 GOhm that the sign-off's rshunt option puts on iout itself (0.31 V over 10 GOhm is 31 pA); the switches add no more than that. Under mismatch at tt the largest step spreads from 10.1 to 12.8 nA and the mean step from 9.41 to 10.38 nA (sigma 2.7%, mostly MNB and MPC); the step row is judged without mismatch.
+The leakage at code zero is the 10 GOhm that the sign-off's rshunt option puts on iout itself (0.31 V over 10 GOhm is 31 pA); the switches add no more than that. Under mismatch at tt the largest step spreads from 9.9 to 13.6 nA and the mean step from 9.40 to 10.38 nA (sigma 2.6%, mostly MNB and MPC); the step row is judged without mismatch. Before the boost circuit was added the worst DNL of the 30 samples was 0.276. The boost is off at DC, so the change is most likely the samples' draws moving with the devices added ahead of the units in the netlist, which was not checked further.
 
 Vds - Vdsat at full code, from the device probes that the headroom bench is to take (run with `--schematic` on a scratch copy with tia_dac placed in tia_core), is at least 583 mV for the units, 297 mV for the reference diode, 138 mV for MNA and 348 mV for MNB at every corner. The switches drop at most 6 mV. At code zero the dump sits at 0.42 V at slow_cold, which leaves the units 489 mV (a scratch deck of dac's circuit with the same probes).
 
