@@ -204,7 +204,7 @@ flow:
 
 # Datasheet runs, one folder each: build/ds/BENCH-CORNER. dc runs its 30
 # mismatch samples, which give the offset's mean and spread.
-DATASHEET_BENCHES := ac stb dc noise noise_spectrum settle power supply overload dark_over pd dac dac_noise tran startup buf_stb
+DATASHEET_BENCHES := ac stb dc noise noise_spectrum settle power supply overload dark_over pd dac dac_noise dac_wake tran startup buf_stb
 DATASHEET_DIR := build/ds
 DATASHEET_RUNS := $(foreach bench,$(DATASHEET_BENCHES),$(foreach corner,$(CORNERS),$(DATASHEET_DIR)/$(bench)-$(corner).log))
 
