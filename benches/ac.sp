@@ -5,8 +5,8 @@ anklet-tia ac: transimpedance bandwidth of each range at zero and full-scale inp
 .include lib/nodeset.spice
 
 * KLU: at ss with bcs passives, 1.08 V and -40 C the whole IP's operating point
-* fails in every stepping with ngspice's default solver
-.option klu
+* fails in every stepping with ngspice's default solver and its iteration limits
+.option klu itl1=1000 itl2=500
 
 vsup VDD 0 {vdd}
 vsup_adc VDDA 0 {vdd}

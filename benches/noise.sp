@@ -7,7 +7,7 @@ anklet-tia noise: input-referred current noise of ranges B and C
 * The operating points are solved with KLU, because with ngspice's default
 * solver the whole IP's fails at slow_cold; .noise refuses KLU, so each noise
 * run switches to the default solver, which starts from KLU's solution.
-.option klu
+.option klu itl1=1000 itl2=500
 
 vsup VDD 0 {vdd}
 vsup_adc VDDA 0 {vdd}

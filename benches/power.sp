@@ -4,8 +4,8 @@ anklet-tia power: supply power at rest after a supply ramp
 .include lib/adc_load.spice
 
 * KLU: at ss with bcs passives, 1.08 V and -40 C the whole IP's operating point
-* fails in every stepping with ngspice's default solver
-.option klu
+* fails in every stepping with ngspice's default solver and its iteration limits
+.option klu itl1=1000 itl2=500
 
 vsup VDD 0 pwl(0 0 1u {vdd})
 vsup_adc VDDA 0 {vdd}
