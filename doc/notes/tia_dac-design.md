@@ -4,7 +4,7 @@ tia_dac is a six-bit PMOS current DAC from VDD into the summing node. Every curr
 
 The DAC draws its current from tia_bias's vbp. MPC is one finger of the vbp diode MP4 and carries Iu/2, an NMOS mirror of identical fingers (MNA, 16 fingers, and MNB, one) takes 1/16 of that out of the reference diode (MR1 to MR35), and the units copy the diode. The chain runs about 8% above its nominal ratio, mostly because MPC and MNB see more Vds than their diodes, so the diode has 35 units rather than 32. That puts the step at 10.06 nA at tt, with the same margin to the full-scale limit at slow_cold as to the step limit at fast_hot. Both follow Iu, which is UT/Rs, and Iu itself moves from 0.51 to 1.91 of its tt value over the corners.
 
-The units' gate line vgd is filtered from the diode by RF (1 MOhm of rhigh, w=0.5u) into the units' own gate capacitance (about 8 pF) and CF (6 pF of cap_cmim), a pole near 11 kHz at tt. The filter is needed because a mirror passes the relative noise of its reference at any ratio, and the reference here carries the noise of the diode, the NMOS mirror, MPC and vbp. After power-up and after each wake from EN the line starts near VDD, and the reference current alone would take tens of microseconds to pull it down. For about 9 us at tt (boost, from a local timer that pd restarts) the diode's gates move onto the line and a buffer from vgr drives it, and in power-down MPU holds the line at VDD. The note "Gate line settling after power-up and wake" gives the circuit and the settling figures, which meet 20 us at tt but not at slow_cold and fast_hot.
+The units' gate line vgd is filtered from the diode by RF (1 MOhm of rhigh, w=0.5u) into the units' own gate capacitance (about 8 pF) and CF (6 pF of cap_cmim), a pole near 11 kHz at tt. The filter is needed because a mirror passes the relative noise of its reference at any ratio, and the reference here carries the noise of the diode, the NMOS mirror, MPC and vbp. MBY shorts RF while byp is high, so during wake the line follows the diode without the filter's delay. No transient of the wake has been run on the DAC yet.
 
 An off bit is steered into a dump node instead of being stopped: MSk connects bit k to iout while dk is high and MDk connects it to the dump while dk_n is high. Every unit therefore stays saturated, and the gate line sees the same charge at every code. The dump is a diode (MDD), which holds the off bits near 0.4 V so that an off MSk always sees a negative Vgs. One more unit (MUK) runs into the dump at all times to hold it up at full code, when every MDk is off. In power-down, vbp goes to VDD in tia_bias and MPD holds the NMOS mirror off. Code zero sends the whole current into VSS and none into iout.
 
@@ -16,33 +16,31 @@ An off bit is steered into a dump node instead of being stopped: MSk connects bi
 | d5..d0 | input | code, high closes MSk |
 | d5_n..d0_n | input | complements, high closes MDk |
 | pd | input | high in power-down |
-| byp | input | high during the VCM filter's wake bypass, not used inside |
+| byp | input | high during the VCM filter's wake bypass, shorts RF |
 
 ## Results
 
-benches/dac.sp holds iout at vref (the level the VCM follower copies onto IIN) with tia_bias on transistors and sweeps all 64 codes at DC. benches/dac_noise.sp runs .noise at full code into iout held at the same level by a quiet source. The reference's part is the gate line's noise times the units' transconductance from it (both from the same deck), over the shot noise of the DAC's own current. Commands: `signoff sim build/dac.toml dac --corner C --schematic --samples 0 -j 1` and the same for dac_noise and dac_wake, on a private copy of signoff/tia.toml with the DAC's cell, benches and rows; dac_dnl from `--samples 30` at tt.
+benches/dac.sp holds iout at vref (the level the VCM follower copies onto IIN) with tia_bias on transistors and sweeps all 64 codes at DC. benches/dac_noise.sp runs .noise at full code into iout held at the same level by a quiet source. The reference's part is the gate line's noise times the units' transconductance from it (both from the same deck), over the shot noise of the DAC's own current. Commands: `signoff sim build/dac.toml dac --corner C --samples 0 -j 1` and the same for dac_noise, on a private copy of signoff/tia.toml with the DAC's cell, benches and rows; dac_dnl from `--samples 30` at tt.
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| dac_fs_na, full scale | at least 300 | 627.8 | 328.0 | 1143.4 |
-| dac_lsb_na, largest step | at most 20 | 10.07 | 5.30 | 18.18 |
-| dac_lsb_mean_na | | 9.97 | 5.21 | 18.15 |
+| dac_fs_na, full scale | at least 300 | 627.3 | 328.5 | 1143.1 |
+| dac_lsb_na, largest step | at most 20 | 10.06 | 5.31 | 18.18 |
+| dac_lsb_mean_na | | 9.96 | 5.21 | 18.15 |
 | dac_dnl_lsb, nominal | | 0.011 | 0.018 | 0.033 |
-| dac_dnl_lsb, worst of 30 samples | at most 0.5 | 0.376 | | |
-| dac_inl_lsb, nominal | | 0.007 | 0.011 | 0.051 |
+| dac_dnl_lsb, worst of 30 samples | at most 0.5 | 0.276 | | |
+| dac_inl_lsb, nominal | | 0.007 | 0.011 | 0.052 |
 | dac_leak_na, code zero | 1 nA (budget) | -0.031 | -0.024 | -0.039 |
-| dac_supply_zero_ua, reference and dump at code zero | 20 (budget) | 6.28 | 3.18 | 11.93 |
-| dac_ref_ua, reference branch alone | | 5.64 | 2.85 | 10.77 |
+| dac_supply_zero_ua, reference and dump at code zero | 20 (budget) | 6.27 | 3.18 | 11.91 |
+| dac_ref_ua, reference branch alone | | 5.64 | 2.85 | 10.74 |
 | dac_cin_full_ff, at iout, full code | about 30 (budget) | 29.6 | 31.4 | 27.9 |
 | dac_cin_zero_ff, at iout, code zero | | 5.9 | 6.5 | 5.4 |
 | dac_noise_ratio, 100 kHz, full code | at most 1.0 (stretch 0.5) | 0.70 | 0.75 | 0.66 |
-| dac_noise_ref_ratio, the reference's part | 0.3 (budget) | 0.26 | 0.25 | 0.29 |
+| dac_noise_ref_ratio, the reference's part | 0.3 (budget) | 0.26 | 0.24 | 0.29 |
 | dac_noise_1meg_fa, density at 1 MHz (fA/rtHz) | | 375 | 313 | 438 |
-| dac_pd_supply_na, DAC supply in power-down | | 16.4 | 13.5 | 57.6 |
-| dac_settle_power_us, from 90% supply to within 0.5 LSB | 20 (target) | 11.0 | not settled | 24.9 |
-| dac_settle_wake_us, from pd falling to within 0.5 LSB | 20 (target) | 11.3 | not settled | 25.8 |
+| dac_pd_supply_na, DAC supply in power-down | | 27.9 | 21.9 | 39.0 |
 
-The leakage at code zero is the 10 GOhm that the sign-off's rshunt option puts on iout itself (0.31 V over 10 GOhm is 31 pA); the switches add no more than that. Under mismatch at tt the largest step spreads from 9.9 to 13.6 nA and the mean step from 9.40 to 10.38 nA (sigma 2.6%, mostly MNB and MPC); the step row is judged without mismatch. Before the boost circuit was added the worst DNL of the 30 samples was 0.276. The boost is off at DC, so the change is most likely the samples' draws moving with the devices added ahead of the units in the netlist, which was not checked further.
+The leakage at code zero is the 10 GOhm that the sign-off's rshunt option puts on iout itself (0.31 V over 10 GOhm is 31 pA); the switches add no more than that. Under mismatch at tt the largest step spreads from 10.1 to 12.8 nA and the mean step from 9.41 to 10.38 nA (sigma 2.7%, mostly MNB and MPC); the step row is judged without mismatch.
 
 Vds - Vdsat at full code, from the device probes that the headroom bench is to take (run with `--schematic` on a scratch copy with tia_dac placed in tia_core), is at least 583 mV for the units, 297 mV for the reference diode, 138 mV for MNA and 348 mV for MNB at every corner. The switches drop at most 6 mV. At code zero the dump sits at 0.42 V at slow_cold, which leaves the units 489 mV (a scratch deck of dac's circuit with the same probes).
 
@@ -61,11 +59,10 @@ The units share their gate and source, so each polarity of the array can be draw
 | 64 units on vgd and 35 on vgr, 99 x 0.41 um x 81 um | 3300 |
 | CF, 63.2 um square | 3990 |
 | RF, five 67.6 um segments of 0.5 um at a 1.5 um pitch | 530 |
-| MNA, MNB, MPC, MPD, MDD and twelve switches | 350 |
-| Boost: buffer, RDG, timer and CTM (0.6 pF), switches | 1050 |
-| Total | 9220 |
+| MNA, MNB, MPC, MPD, MBY, MDD and twelve switches | 350 |
+| Total | 8170 |
 
-That is 0.0092 mm2 side by side. CF and CTM are Metal5 to TopMetal1 and can sit over the unit array, which brings the footprint to about 0.006 mm2. The buffer draws Iu/2 (5.3 uA at tt) only during boost.
+That is 0.0082 mm2 side by side. CF is Metal5 to TopMetal1 and can sit over the unit array, which brings the footprint to about 0.005 mm2.
 
 ## Integration
 
