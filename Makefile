@@ -60,11 +60,11 @@ tran: $(SIM_INPUTS)
 
 # Block benches that no row of the specification reads; signoff run skips
 # them, so they run here. Each run's first line holds its figures.
-REVIEW_BENCHES := adc_switch ccx_switch opamp_ol fbnet_ron vcm_noise bias_start headroom
+REVIEW_BENCHES := adc_switch ccx_switch opamp_ol fbnet_ron vcm_noise bias_start headroom headroom_dac
 
 # These read device parameters by their schematic names, which an extracted
 # netlist renumbers, so they always run on the schematic.
-SCHEMATIC_BENCHES := ccx_switch opamp_ol headroom
+SCHEMATIC_BENCHES := ccx_switch opamp_ol headroom headroom_dac
 CORNERS := tt slow_cold fast_hot
 REVIEW_RUNS := $(foreach bench,$(REVIEW_BENCHES),$(foreach corner,$(CORNERS),build/review/$(bench).$(corner).log))
 

@@ -92,30 +92,5 @@ print iu_ua ivbp_ua
 
 let hr_amp_worst_mv = worst_mv
 print hr_amp_worst_mv
-* dark-current DAC at full code, range A, no photocurrent. The units of one
-* bit share every node, so one of each bit stands for all of them; the
-* switches run in triode and print their drop.
-alter iph dc = 0
-let level = v(VDD)
-set level = "$&level"
-foreach pin 5 4 3 2 1 0
-  alter vdark{$pin} dc = $level
-end
-op
-foreach device mu0_1 mu1_1 mu2_1 mu3_1 mu4_1 mu5_1 mr1 muk mpc
-  let hr_dac_{$device}_mv = 1e3*(abs(@n.xdut.xcore.xdac.x{$device}.nsg13_lv_pmos[vds]) - @n.xdut.xcore.xdac.x{$device}.nsg13_lv_pmos[vdss])
-  print hr_dac_{$device}_mv
-end
-foreach device mna mnb
-  let hr_dac_{$device}_mv = 1e3*(abs(@n.xdut.xcore.xdac.x{$device}.nsg13_lv_nmos[vds]) - @n.xdut.xcore.xdac.x{$device}.nsg13_lv_nmos[vdss])
-  print hr_dac_{$device}_mv
-end
-foreach device ms0 ms1 ms2 ms3 ms4 ms5
-  let vds_dac_{$device}_mv = 1e3*abs(@n.xdut.xcore.xdac.x{$device}.nsg13_lv_nmos[vds])
-  print vds_dac_{$device}_mv
-end
-foreach pin 5 4 3 2 1 0
-  alter vdark{$pin} dc = 0
-end
 .endc
 .end

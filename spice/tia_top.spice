@@ -37,10 +37,6 @@ XMPO OUT pd VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 .nodeset v(xbias.s1)=0.21 v(xbias.s2)=0.10 v(xbias.vbm)=0.76 v(xbias.vcp)=0.31
 .nodeset v(xbias.y)=0.76 v(xvcm.d1)=0.33 v(xvcm.inp)=0.31 v(xvcm.tail)=0.65
 
-* The control's outputs start in range A and awake. Without them the operating
-* point of ss with bcs passives at 1.08 V and -40 C fails in every stepping.
-.nodeset v(sel_a)=1.1 v(sel_a_n)=0 v(sel_b)=0 v(sel_b_n)=1.1 v(sel_c)=0 v(sel_c_n)=1.1
-.nodeset v(pd)=0 v(pd_n)=1.1
 
 * estimated wire loads between the blocks
 xcw_vbp vbp VSS cparasitic C=40f
