@@ -4,7 +4,7 @@ tia_dac is a six-bit PMOS current DAC from VDD into the summing node. Every curr
 
 The DAC draws its current from tia_bias's vbp. MPC is one finger of the vbp diode MP4 and carries Iu/2, an NMOS mirror of identical fingers (MNA, 16 fingers, and MNB, one) takes 1/16 of that out of the reference diode (MR1 to MR35), and the units copy the diode. The chain runs about 8% above its nominal ratio, mostly because MPC and MNB see more Vds than their diodes, so the diode has 35 units rather than 32. That puts the step at 10.06 nA at tt, with the same margin to the full-scale limit at slow_cold as to the step limit at fast_hot. Both follow Iu, which is UT/Rs, and Iu itself moves from 0.51 to 1.91 of its tt value over the corners.
 
-The units' gate line vgd is filtered from the diode by RF (1 MOhm of rhigh, w=0.5u) into the units' own gate capacitance (about 8 pF) and CF (6 pF of cap_cmim), a pole near 11 kHz at tt. The filter is needed because a mirror passes the relative noise of its reference at any ratio, and the reference here carries the noise of the diode, the NMOS mirror, MPC and vbp. MBY shorts RF while byp is high, so during wake the line follows the diode without the filter's delay. No transient of the wake has been run on the DAC yet.
+The units' gate line vgd is filtered from the diode by RF (1 MOhm of rhigh, w=0.5u) into the units' own gate capacitance (about 8 pF) and CF (6 pF of cap_cmim), a pole near 11 kHz at tt. The filter is needed because a mirror passes the relative noise of its reference at any ratio, and the reference here carries the noise of the diode, the NMOS mirror, MPC and vbp. MBY shorts RF while byp is high, meant to let the line follow the diode during wake without the filter's delay. The dac_wake bench shows that it does not: the line takes far longer than the wake to settle after power-up or a wake from EN, because only the reference current slews its capacitance and MBY hardly conducts near VDD - 0.6 V (see the note "Gate line settling after power-up and wake").
 
 An off bit is steered into a dump node instead of being stopped: MSk connects bit k to iout while dk is high and MDk connects it to the dump while dk_n is high. Every unit therefore stays saturated, and the gate line sees the same charge at every code. The dump is a diode (MDD), which holds the off bits near 0.4 V so that an off MSk always sees a negative Vgs. One more unit (MUK) runs into the dump at all times to hold it up at full code, when every MDk is off. In power-down, vbp goes to VDD in tia_bias and MPD holds the NMOS mirror off. Code zero sends the whole current into VSS and none into iout.
 
