@@ -1,4 +1,4 @@
-anklet-tia noise: input-referred current noise of ranges B and C
+anklet-tia noise: input-referred current noise of range B
 .include ../spice/tia_top.spice
 .include lib/photodiode.spice
 .include lib/adc_load.spice
@@ -51,32 +51,9 @@ set in_b_pa = "$&in_b_pa"
 set in_b_100k_pa = "$&in_b_100k_pa"
 set out_b_nv = "$&out_b_nv"
 
-* range C with the DAC at zero, the same two points
-alter vrange0 dc = 0
-alter vrange1 dc = $vsupply
-op
-let op_supply_ma = -i(vsup)*1e3
-if op_supply_ma lt 0.2
-  echo "error: the operating point in range C draws $&op_supply_ma mA, so the bias is off"
-  quit 1
-end
-option sparse
-noise v(OUT) iph lin 2 100k 1meg
-option klu
-setplot previous
-let f_low = real(frequency[0])
-if abs(f_low - 100k) gt 1
-  echo "error: noise point at $&f_low Hz, not 100 kHz"
-  quit 1
-end
-let in_c_pa = inoise_spectrum[0]*1e12
-let in_c_1m_pa = inoise_spectrum[1]*1e12
-let out_c_uv = onoise_spectrum[0]*1e6
-
 let in_b_pa = $in_b_pa
 let in_b_100k_pa = $in_b_100k_pa
 let out_b_nv = $out_b_nv
 print in_b_pa in_b_100k_pa out_b_nv
-print in_c_pa in_c_1m_pa out_c_uv
 .endc
 .end

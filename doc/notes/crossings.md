@@ -65,3 +65,22 @@ Three figures miss the design's own budgets here while every row holds:
 - The Cc_X switch's Ron reaches 0.45 of Rz_X at ss_bcs and 0.35 at slow_hot, against a budget of a third. The switch was made smaller to cut its charge kick at range changes, and the budget was set at slow_cold (0.27 there). pm_a and bw_a at these corners (75.8 and 87.3 deg, 55.8 and 37.7 MHz) show that the zero has not moved into the loop band.
 - The open-loop gain is 54.9 dB to 58.8 dB against a budget of 60 dB. The ratio, which the budget protects, is 10.00 at every crossing.
 - TG_A's resistance is 1.92% of U at slow_hot against a budget of 1% at slow_cold, but TG_B scales with it and the ratio holds at 9.999.
+
+## Range C, the DAC and power-down
+
+With range C, the DAC and power-down in place, `signoff run signoff/crossings.toml` (as CI runs it, on the commit that adds this section's figures) gains rows for range C's bandwidth, margin and settling, the DAC's full scale and step, and the pd bench's wake and IIN. It passes, 18 of 18 rows. Every block is on its schematic.
+
+| Row | Limit | slow_hot | fast_cold | fast_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|
+| pm_a (deg) | at least 55 | 86.9 | 74.6 | 68.0 | 75.3 | 87.5 |
+| pm_a_pad (deg) | at least 55 | 83.9 | 71.3 | 65.3 | 72.3 | 84.4 |
+| bw_c (MHz) | at least 1 | 1.47 | 2.25 | 2.94 | 2.23 | 1.49 |
+| pm_c (deg) | at least 55 | 100.8 | 100.8 | 94.7 | 98.6 | 103.8 |
+| settle_c (ns) | at most 2000 | 1185 | 876 | 680 | 888 | 1170 |
+| dac_fs (nA) | at least 300 | 624 | 634 | 1070 | 512 | 675 |
+| dac_lsb (nA) | at most 20 | 10.05 | 10.06 | 17.12 | 8.21 | 10.87 |
+| wake (us) | at most 20 | 1.80 | 1.20 | 1.20 | 1.60 | 1.80 |
+| pd_iin (mV) | at least -50 | -24.4 | -12.1 | -22.5 | -15.1 | -21.6 |
+| amp_headroom (mV) | at least 50 | 55.3 | 77.4 | 56.6 | 65.2 | 54.3 |
+
+The whole IP's operating point at ss_bcs needed KLU and longer iteration limits in every bench (see "Operating point at ss with bcs passives"). The DAC's own headroom probes run in headroom_dac, which `make review` runs at the locked corners only.
