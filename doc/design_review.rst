@@ -20,6 +20,9 @@ The runs named below are these, all on the same commit:
   same three corners, with the core extracted;
 - *records*: ``make records``, long runs of the Verilog-A model at tt.
 
+The findings on range C, the DAC and power-down name their runs in the same
+way; *sign-off* there is the run of the commit that added them.
+
 Findings on the plan
 --------------------
 
@@ -310,3 +313,162 @@ Lesser findings on the first cut:
   0.06 and 0.34 mV of glitch at rest against 61 and 63 mV on transistors
   (records, ranges). Its bandwidth is 2 to 5% high at every corner
   (sign-off, model).
+
+Findings on the plan for range C, the DAC and power-down
+--------------------------------------------------------
+
+The plan for range C, the dark-current DAC and power-down was reviewed before
+any of it was built, by working cases by hand against the kit's resistor
+model. Its rows are the project's own, in ``signoff/tia.toml`` beside the
+locked ones, and every locked row runs with the DAC at zero and EN high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by, and result
+   * - 20
+     - Range C's bandwidth is set by its string's own capacitance (0.72 pF
+       spread along 1 MOhm), which acts as about -C/6 of feedback
+       capacitance. A plate under the string driven from OUT would leave
+       0.40 MHz at slow_cold, and one folded device would lump the
+       capacitance at its ends and hide the line.
+     - would miss bw_c, or hide a miss
+     - Rf_C is a hundred separate units, netlisted unit by unit, with no
+       plate under them. Cf_C is 11 um square, inside the window that the
+       string leaves (see the note on range C's feedback network).
+     - sign-off: bw_c 1.79, 1.12 and
+       2.97 MHz at tt, slow_cold and fast_hot, pm_c at least
+       95.4 degrees, settle_c at most 1530 ns; crossings: rows
+       for the same three. The string alone is run in the model bench's
+       feedback deck, whose fit of the string's capacitance is in the
+       model's note. The stretch row (2 MHz) misses at tt and slow_cold.
+   * - 21
+     - A mirror passes its reference's relative noise at any ratio, and vref
+       carries about 3.5e-7 /rtHz at 1 MHz, which would use half the DAC's
+       noise limit before its own cells.
+     - would miss dac_noise, or hide a miss with a quiet bias
+     - The DAC takes its own reference branch from vbp and a gate line
+       filtered by 1 MOhm of rhigh into its units' gate capacitance and
+       6 pF, shorted by byp during wake. The units run in strong inversion
+       (w=0.2u, l=80u). dac_noise runs with tia_bias on transistors.
+     - sign-off: dac_noise 0.7, 0.75 and
+       0.66, of which the reference takes 0.26, 0.24 and
+       0.29 (dac_noise bench). The stretch row (0.5) misses at every corner;
+       the DAC note gives the analysis.
+   * - 22
+     - Iu moves 0.525 to 1.875 of its tt value, so dac_fs and dac_lsb leave
+       about 7% for every error that does not follow UT/Rs.
+     - margin
+     - Every cell, the reference diode included, is one unit device, and a
+       bit is 2^k of them. The copy chain from vbp ran 8% above its nominal
+       ratio, so the reference diode has 35 units, which centres the step
+       between the two limits. The runs show Iu from 0.51 to 1.91 of tt.
+     - sign-off: dac_fs 627.3, 328.5 and
+       1143 nA, dac_lsb 10.06, 5.308
+       and 18.18 nA, dac_dnl 0.28 LSB, worst of 30
+       samples. Under mismatch at tt the largest step spreads to 12.8 nA, so
+       a real part at fast_hot could step above 20 nA; the step row is
+       judged without mismatch.
+   * - 23
+     - TG_C's resistance in series with Cf_C puts a pole at 40 to 124 MHz,
+       against crossovers of 35 to 46 MHz, and costs pm_c 13 to 33 degrees.
+     - margin
+     - One unit gate on sel_c at the summing node, Cf_C from its far side to
+       OUT, and nine unit gates that are always on before the string, so DC
+       sees ten gates as range B's ratio needs while Cf_C sees one.
+     - sign-off: pm_c 101, 104 and
+       95.4 degrees, ratio_cb from 10.091 (tt) to
+       10.073 (fast_hot), worst of 30 samples; crossings: pm_c
+       at least 94.7 degrees.
+
+Findings while building range C, the DAC and power-down
+-------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by, and result
+   * - 24
+     - A single NMOS from IIN to VSS for power-down leaked enough when hot
+       for its noise to lead range C's input noise (0.290 pA/rtHz at
+       fast_hot against 0.25), and its leakage took track to 3.40% at
+       fast_hot in range B.
+     - missed noise_c and track
+     - Two devices in series, their middle held at VCM while the IP runs
+       (see the note on the power-down switch's leakage noise).
+     - sign-off: noise_c @MISSING_noise_c_tt@, @MISSING_noise_c_slow_cold@ and
+       @MISSING_noise_c_fast_hot@ pA/rtHz, track at most 1.01%, pd_iin
+       -16.9, -14.1 and -19.7 mV.
+   * - 25
+     - With the ADC clocked, the sampling switch kicks OUT by 5 to 6 mV at
+       every track edge, so a wake read on OUT itself never settles within
+       5 mV.
+     - the figure measured another thing
+     - wake is read on the 2 pF at the end of each track phase, as track
+       is; a run that ends unsettled gives its window as a lower bound (see
+       the note on the wake).
+     - sign-off: wake 1.4, 2.4 and
+       1 us; the planted fault of the bypass timer's reset
+       is caught by wake.
+   * - 26
+     - The whole IP's operating point failed at ss with bcs passives, 1.08 V
+       and -40 C after the control grew to three ranges.
+     - a crossing could not run
+     - The control's outputs start range A and awake by nodesets (see the
+       note on the operating point at ss with bcs passives).
+     - crossings: every bench solves at ss_bcs.
+   * - 27
+     - The DAC's gate line was still settling 28 us after power-up at
+       slow_cold, so a code step early after power-up or a wake fell short
+       of its level (11% of range C's full scale after 1.55 us).
+     - a slow DAC after power-up or a wake
+     - Not mended. A speed-up that drove the line from a buffer for a few
+       microseconds after power-up and wake settled it in 11 us at tt but left
+       slow_cold 2.5 LSB off, and it broke the whole IP's operating point at
+       ss with bcs passives, so it was taken out again (see the note on the
+       gate line's settling). The item is on the open list.
+     - dac_wake (``signoff sim signoff/tia.toml dac_wake --schematic``): the
+       full-code current is 11.8, 55.4 and 2.29 LSB off 29 us after power-up
+       at tt, slow_cold and fast_hot, and 0.96, 4.16 and 0.08 LSB off 40 us
+       after a wake. sign-off, tran: a step from code 0 to 8 in range C at
+       23.55 us is 6.9, 11.1 and 2.3% of full scale short (tt, slow_cold, fast_hot) of its level 1.55 us later.
+
+The DAC departs from the plan in one more way. An off bit is steered into a
+dump diode instead of being switched off, so every unit stays saturated and
+the gate line's charge does not change with the code. Code zero therefore
+draws its current into VSS (about 0.6 uA at tt) and none into IIN, where the
+dac bench reads -0.03 nA, the sign-off's 10 GOhm node shunt at VCM.
+
+Lesser findings while building range C, the DAC and power-down:
+
+- On a fresh clone, ``make && make tran`` stopped because tran needs the drawn
+  core's GDS and the target built only the netlists. Every make target that
+  simulates now builds the netlists and the drawn core first.
+- The headroom bench printed Vds - Vdsat of the multiplier's diode MN7 and its
+  copy MN8 as -47 and -39 mV at fast_hot, which a diode in weak inversion
+  always shows. They are now read as Vds in kT/q beside MN1, MN2 and MN5
+  (review, headroom: MN7 and MN8 have 5.99 and 6.15 kT/q at tt, 12.0 and 11.8 at slow_cold, 2.72 and 2.99 at fast_hot).
+- The model's feedback run held its copies of the network at VCM itself,
+  which the follower holds only to a few ohms, so every gate's Ron came out
+  high and range C's model bandwidth 6.8% low. It now holds them from a quiet
+  copy of VCM (see the model's note).
+- Range C rests about 6 mV above VCM plus the photodiode shunt's current
+  times Rf_C on transistors (37.1 mV against 30.9 mV on the model at tt), so
+  about 6 nA more leaves IIN than the blocks account for. Its source was not
+  found; the offset is printed (dc, offset_c_mv) and cancelled by the DAC.
+- fbnet_ron gives Rf_C / Rf_B of 9.85 to 9.93 with the output driven 0.1 V to
+  0.3 V above VCM, where the dc bench gives Z_C / Z_B near 10.05 for the
+  whole IP. The 1.5% between them was not traced; ratio_cb judges the whole
+  IP.
+- tia_dac keeps its byp port, wired from tia_vcmbuf, but no longer uses it:
+  its own timer now sets the gate line's speed-up after power-up and wake.
