@@ -356,7 +356,7 @@ locked ones, and every locked row runs with the DAC at zero and EN high.
        filtered by 1 MOhm of rhigh into its units' gate capacitance and
        6 pF, shorted by byp during wake. The units run in strong inversion
        (w=0.2u, l=80u). dac_noise runs with tia_bias on transistors.
-     - sign-off: dac_noise 0.7, 0.75 and
+     - sign-off: dac_noise 0.70, 0.75 and
        0.66, of which the reference takes 0.26, 0.24 and
        0.29 (dac_noise bench). The stretch row (0.5) misses at every corner;
        the DAC note gives the analysis.
@@ -417,8 +417,8 @@ Findings while building range C, the DAC and power-down
      - wake is read on the 2 pF at the end of each track phase, as track
        is; a run that ends unsettled gives its window as a lower bound (see
        the note on the wake).
-     - sign-off: wake 1.4, 2.4 and
-       1 us; the planted fault of the bypass timer's reset
+     - sign-off: wake 1.40, 2.40 and
+       1.00 us; the planted fault of the bypass timer's reset
        is caught by wake.
    * - 26
      - The whole IP's operating point failed at ss with bcs passives, 1.08 V

@@ -53,16 +53,16 @@ Every figure below is from one `signoff run signoff/tia.toml` on this commit, wi
 
 | Row | Limit | Source | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| bw_a, range A -3 dB bandwidth (MHz) | at least 20 | extracted | 46 | 29 | 75.3 |
+| bw_a, range A -3 dB bandwidth (MHz) | at least 20 | extracted | 46.0 | 29.0 | 75.3 |
 | bw_b, range B -3 dB bandwidth (MHz) | at least 5 | extracted | 15.7 | 9.49 | 26.9 |
-| pm_a, range A loop phase margin (deg) | at least 55 | extracted | 79.4 | 89 | 66.2 |
+| pm_a, range A loop phase margin (deg) | at least 55 | extracted | 79.4 | 89.0 | 66.2 |
 | pm_b, range B loop phase margin (deg) | at least 55 | extracted | 79.7 | 88.9 | 68.6 |
 | ratio, Z_B / Z_A, worst of 30 samples | 9.7 to 10.3 | extracted | 9.8084 | 9.8068 | 9.8091 |
 | noise_b, range B input noise at 1 MHz (pA/rtHz) | at most 1 | extracted | @MISSING_noise_b_tt@ | @MISSING_noise_b_slow_cold@ | @MISSING_noise_b_fast_hot@ |
 | settle_a, range A 1% settling of 0.4 V (ns) | at most 70 | extracted | 27.2 | 42.1 | 24.6 |
 | power (mW) | at most 2.8 at tt | extracted | 2.12 | | |
 | za_typ, range A transimpedance (kOhm) | 9.7 to 10.3 at tt | extracted | 9.99 | | |
-| track, plateau error on the ADC's 2 pF (% of full scale) | at most 2 | extracted | 0.94 | 0.93 | 1 |
+| track, plateau error on the ADC's 2 pF (% of full scale) | at most 2 | extracted | 0.944 | 0.929 | 1.01 |
 | pm_buf, VCM follower loop phase margin (deg) | at least 55 | extracted | 74.6 | 78.4 | 70.9 |
 | startup, time to rest, slowest of six supply ramps (us) | at most 20 | extracted | 1.27 | 2.22 | 0.377 |
 | model_bw_a, model against transistors on bw_a (%) | at most 10 | model, fitted at the corner, against extracted | 0.894 | 0.887 | 0.0668 |
@@ -79,14 +79,14 @@ Every figure below is from one `signoff run signoff/tia.toml` on this commit, wi
 | dac_fs, DAC full-scale current (nA) | at least 300 | block | 627.3 | 328.5 | 1143 |
 | dac_lsb, largest DAC step (nA) | at most 20 | block | 10.06 | 5.308 | 18.18 |
 | dac_dnl, worst DNL, 30 samples (LSB) | at most 0.5 at tt | block | 0.276 | | |
-| dac_noise, DAC noise at full code and 100 kHz over its shot noise | at most 1.0 | block | 0.701 | 0.75 | 0.661 |
+| dac_noise, DAC noise at full code and 100 kHz over its shot noise | at most 1.0 | block | 0.701 | 0.750 | 0.661 |
 | pd_current, supply current with EN low (uA) | at most 1 at tt | extracted | 0.619 | | |
-| wake, EN rising to the ADC's samples within 5 mV (us) | at most 20 | extracted | 1.4 | 2.4 | 1 |
+| wake, EN rising to the ADC's samples within 5 mV (us) | at most 20 | extracted | 1.40 | 2.40 | 1.00 |
 | pd_iin, lowest IIN with 40 uA of light and EN low (mV) | at least -50 | extracted | -16.9 | -14.1 | -19.7 |
-| bw_a_stretch (MHz), printed only | at least 30 | extracted | 46 | 29 | 75.3 |
+| bw_a_stretch (MHz), printed only | at least 30 | extracted | 46.0 | 29.0 | 75.3 |
 | bw_b_stretch (MHz), printed only | at least 8 | extracted | 15.7 | 9.49 | 26.9 |
 | bw_c_stretch (MHz), printed only | at least 2 | extracted | 1.79 | 1.12 | 2.97 |
-| dac_noise_stretch, printed only | at most 0.5 | block | 0.701 | 0.75 | 0.661 |
+| dac_noise_stretch, printed only | at most 0.5 | block | 0.701 | 0.750 | 0.661 |
 
 Every row of the specification is met at every corner, and so is every row of our own except range C's noise at slow_cold, where ngspice's default solver, which .noise needs, finds no operating point on the extracted core. It is on the open list; on the schematic core the bench gave 0.119 pA/rtHz there. The stretch rows bw_a_stretch (29.0 MHz at slow_cold), bw_c_stretch (1.79 and 1.12 MHz at tt and slow_cold) and dac_noise_stretch (0.66 to 0.75) miss and gate nothing. The five planted faults of this configuration are caught. signoff prints the transistor rows as "met on the schematic" and notes that tia_bias, tia_vcmbuf, tia_fbnet, tia_dac and the kit cells have no layout, which is so. `make extracted`, which CI runs after the sign-off, checks that every run of ac, stb, settle and model held the extracted core. `signoff/pending` lists every open item with its reason.
 

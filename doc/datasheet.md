@@ -32,7 +32,7 @@ The digital inputs are CMOS levels of VDD. The photodiode's anode goes to ground
 
 | Range | RANGE1, RANGE0 | Rf | Full scale | Z at tt | Bandwidth at tt |
 |---|---|---|---|---|---|
-| A | 00 | one rhigh unit, 10 kOhm | 40 uA | 9.99 kOhm | 46 MHz |
+| A | 00 | one rhigh unit, 10 kOhm | 40 uA | 9.99 kOhm | 46.0 MHz |
 | B | 01 | ten rhigh units, 100 kOhm | 4 uA | 99.9 kOhm | 15.7 MHz |
 | C | 10 or 11 | a hundred rhigh units, 1 MOhm | 0.4 uA | 1004 kOhm | 1.79 MHz |
 
@@ -52,7 +52,7 @@ The DAC sources current into IIN from VDD, which cancels current that leaves IIN
 |---|---|---|---|
 | Full scale, code 63 | 627.3 nA | 328.5 nA | 1143 nA |
 | Largest step | 10.06 nA | 5.308 nA | 18.18 nA |
-| Noise at full code and 100 kHz, over the shot noise of its current | 0.7 | 0.75 | 0.66 |
+| Noise at full code and 100 kHz, over the shot noise of its current | 0.70 | 0.75 | 0.66 |
 
 The worst DNL over all codes in 30 mismatch samples at tt is 0.28 LSB. At code zero the DAC puts no current into IIN; its cells then run into VSS.
 
@@ -72,7 +72,7 @@ EN low turns every range and DAC bit off, stops every current in the IP and hold
 |---|---|---|---|
 | Supply current with EN low | 0.619 uA | 0.331 uA | 3.43 uA |
 | Lowest IIN with 40 uA of light and EN low | -16.9 mV | -14.1 mV | -19.7 mV |
-| Wake, EN rising until the samples rest within 5 mV | 1.4 us | 2.4 us | 1 us |
+| Wake, EN rising until the samples rest within 5 mV | 1.40 us | 2.40 us | 1.00 us |
 
 ### Range changes
 
@@ -111,16 +111,16 @@ Each row holds at every corner unless it names one. "Extracted core" means the r
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| bw_a, range A -3 dB bandwidth | at least 20 MHz | 46 | 29 | 75.3 | ac | extracted core |
+| bw_a, range A -3 dB bandwidth | at least 20 MHz | 46.0 | 29.0 | 75.3 | ac | extracted core |
 | bw_b, range B -3 dB bandwidth | at least 5 MHz | 15.7 | 9.49 | 26.9 | ac | extracted core |
-| pm_a, range A loop phase margin | at least 55 deg | 79.4 | 89 | 66.2 | stb | extracted core |
+| pm_a, range A loop phase margin | at least 55 deg | 79.4 | 89.0 | 66.2 | stb | extracted core |
 | pm_b, range B loop phase margin | at least 55 deg | 79.7 | 88.9 | 68.6 | stb | extracted core |
 | ratio, Z_B / Z_A, worst of 30 mismatch samples | 9.7 to 10.3 | 9.8084 | 9.8068 | 9.8091 | dc | extracted core |
 | noise_b, range B input noise at 1 MHz | at most 1 pA/rtHz | @MISSING_noise_b_tt@ | @MISSING_noise_b_slow_cold@ | @MISSING_noise_b_fast_hot@ | noise | extracted core |
 | settle_a, range A 1% settling of 0.4 V | at most 70 ns | 27.2 | 42.1 | 24.6 | settle | extracted core |
 | power, at rest | at most 2.8 mW at tt | 2.12 | | | power | extracted core |
 | za_typ, range A transimpedance | 9.7 to 10.3 kOhm at tt | 9.99 | | | dc | extracted core |
-| track, plateau error on the ADC's 2 pF | at most 2% of full scale | 0.94 | 0.93 | 1 | tran | extracted core |
+| track, plateau error on the ADC's 2 pF | at most 2% of full scale | 0.944 | 0.929 | 1.01 | tran | extracted core |
 | pm_buf, VCM buffer loop phase margin | at least 55 deg | 74.6 | 78.4 | 70.9 | buf_stb | extracted core |
 | startup, time to rest | at most 20 us | 1.27 | 2.22 | 0.377 | startup | extracted core |
 | model_bw_a, model against transistors on bw_a | at most 10% | 0.89 | 0.89 | 0.067 | model | Verilog-A model, fitted at the corner, against the extracted core |
@@ -137,14 +137,14 @@ Each row holds at every corner unless it names one. "Extracted core" means the r
 | dac_fs, DAC full scale | at least 300 nA | 627.3 | 328.5 | 1143 | dac | block |
 | dac_lsb, largest DAC step | at most 20 nA | 10.06 | 5.308 | 18.18 | dac | block |
 | dac_dnl, worst DNL of 30 mismatch samples | at most 0.5 LSB at tt | 0.276 | | | dac | block |
-| dac_noise, DAC noise at full code and 100 kHz over its shot noise | at most 1.0 | 0.701 | 0.75 | 0.661 | dac_noise | block |
+| dac_noise, DAC noise at full code and 100 kHz over its shot noise | at most 1.0 | 0.701 | 0.750 | 0.661 | dac_noise | block |
 | pd_current, supply current with EN low | at most 1 uA at tt | 0.619 | | | pd | extracted core |
-| wake, EN rising until the ADC's samples rest within 5 mV | at most 20 us | 1.4 | 2.4 | 1 | pd | extracted core |
+| wake, EN rising until the ADC's samples rest within 5 mV | at most 20 us | 1.40 | 2.40 | 1.00 | pd | extracted core |
 | pd_iin, lowest IIN with 40 uA of light and EN low | at least -50 mV | -16.9 | -14.1 | -19.7 | pd | extracted core |
-| bw_a_stretch, stretch goal | at least 30 MHz | 46 | 29 | 75.3 | ac | extracted core |
+| bw_a_stretch, stretch goal | at least 30 MHz | 46.0 | 29.0 | 75.3 | ac | extracted core |
 | bw_b_stretch, stretch goal | at least 8 MHz | 15.7 | 9.49 | 26.9 | ac | extracted core |
 | bw_c_stretch, stretch goal | at least 2 MHz | 1.79 | 1.12 | 2.97 | ac | extracted core |
-| dac_noise_stretch, stretch goal | at most 0.5 | 0.701 | 0.75 | 0.661 | dac_noise | block |
+| dac_noise_stretch, stretch goal | at most 0.5 | 0.701 | 0.750 | 0.661 | dac_noise | block |
 
 Every row is met at every corner, except noise_c at slow_cold, which is not measured there: ngspice's default solver, which .noise needs, finds no operating point of range C on the extracted core at slow_cold. It is on the open list, and the same bench on the schematic core gave 0.119 pA/rtHz. The stretch rows bw_a_stretch (slow_cold), bw_c_stretch (tt and slow_cold) and dac_noise_stretch (every corner) miss and gate nothing.
 
