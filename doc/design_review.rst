@@ -406,9 +406,10 @@ Findings while building range C, the DAC and power-down
      - missed noise_c and track
      - Two devices in series, their middle held at VCM while the IP runs
        (see the note on the power-down switch's leakage noise).
-     - sign-off: noise_c @MISSING_noise_c_tt@, @MISSING_noise_c_slow_cold@ and
-       @MISSING_noise_c_fast_hot@ pA/rtHz, track at most 1.01%, pd_iin
-       -16.9, -14.1 and -19.7 mV.
+     - sign-off: noise_c 0.162 and 0.227 pA/rtHz at tt and fast_hot (at
+       slow_cold the operating point that .noise needs fails on the extracted
+       core, on the open list; 0.119 pA/rtHz on the schematic core), track at
+       most 1.01%, pd_iin -16.9, -14.1 and -19.7 mV.
    * - 25
      - With the ADC clocked, the sampling switch kicks OUT by 5 to 6 mV at
        every track edge, so a wake read on OUT itself never settles within

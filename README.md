@@ -58,7 +58,7 @@ Every figure below is from one `signoff run signoff/tia.toml` on this commit, wi
 | pm_a, range A loop phase margin (deg) | at least 55 | extracted | 79.4 | 89.0 | 66.2 |
 | pm_b, range B loop phase margin (deg) | at least 55 | extracted | 79.7 | 88.9 | 68.6 |
 | ratio, Z_B / Z_A, worst of 30 samples | 9.7 to 10.3 | extracted | 9.8084 | 9.8068 | 9.8091 |
-| noise_b, range B input noise at 1 MHz (pA/rtHz) | at most 1 | extracted | @MISSING_noise_b_tt@ | @MISSING_noise_b_slow_cold@ | @MISSING_noise_b_fast_hot@ |
+| noise_b, range B input noise at 1 MHz (pA/rtHz) | at most 1 | extracted | 0.51 | 0.40 | 0.66 |
 | settle_a, range A 1% settling of 0.4 V (ns) | at most 70 | extracted | 27.2 | 42.1 | 24.6 |
 | power (mW) | at most 2.8 at tt | extracted | 2.12 | | |
 | za_typ, range A transimpedance (kOhm) | 9.7 to 10.3 at tt | extracted | 9.99 | | |
@@ -74,7 +74,7 @@ Every figure below is from one `signoff run signoff/tia.toml` on this commit, wi
 | bw_c, range C -3 dB bandwidth (MHz) | at least 1 | extracted | 1.79 | 1.12 | 2.97 |
 | pm_c, range C loop phase margin (deg) | at least 55 | extracted | 101 | 104 | 95.4 |
 | ratio_cb, Z_C / Z_B, worst of 30 samples | 9.7 to 10.3 | extracted | 10.091 | 10.117 | 10.073 |
-| noise_c, range C input noise at 100 kHz, DAC at zero (pA/rtHz) | at most 0.25 | extracted | @MISSING_noise_c_tt@ | @MISSING_noise_c_slow_cold@ | @MISSING_noise_c_fast_hot@ |
+| noise_c, range C input noise at 100 kHz, DAC at zero (pA/rtHz) | at most 0.25 | extracted | 0.162 | not measured (open) | 0.227 |
 | settle_c, range C 1% settling of 0.4 V (ns) | at most 2000 | extracted | 1046 | 1530 | 667.8 |
 | dac_fs, DAC full-scale current (nA) | at least 300 | block | 627.3 | 328.5 | 1143 |
 | dac_lsb, largest DAC step (nA) | at most 20 | block | 10.06 | 5.308 | 18.18 |

@@ -116,7 +116,7 @@ Each row holds at every corner unless it names one. "Extracted core" means the r
 | pm_a, range A loop phase margin | at least 55 deg | 79.4 | 89.0 | 66.2 | stb | extracted core |
 | pm_b, range B loop phase margin | at least 55 deg | 79.7 | 88.9 | 68.6 | stb | extracted core |
 | ratio, Z_B / Z_A, worst of 30 mismatch samples | 9.7 to 10.3 | 9.8084 | 9.8068 | 9.8091 | dc | extracted core |
-| noise_b, range B input noise at 1 MHz | at most 1 pA/rtHz | @MISSING_noise_b_tt@ | @MISSING_noise_b_slow_cold@ | @MISSING_noise_b_fast_hot@ | noise | extracted core |
+| noise_b, range B input noise at 1 MHz | at most 1 pA/rtHz | 0.51 | 0.40 | 0.66 | noise | extracted core |
 | settle_a, range A 1% settling of 0.4 V | at most 70 ns | 27.2 | 42.1 | 24.6 | settle | extracted core |
 | power, at rest | at most 2.8 mW at tt | 2.12 | | | power | extracted core |
 | za_typ, range A transimpedance | 9.7 to 10.3 kOhm at tt | 9.99 | | | dc | extracted core |
@@ -132,7 +132,7 @@ Each row holds at every corner unless it names one. "Extracted core" means the r
 | bw_c, range C -3 dB bandwidth | at least 1 MHz | 1.79 | 1.12 | 2.97 | ac | extracted core |
 | pm_c, range C loop phase margin | at least 55 deg | 101 | 104 | 95.4 | stb | extracted core |
 | ratio_cb, Z_C / Z_B, worst of 30 mismatch samples | 9.7 to 10.3 | 10.091 | 10.117 | 10.073 | dc | extracted core |
-| noise_c, range C input noise at 100 kHz, DAC at zero | at most 0.25 pA/rtHz | @MISSING_noise_c_tt@ | @MISSING_noise_c_slow_cold@ | @MISSING_noise_c_fast_hot@ | noise | extracted core |
+| noise_c, range C input noise at 100 kHz, DAC at zero | at most 0.25 pA/rtHz | 0.162 | not measured (open) | 0.227 | noise_c | extracted core |
 | settle_c, range C 1% settling of 0.4 V | at most 2 us | 1046 ns | 1530 ns | 667.8 ns | settle | extracted core |
 | dac_fs, DAC full scale | at least 300 nA | 627.3 | 328.5 | 1143 | dac | block |
 | dac_lsb, largest DAC step | at most 20 nA | 10.06 | 5.308 | 18.18 | dac | block |

@@ -50,3 +50,9 @@ The sign-off of the IP now also runs the model bench at each corner, the range c
 The rows of `signoff run signoff/tia.toml` took 630 s and its three planted faults 42 s. The model runs beside start-up and tran, so the rows took only about a minute longer than before. The datasheet benches (noise_spectrum, supply, overload) have no row, so the sign-off does not run them; `make datasheet` does.
 
 The whole `.ci/run` on a fresh clone of 509de42, with an empty HOME, took 13 min 19 s of wall time (799 s) and ended with rc 0, inside the 30-minute aim. The commit that adds this section changes only documents and a Makefile comment.
+
+## With range C, the DAC and power-down
+
+Range C adds a sweep to every run of dc and a 8 us transient to settle, tran runs 29.4 us of simulated time (22.4 before), and the new benches pd (30 us with the ADC clocked, on the extracted core), noise_c, dac, dac_noise and their planted faults join the sign-off. Every bench of the whole IP now solves its operating points with KLU and longer iteration limits. With the extracted core, pd takes about 10 to 13 minutes a corner and the model bench about 12 minutes a corner with eight runs sharing the cores.
+
+In the first CI run of this work on a fresh clone (3bf84fb's parent, with range C's noise still in the noise bench), `signoff run signoff/crossings.toml` took 461 s for its rows and `signoff run signoff/tia.toml` 1666 s for its rows and about 680 s for its planted faults, most of it the timer fault, which reruns pd at every corner. @CI_TIME@ This is past the 30-minute aim. The longest items are pd and the model bench at each corner and the timer fault's three pd runs; making pd shorter (a shorter window in power-down) and sharing the model bench's transistor runs with the sign-off's own are the next steps.
