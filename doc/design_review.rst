@@ -92,7 +92,8 @@ Findings on the plan
        extracted core, the model's fit and the range control's flow, the rows
        of the sign-off take 630 s, most of it in start-up's six ramps, tran
        and the model bench, and the whole CI run on a fresh clone 13 min
-       19 s.
+       19 s. With range C, the DAC and power-down, tran is 29.4 us, and
+       @CI_TIME_SHORT@
    * - 6
      - The first change from B to A kicks M6's gate because Cc_X holds 0 V.
      - glitch, nothing sticks
