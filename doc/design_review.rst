@@ -472,5 +472,6 @@ Lesser findings while building range C, the DAC and power-down:
   0.3 V above VCM, where the dc bench gives Z_C / Z_B near 10.05 for the
   whole IP. The 1.5% between them was not traced; ratio_cb judges the whole
   IP.
-- tia_dac keeps its byp port, wired from tia_vcmbuf, but no longer uses it:
-  its own timer now sets the gate line's speed-up after power-up and wake.
+- tia_dac's bypass MBY, an NMOS on byp across the gate line's filter
+  resistor, hardly conducts at the line's voltage (about VDD - 0.6 V), so the
+  bypass does little during wake (see finding 27).
