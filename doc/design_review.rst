@@ -93,7 +93,8 @@ Findings on the plan
        of the sign-off take 630 s, most of it in start-up's six ramps, tran
        and the model bench, and the whole CI run on a fresh clone 13 min
        19 s. With range C, the DAC and power-down, tran is 29.4 us, and
-       @CI_TIME_SHORT@
+       the rows of the sign-off take 1522 s and the whole CI run
+       well over 50 minutes, past the 30-minute aim (see the run-time note).
    * - 6
      - The first change from B to A kicks M6's gate because Cc_X holds 0 V.
      - glitch, nothing sticks

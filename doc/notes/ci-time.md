@@ -55,4 +55,4 @@ The whole `.ci/run` on a fresh clone of 509de42, with an empty HOME, took 13 min
 
 Range C adds a sweep to every run of dc and a 8 us transient to settle, tran runs 29.4 us of simulated time (22.4 before), and the new benches pd (30 us with the ADC clocked, on the extracted core), noise_c, dac, dac_noise and their planted faults join the sign-off. Every bench of the whole IP now solves its operating points with KLU and longer iteration limits. With the extracted core, pd takes about 10 to 13 minutes a corner and the model bench about 12 minutes a corner with eight runs sharing the cores.
 
-In the first CI run of this work on a fresh clone (of d428151, with range C's noise still in the noise bench, a run stopped after the tia sign-off's rows), `signoff run signoff/crossings.toml` took 461 s for its rows and `signoff run signoff/tia.toml` 1666 s for its rows and about 680 s for its planted faults, most of it the timer fault, which reruns pd at every corner. @CI_TIME@ This is past the 30-minute aim. The longest items are pd and the model bench at each corner and the timer fault's three pd runs; making pd shorter (a shorter window in power-down) and sharing the model bench's transistor runs with the sign-off's own are the next steps.
+In the first CI run of this work on a fresh clone (of d428151, with range C's noise still in the noise bench, a run stopped after the tia sign-off's rows), `signoff run signoff/crossings.toml` took 461 s for its rows and `signoff run signoff/tia.toml` 1666 s for its rows and about 680 s for its planted faults, most of it the timer fault, which reruns pd at every corner. In the CI run of 3bf84fb on a fresh clone with an empty HOME, the crossings took 529 s for their rows (SIGNOFF PASS) and the tia sign-off 1522 s for its rows (29 of 30 met, noise_c at slow_cold open); its planted faults were still running 35 minutes after the tia sign-off started, so the whole run takes well over 50 minutes. This is past the 30-minute aim. The longest items are pd and the model bench at each corner and the timer fault's three pd runs; making pd shorter (a shorter window in power-down) and sharing the model bench's transistor runs with the sign-off's own are the next steps.
