@@ -10,6 +10,7 @@
 # make extracted  after make signoff: the rows' benches simulated the extracted core
 # make logic      kit cells and the model for the control's bench
 # make ctl-check  spice/tia_ctl.spice against a fresh synthesis of rtl/tia_ctl.sv
+# make ctl-sdf    benches/logic/tia_ctl.sdf, the logic bench's cell delays, from that synthesis
 # make flow       the control through the stock OpenROAD flow, with its timing at both corners
 # make model      the Verilog-A model, build/model/tia_amp.osdi
 # make datasheet  every datasheet bench at every corner, into build/ds
@@ -170,6 +171,19 @@ ctl-check: $(CTL_DIR)/tia_ctl.spice
 	@diff -u spice/tia_ctl.spice $< \
 	  || { echo "error: spice/tia_ctl.spice differs from rtl/tia_ctl.sv; run make ctl-netlist" >&2; exit 1; }
 	@echo "ctl-check: spice/tia_ctl.spice matches rtl/tia_ctl.sv"
+
+# Typical-corner cell delays of the synthesised netlist at the flow's port loads,
+# written by OpenSTA for the logic bench
+.PHONY: ctl-sdf
+ctl-sdf: $(CTL_DIR)/tia_ctl.sdf
+	cp $< benches/logic/tia_ctl.sdf
+
+$(CTL_DIR)/tia_ctl.sdf: $(CTL_DIR)/tia_ctl.spice scripts/ctl_sdf.tcl scripts/ctl_sdf_post.tcl flow/constraint.sdc $(KIT_LIBERTY)
+	@command -v sta >/dev/null || { echo "error: sta (OpenSTA) is not installed" >&2; exit 1; }
+	CTL_NETLIST=$(CTL_DIR)/tia_ctl_synth.v CTL_LIBERTY=$(KIT_LIBERTY) CTL_SDC=flow/constraint.sdc CTL_SDF=$@.tmp \
+	  sta -no_init -exit scripts/ctl_sdf.tcl > $(CTL_DIR)/sta_sdf.log 2>&1 \
+	  || { cat $(CTL_DIR)/sta_sdf.log >&2; rm -f $@.tmp; echo "error: OpenSTA wrote no SDF of tia_ctl" >&2; exit 1; }
+	@mv $@.tmp $@
 
 $(CTL_DIR)/tia_ctl.spice: rtl/tia_ctl.sv scripts/ctl_spice.tcl $(KIT_LIBERTY) $(KIT_SPICE)
 	@command -v yosys >/dev/null || { echo "error: yosys is not installed" >&2; exit 1; }

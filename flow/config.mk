@@ -18,7 +18,7 @@ export HOLD_SLACK_MARGIN = 0.05
 
 # Floorplan
 # The stock power grid needs a core wider than its TopMetal1 strap pitch
-# and offset, so the core is far larger than the 50 cells.
+# and offset, so the core is far larger than the 54 cells.
 export DIE_AREA = 0 0 140 140
 export CORE_AREA = 20 20 120 120
 export PLACE_DENSITY = 0.3

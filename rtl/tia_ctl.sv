@@ -1,8 +1,10 @@
 // Control logic of the TIA. It decodes range1 and range0 into three make-before-break
 // enables of the feedback gates: an enable turns on at once when its range is asked for, and
 // turns off only after the asked-for enable has been read back high through two inverters
-// from its driven net. en low turns every enable and every DAC bit off and raises pd. The
-// whole path is built from kit cells so that synthesis keeps the loops and the read-back delay.
+// from its driven net. en low turns every enable and every DAC bit off and raises pd. shunt,
+// which holds IIN and OUT at VSS, rises with pd but falls only once the bias reports ready
+// after en rises. The whole path is built from kit cells so that synthesis keeps the loops
+// and the read-back delay.
 
 `timescale 1ns / 1ps
 
@@ -16,6 +18,7 @@ module tia_ctl (
     input  logic dark1,
     input  logic dark0,
     input  logic en,
+    input  logic ready,
     output logic sel_a,
     output logic sel_a_n,
     output logic sel_b,
@@ -35,7 +38,9 @@ module tia_ctl (
     output logic d1_n,
     output logic d0_n,
     output logic pd,
-    output logic pd_n
+    output logic pd_n,
+    output logic shunt,
+    output logic shunt_n
 );
 
   logic range1_n, range1_p, range0_n, range0_p, en_n, en_p;
@@ -43,6 +48,7 @@ module tia_ctl (
   logic ready_a_n, ready_b_n, ready_c_n, hold_a_n, hold_b_n, hold_c_n;
   logic enable_a, enable_b, enable_c, enable_a_n, enable_b_n, enable_c_n;
   logic sel_a_late, sel_a_late_n, sel_b_late, sel_b_late_n, sel_c_late, sel_c_late_n;
+  logic awake, awake_n;
 
   // Input buffers
   sg13g2_inv_1 u_range1_n (.Y(range1_n), .A(range1));
@@ -116,8 +122,14 @@ module tia_ctl (
   sg13g2_inv_1 u_d1 (.Y(d1), .A(d1_n));
   sg13g2_inv_1 u_d0 (.Y(d0), .A(d0_n));
 
-  // Power-down switch drivers
+  // Power-down drivers
   sg13g2_inv_4 u_pd (.Y(pd), .A(en_p));
   sg13g2_inv_4 u_pd_n (.Y(pd_n), .A(en_n));
+
+  // IIN and OUT switch drivers: held on after en rises until the bias is ready
+  sg13g2_nand2_1 u_awake_n (.Y(awake_n), .A(en_p), .B(ready));
+  sg13g2_inv_2 u_awake (.Y(awake), .A(awake_n));
+  sg13g2_inv_4 u_shunt (.Y(shunt), .A(awake));
+  sg13g2_inv_4 u_shunt_n (.Y(shunt_n), .A(awake_n));
 
 endmodule

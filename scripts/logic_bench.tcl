@@ -5,8 +5,11 @@ source [file join [file dirname [info script]] logic_check.tcl]
 
 # The 10 MOhm shunt at IIN draws VCM / shunt beside the photocurrent
 set settings [dict create vcm 0.312 za 10e3 zb 100e3 zc 1e6 current 0.8e-6 lsb 9.8e-9 shunt 10e6 tolerance 0.01]
-set changes 14
-set powerup_cases {000 001 010 011 100 101 110 111}
+set changes 16
+set powerup_cases {}
+for {set held 0} {$held < 16} {incr held} {
+    lappend powerup_cases [format %04b $held]
+}
 
 proc run {folder log args} {
     if {[catch {exec {*}$args >& [file join $folder $log]} message]} {

@@ -3,10 +3,10 @@
 package require Tcl 8.6
 
 namespace eval logic {
-    variable inputs {range1 range0 en dark5 dark4 dark3 dark2 dark1 dark0}
+    variable inputs {range1 range0 en ready dark5 dark4 dark3 dark2 dark1 dark0}
     variable enables {sel_a sel_a_n sel_b sel_b_n sel_c sel_c_n}
     variable bits {d5 d4 d3 d2 d1 d0 d5_n d4_n d3_n d2_n d1_n d0_n}
-    variable outputs [list {*}$enables {*}$bits pd pd_n]
+    variable outputs [list {*}$enables {*}$bits pd pd_n shunt shunt_n]
     variable late {sel_a_late sel_b_late sel_c_late}
     variable nets [list {*}$inputs slow_drive {*}$outputs {*}$late]
     variable ranges {a b c}
@@ -14,6 +14,10 @@ namespace eval logic {
     # Input edges closer than this belong to one change, and the outputs must
     # be quiet from this long after a change's last input edge (ps)
     variable window 20000
+
+    # shunt must rise this soon after en or ready falls, the flow's bound from
+    # an input to an output (ps)
+    variable shunt_delay 2000
 }
 
 proc logic::read_lines {path what} {
@@ -206,6 +210,45 @@ proc logic::loop_closed {history start stop} {
     return 1
 }
 
+# shunt and shunt_n through a change. They must stay put unless en AND ready
+# changes, may turn the shunt off only once en and ready are both high, and
+# must turn it on within shunt_delay of the first fall of either. Returns a
+# failure message, or "" when they pass.
+proc logic::shunt_change {history start stop awake_before awake_after} {
+    variable shunt_delay
+    set shunt_edges [edges_within $history shunt $start $stop]
+    set shunt_n_edges [edges_within $history shunt_n $start $stop]
+    if {$awake_before == $awake_after} {
+        if {[llength $shunt_edges] + [llength $shunt_n_edges] > 0} {
+            return "shunt or shunt_n switched while en and ready [expr {$awake_after ? "stayed high" : "were not both high"}]"
+        }
+        return ""
+    }
+
+    set held [expr {!$awake_after}]
+    if {[llength $shunt_edges] != 1 || [lindex $shunt_edges 0 1] ne $held
+            || [llength $shunt_n_edges] != 1 || [lindex $shunt_n_edges 0 1] ne [expr {1 - $held}]} {
+        return "shunt and shunt_n did not switch once each to $held and [expr {1 - $held}]"
+    }
+    set times [list [lindex $shunt_edges 0 0] [lindex $shunt_n_edges 0 0]]
+    if {$awake_after} {
+        foreach time $times {
+            if {[value_before $history en $time] ne "1" || [value_before $history ready $time] ne "1"} {
+                return "the shunt turned off at $time ps, before en and ready were both high"
+            }
+        }
+        return ""
+    }
+    set falls [lmap net {en ready} {first_edge [edges_within $history $net $start $stop] 0}]
+    set dropped [tcl::mathfunc::min {*}[lsearch -all -inline -not -exact $falls ""]]
+    foreach time $times {
+        if {$time <= $dropped || $time - $dropped > $shunt_delay} {
+            return "the shunt turned on at $time ps, not within [expr {$shunt_delay / 1000}] ns after en or ready fell at $dropped ps"
+        }
+    }
+    return ""
+}
+
 # Judge the log and the levels
 #
 # settings holds vcm, za, zb, zc (Ohm), current and lsb (A), shunt (Ohm) and
@@ -230,6 +273,7 @@ proc logic::judge {history levels settings} {
         set label [expr {$k == 0 ? "start" : "change $k"}]
         set after [inputs_before $history [expr {$stop eq "" ? "" : $stop}]]
         set new [asked $after]
+        set awake [expr {[dict get $after en] && [dict get $after ready]}]
 
         if {$k > 0} {
             set before [inputs_before $history $start]
@@ -291,6 +335,10 @@ proc logic::judge {history levels settings} {
             }
             record result [expr {[llength $late_moves] == 0}] \
                 "$label: [join $late_moves {, }] still switched [expr {$window / 1000}] ns after the inputs"
+
+            set message [shunt_change $history $start $stop \
+                [expr {[dict get $before en] && [dict get $before ready]}] $awake]
+            record result [expr {$message eq ""}] "$label: $message"
         }
 
         # Outputs at rest
@@ -315,7 +363,15 @@ proc logic::judge {history levels settings} {
                 && [value_before $history pd_n $stop] eq [expr {1 - $down}]}] \
             "$label: pd and pd_n at rest are not $down and [expr {1 - $down}]"
 
-        if {$new eq "off"} {
+        set shunt [value_before $history shunt $stop]
+        set shunt_n [value_before $history shunt_n $stop]
+        record result [expr {$shunt in {0 1} && $shunt_n in {0 1} && $shunt != $shunt_n}] \
+            "$label: shunt and shunt_n at rest are $shunt and $shunt_n, not complementary"
+        record result [expr {$shunt eq [expr {!$awake}]}] \
+            "$label: shunt at rest is $shunt with en [dict get $after en] and ready [dict get $after ready]"
+
+        # The model's pd follows shunt, so the output is at VSS until ready
+        if {!$awake} {
             set target 0.0
         } else {
             set vcm [dict get $settings vcm]
@@ -326,7 +382,8 @@ proc logic::judge {history levels settings} {
         set level [lindex $levels $k]
         record result [expr {abs($level - $target) <= [dict get $settings tolerance]}] \
             [format "%s: output at rest is %.4f V, %s gives %.4f V" $label $level \
-                [expr {$new eq "off" ? "power-down" : "range [string toupper $new] with code $code"}] $target]
+                [expr {$new eq "off" ? "power-down" : !$awake ? "the shunt before ready"
+                    : "range [string toupper $new] with code $code"}] $target]
     }
     return $result
 }

@@ -6,23 +6,25 @@
 * benches can open them: FBOUT is tia_fbnet's output terminal (the amplifier
 * drives OUT) and VCMFB is the follower's inverting input. tia_top closes both.
 .subckt tia_core VDD VSS IIN OUT FBOUT VCM VCMFB RANGE1 RANGE0 DARK5 DARK4 DARK3 DARK2 DARK1 DARK0 EN
-xbias VDD VSS vbp vref pd pd_n tia_bias
+xbias VDD VSS vbp vref pd pd_n ready tia_bias
 xvcm VDD VSS vbp vref VCM VCMFB pd byp tia_vcmbuf
 xamp VDD VSS vbp VCM IIN OUT sel_a sel_a_n tia_opamp
 xfb VDD VSS IIN FBOUT sel_a sel_a_n sel_b sel_b_n sel_c sel_c_n tia_fbnet
 xdac VDD VSS vbp IIN d5 d4 d3 d2 d1 d0 d5_n d4_n d3_n d2_n d1_n d0_n pd byp tia_dac
-xctl VDD VSS RANGE1 RANGE0 DARK5 DARK4 DARK3 DARK2 DARK1 DARK0 EN sel_a sel_a_n sel_b sel_b_n sel_c sel_c_n
-+ d5 d4 d3 d2 d1 d0 d5_n d4_n d3_n d2_n d1_n d0_n pd pd_n tia_ctl
+xctl VDD VSS RANGE1 RANGE0 DARK5 DARK4 DARK3 DARK2 DARK1 DARK0 EN ready sel_a sel_a_n sel_b sel_b_n sel_c sel_c_n
++ d5 d4 d3 d2 d1 d0 d5_n d4_n d3_n d2_n d1_n d0_n pd pd_n shunt shunt_n tia_ctl
 
-* Power-down switches. IIN's carries a lit photodiode's 40 uA to VSS with
-* under 25 mV, so the diode never forward-biases. It is two devices in series
-* whose middle is held at VCM while the IP runs: a single off switch from IIN
-* to VSS leaked enough when hot for its shot noise to lead range C's input
-* noise, while the upper device here sees no voltage across it.
-XMPI1 IIN pd pd_mid VSS sg13_lv_nmos w=10u l=0.5u ng=2 m=1
-XMPI2 pd_mid pd VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2 m=1
-XMPIH pd_mid pd_n VCM VSS sg13_lv_nmos w=1u l=0.5u ng=1 m=1
-XMPO OUT pd VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1
+* Power-down switches, on shunt. They close with EN's fall and open only once
+* the bias reports ready after EN's rise, because a loop without its bias lets
+* a lit photodiode pull IIN far below VSS. IIN's carries a lit photodiode's
+* 40 uA to VSS with under 25 mV, so the diode never forward-biases. It is two
+* devices in series whose middle is held at VCM while the IP runs: a single
+* off switch from IIN to VSS leaked enough when hot for its shot noise to lead
+* range C's input noise, while the upper device here sees no voltage across it.
+XMPI1 IIN shunt pd_mid VSS sg13_lv_nmos w=10u l=0.5u ng=2 m=1
+XMPI2 pd_mid shunt VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2 m=1
+XMPIH pd_mid shunt_n VCM VSS sg13_lv_nmos w=1u l=0.5u ng=1 m=1
+XMPO OUT shunt VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 
 * Starting point of the operating point, near its value at 1.2 V and 27 C.
 * The bias core has a zero-current state, and with the extracted amplifier
@@ -49,6 +51,9 @@ xcw_sel_c sel_c VSS cparasitic C=10f
 xcw_sel_c_n sel_c_n VSS cparasitic C=10f
 xcw_pd pd VSS cparasitic C=20f
 xcw_pd_n pd_n VSS cparasitic C=15f
+xcw_ready ready VSS cparasitic C=10f
+xcw_shunt shunt VSS cparasitic C=20f
+xcw_shunt_n shunt_n VSS cparasitic C=10f
 xcw_byp byp VSS cparasitic C=10f
 xcw_d5 d5 VSS cparasitic C=10f
 xcw_d4 d4 VSS cparasitic C=10f

@@ -15,6 +15,7 @@ module ctl_cosim (
     input  wire dark1,
     input  wire dark0,
     input  wire en,
+    input  wire ready,
     input  wire slow_drive,
     output wire sel_a,
     output wire sel_a_n,
@@ -35,7 +36,9 @@ module ctl_cosim (
     output wire d1_n,
     output wire d0_n,
     output wire pd,
-    output wire pd_n
+    output wire pd_n,
+    output wire shunt,
+    output wire shunt_n
 );
 
   localparam real HOLD_NS = 5.0;
@@ -51,6 +54,7 @@ module ctl_cosim (
     `START(range1)
     `START(range0)
     `START(en)
+    `START(ready)
     `START(dark5)
     `START(dark4)
     `START(dark3)
@@ -80,6 +84,7 @@ module ctl_cosim (
   `LOG(range1, "range1")
   `LOG(range0, "range0")
   `LOG(en, "en")
+  `LOG(ready, "ready")
   `LOG(slow_drive, "slow_drive")
   `LOG(dark5, "dark5")
   `LOG(dark4, "dark4")
@@ -110,5 +115,7 @@ module ctl_cosim (
   `LOG(d0_n, "d0_n")
   `LOG(pd, "pd")
   `LOG(pd_n, "pd_n")
+  `LOG(shunt, "shunt")
+  `LOG(shunt_n, "shunt_n")
 
 endmodule

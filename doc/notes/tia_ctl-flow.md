@@ -4,7 +4,7 @@
 
 ## Constraints
 
-The design has no clock. Every path from an input to an output must be within 2 ns, and the minimum delay is 0. Cell and net delays are derated by 5% both ways. The ports carry estimated gate and wire loads:
+The design has no clock. Every path from an input to an output must be within 2 ns, and the minimum delay is 0. READY, an asynchronous level from the bias block, is bounded like the other inputs. Cell and net delays are derated by 5% both ways. The ports carry estimated gate and wire loads:
 
 | Ports | Load (pF) |
 |---|---|
@@ -13,6 +13,8 @@ The design has no clock. Every path from an input to an output must be within 2 
 | sel_b, sel_b_n, sel_c, sel_c_n | 0.02 |
 | d5 to d0, d5_n to d0_n | 0.02 |
 | pd, pd_n | 0.3 |
+| shunt | 0.1 |
+| shunt_n | 0.01 |
 
 Every cell and net is marked do-not-touch and the ports are left unbuffered, because the netlist is the design. A buffer on an output port would put the read-back ahead of the driven net.
 
@@ -24,24 +26,24 @@ A first version cut only the read-back input of the two other ready gates and ga
 
 ## Problems met
 
-The stock power grid stopped with PDN-0185 on a 40 um core, which is narrower than the 40 um that its TopMetal1 straps need with their 13.6 um offset. The core is 100 um square, far more than the 50 cells need (419 um2, 4% utilisation).
+The stock power grid stopped with PDN-0185 on a 40 um core, which is narrower than the 40 um that its TopMetal1 straps need with their 13.6 um offset. The core is 100 um square, far more than the 54 cells need (455 um2, 5% utilisation).
 
 Cells marked do-not-touch are skipped by the power grid's global connections (ODB-0383), which would leave their supply pins open. The mark is lifted just before the power grid step and set again right after it.
 
 ## Results
 
-`signoff sim signoff/tia.toml flow --corner tt` printed these figures. The bench's whole run took 44 s with the flow on two threads (NUM_CORES=2).
+`signoff sim signoff/tia.toml flow -j 1` printed these figures, and the last two rows are from the same run's `build/flow/sta.txt`. The bench's whole run took 50 s with the flow on two threads (NUM_CORES=2).
 
 | Figure | Value |
 |---|---|
 | drc_violations | 0 |
 | antenna_violations | 0 |
 | violations | 0 |
-| slack_slow_ns | 0.175 (maximum delay, range B's sequence) |
-| slack_fast_ns | 0.126 (minimum delay) |
-| worst minimum-delay slack, slow | 0.228 |
-| worst maximum-delay slack, fast | 1.183 |
+| slack_slow_ns | 0.115 (maximum delay, range C's sequence) |
+| slack_fast_ns | 0.126 (minimum delay, DARK5 to d5_n) |
+| worst minimum-delay slack, slow | 0.229 |
+| worst maximum-delay slack, fast | 1.153 |
 
-The slowest path at the slow corner runs from EN through hold_b, range B's driver and read-back, ready_b and hold_a to sel_a, 1.82 ns against the 2 ns bound.
+OpenSTA's report_checks on the routed design, set up as `scripts/flow_sta.tcl` does with range C's ready gate kept, shows the slowest path at the slow corner. It runs from EN through hold_c, range C's driver and read-back, ready_c and hold_a to sel_a, 1.885 ns against the 2 ns bound. EN reaches shunt in 0.81 ns and shunt_n in 0.62 ns there.
 
 The flow's `make lvs` fails as installed and was not run.
