@@ -1,4 +1,4 @@
-anklet-tia pd: supply current and IIN in power-down, then the wake from EN, ADC clocked
+anklet-tia pd: power-down and wake with a lit photodiode, ranges A and C
 .include ../spice/tia_top.spice
 .include lib/photodiode.spice
 .include lib/adc_load.spice
@@ -12,14 +12,13 @@ vsup VDD 0 {vdd}
 vsup_adc VDDA 0 {vdd}
 .include lib/pins.spice
 
-* EN falls at 1 us and rises at 6.5 us; a lit photodiode draws 40 uA from
-* 0.5 us to 5.5 us, across the fall of EN
-ven en_drive 0 dc {vdd} pwl(0 {vdd} 1u {vdd} 1.001u 0 6.5u 0 6.501u {vdd})
+* EN falls at 0.5 us and rises at 2.5 us, with the light on throughout
+ven en_drive 0 dc {vdd} pwl(0 {vdd} 0.5u {vdd} 0.501u 0 2.5u 0 2.501u {vdd})
 ren en_drive EN 1k
-iph IIN 0 dc 0 pwl(0 0 0.5u 0 0.501u 40u 5.5u 40u 5.501u 0)
+iph IIN 0 dc 40u
 
-* ADC at 5 MHz: track for 100 ns, hold for 100 ns
-vtrack track 0 dc {vdd} pulse(0 {vdd} 0 1n 1n 99n 200n)
+* The ADC's switch stays closed, so its 2 pF loads OUT; the wake bench clocks it
+vtrack track 0 {vdd}
 vreset reset 0 0
 
 xdut VDD 0 IIN OUT RANGE1 RANGE0 DARK5 DARK4 DARK3 DARK2 DARK1 DARK0 EN tia_top
@@ -27,39 +26,81 @@ xpd IIN 0 photodiode
 xadc VDDA 0 OUT track reset adc_load
 
 .control
-save v(OUT) v(IIN) v(EN) v(xadc.samp) i(vsup)
+save v(OUT) v(IIN) v(EN) v(xdut.xcore.shunt) v(xdut.xcore.byp) i(vsup)
 set wr_singlescale
 set wr_vecnames
+let vsupply = @vsup[dc]
+set vsupply = "$&vsupply"
 
-* rest level with EN high and no light
-op
-let op_supply_ma = -i(vsup)*1e3
-if op_supply_ma lt 0.2
-  echo "error: the operating point draws $&op_supply_ma mA, so the bias is off"
-  quit 1
+* Range A at 40 uA, then range C at 0.4 uA. Each starts lit at rest and must
+* be back at rest, with its bias on, by the end of its run.
+set ranges = ( a c )
+foreach index 1 2
+  set range = $ranges[$index]
+  if $index eq 2
+    alter vrange1 dc = $vsupply
+    alter iph dc = 0.4u
+  end
+  op
+  let op_supply_ma = -i(vsup)*1e3
+  if op_supply_ma lt 0.2
+    echo "error: the operating point of range $range draws $&op_supply_ma mA, so the bias is off"
+    quit 1
+  end
+  let iin_rest = v(IIN)
+  set iin_rest = "$&iin_rest"
+
+  * Full scale puts 0.26 V to 0.58 V across either range's feedback at rest
+  let lit_v = v(OUT) - v(IIN)
+  if lit_v lt 0.2
+    echo "error: range $range rests with $&lit_v V across its feedback, so the range or the light is not on"
+    quit 1
+  end
+
+  tran 2n 12u 0 10n
+  wrdata pd_{$range}.txt v(OUT) v(IIN) v(EN) v(xdut.xcore.shunt) v(xdut.xcore.byp)
+
+  meas tran iin_low min v(IIN) from=0 to=12u
+  meas tran out_low min v(OUT) from=0 to=12u
+  set iin_low_{$range} = "$&iin_low"
+  set out_low_{$range} = "$&out_low"
+  meas tran iin_end avg v(IIN) from=11.5u to=12u
+  meas tran supply_end avg i(vsup) from=11.5u to=12u
+  let end_supply_ma = -supply_end*1e3
+  if end_supply_ma lt 0.2
+    echo "error: range $range draws $&end_supply_ma mA at the end of the run, so it did not wake"
+    quit 1
+  end
+  let iin_error_mv = (iin_end - $iin_rest)*1e3
+  if abs(iin_error_mv) gt 5
+    echo "error: IIN of range $range ends $&iin_error_mv mV from its rest level, so the loop did not take over"
+    quit 1
+  end
+
+  * Power-down current, read from 1 us after EN's fall. It is still falling
+  * slowly there, so the figure is an upper bound.
+  if $index eq 1
+    meas tran supply_pd avg i(vsup) from=1.5u to=2.5u
+    let pd_current = -supply_pd*1e6
+    set pd_current = "$&pd_current"
+  end
 end
-let v_rest = v(OUT)
-set v_rest = "$&v_rest"
 
-tran 2n 30u 0 4n
-wrdata pd.txt v(OUT) v(IIN) v(EN) v(xadc.samp)
-
-* power-down: supply current once the bias has gone, and the lowest IIN
-meas tran supply_pd avg i(vsup) from=3u to=5.5u
-meas tran iin_low min v(IIN) from=1u to=6.5u
-let pd_current_ua = -supply_pd*1e6
-let pd_iin_mv = iin_low*1e3
-
-* awake again: the bias must conduct at the end; the post script reads the wake
-meas tran supply_end avg i(vsup) from=28u to=30u
-let end_supply_ma = -supply_end*1e3
-if end_supply_ma lt 0.2
-  echo "error: the IP draws $&end_supply_ma mA at the end of the run, so it did not wake"
-  quit 1
+echo "vdd $vsupply en_rise 2.5005e-6" > pd_levels.txt
+let pd_current_ua = $pd_current
+let iin_low_a_mv = $iin_low_a*1e3
+let iin_low_c_mv = $iin_low_c*1e3
+let out_low_a_mv = $out_low_a*1e3
+let out_low_c_mv = $out_low_c*1e3
+let pd_iin_mv = iin_low_a_mv
+if iin_low_c_mv lt pd_iin_mv
+  let pd_iin_mv = iin_low_c_mv
 end
-echo "rest $v_rest en_rise 6.5005e-6 period 200e-9 track_end 100e-9" > pd_levels.txt
-let v_rest = $v_rest
-print v_rest end_supply_ma
-print pd_current_ua pd_iin_mv
+let pd_out_mv = out_low_a_mv
+if out_low_c_mv lt pd_out_mv
+  let pd_out_mv = out_low_c_mv
+end
+print pd_current_ua pd_iin_mv pd_out_mv
+print iin_low_a_mv iin_low_c_mv out_low_a_mv out_low_c_mv
 .endc
 .end

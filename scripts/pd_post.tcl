@@ -1,63 +1,66 @@
-# Wake time of the pd bench, read as the ADC sees OUT
+# Hold and bypass times of the pd bench, from EN's rise in each range's run
 #
-# The 2 pF is read at the end of every track phase after EN's rise. The wake
-# time runs to the first of those samples from which every later one lies
-# within 5 mV of OUT's rest level. A run whose last sample is still outside
-# the band gives the whole window after EN's rise as wake_us, a lower bound,
-# with wake_settled = 0, so a slow wake is reported as a figure and not lost.
+# ready_X_us runs from EN's rise until shunt falls through half the supply,
+# which releases IIN and OUT; a run in which shunt never falls fails. The
+# VCM filter's bypass must still be on well after the wake: bypass_X_us runs
+# from EN's rise until byp falls through half the supply, or to the end of
+# the run while byp is still high, a lower bound. It is zero when byp is
+# already low at EN's rise.
 
 source [file join [file dirname [info script]] measure.tcl]
 
-set band 5e-3
-
 namespace eval pd {}
 
-proc pd::samples {times values start period first} {
-    set sample_times {}
-    set sample_values {}
-    set at [expr {$first + ceil(($start - $first) / $period) * $period}]
-    while {$at <= [lindex $times end]} {
-        lappend sample_times $at
-        lappend sample_values [measure::value_at $times $values $at]
-        set at [expr {$at + $period}]
-    }
-    if {[llength $sample_times] < 2} {
-        error "pd_post: fewer than two track ends after $start s"
-    }
-    return [list $sample_times $sample_values]
-}
-
-proc pd::wake_time {sample_times sample_values start level band} {
-    if {abs([lindex $sample_values end] - $level) > $band} {
-        return [list [expr {[lindex $sample_times end] - $start}] 0]
-    }
-    set ready [lindex $sample_times 0]
-    foreach t $sample_times v $sample_values next [lrange $sample_times 1 end] {
-        if {abs($v - $level) > $band} {
-            set ready $next
+# First crossing of half the supply after start, in the given direction
+proc pd::first_crossing {times values start level direction} {
+    foreach t [measure::crossings $times $values $level $direction] {
+        if {$t >= $start} {
+            return $t
         }
     }
-    return [list [expr {$ready - $start}] 1]
+    return ""
 }
 
-
+proc pd::range_times {path en_rise vdd} {
+    set table [measure::read_table $path]
+    set times [measure::column $table [lindex [dict get $table names] 0]]
+    set shunt [measure::column $table v(xdut.xcore.shunt)]
+    set bypass [measure::column $table v(xdut.xcore.byp)]
+    if {[lindex $times end] <= $en_rise} {
+        error "pd_post: $path ends at [lindex $times end] s, before EN's rise"
+    }
+    set half [expr {$vdd / 2}]
+    if {[measure::value_at $times $shunt $en_rise] < $half} {
+        error "pd_post: shunt is already low at EN's rise in $path"
+    }
+    set release [first_crossing $times $shunt $en_rise $half fall]
+    if {$release eq ""} {
+        error "pd_post: shunt never falls after EN's rise in $path, so IIN and OUT stay held"
+    }
+    if {[measure::value_at $times $bypass $en_rise] < $half} {
+        set bypass_end $en_rise
+    } else {
+        set bypass_end [first_crossing $times $bypass $en_rise $half fall]
+        if {$bypass_end eq ""} {
+            set bypass_end [lindex $times end]
+        }
+    }
+    return [list [expr {$release - $en_rise}] [expr {$bypass_end - $en_rise}]]
+}
 
 measure::main {
     set folder [measure::run_dir]
-    set levels [measure::read_levels [file join $folder pd_levels.txt] {rest en_rise period track_end}]
+    set levels [measure::read_levels [file join $folder pd_levels.txt] {vdd en_rise}]
     dict with levels {}
-    if {$period <= 0} {
-        error "pd_post: track period $period is not positive"
+    set ready {}
+    set bypass {}
+    foreach range {a c} {
+        lassign [pd::range_times [file join $folder pd_$range.txt] $en_rise $vdd] release held
+        measure::figure ready_${range}_us [expr {$release * 1e6}]
+        measure::figure bypass_${range}_us [expr {$held * 1e6}]
+        lappend ready $release
+        lappend bypass $held
     }
-    set table [measure::read_table [file join $folder pd.txt]]
-    set times [measure::column $table [lindex [dict get $table names] 0]]
-    set values [measure::column $table v(xadc.samp)]
-    lassign [pd::samples $times $values $en_rise $period $track_end] sample_times sample_values
-    lassign [pd::wake_time $sample_times $sample_values $en_rise $rest $band] wake settled
-    if {!$settled} {
-        puts "pd_post: the last sample lies outside $band V of $rest V, so wake_us is the window after EN's rise"
-    }
-    measure::figure wake_samples [llength $sample_times]
-    measure::figure wake_settled $settled
-    measure::figure wake_us [expr {$wake * 1e6}]
+    measure::figure ready_us [expr {[tcl::mathfunc::max {*}$ready] * 1e6}]
+    measure::figure bypass_us [expr {[tcl::mathfunc::min {*}$bypass] * 1e6}]
 }

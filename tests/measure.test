@@ -178,46 +178,121 @@ test settle-range-garbled {a range that is not one letter fails} -body {
 
 # wake from power-down
 
-test pd-wake-known {sampled wake of a first-order return, kicks between samples ignored} -body {
-    set folder [fresh pd_wake]
-    cases::pd_run $folder 1e-6
-    lassign [post pd_post.tcl $folder] code output
+test wake-known {sampled wake of a first-order return, kicks between samples ignored} -body {
+    set folder [fresh wake]
+    cases::wake_run $folder 1e-6
+    lassign [post wake_post.tcl $folder] code output
     # 0.3 exp(-x/tau) reaches 5 mV at tau ln(60) = 4.094 us; the next track end is 4.1 us
     list $code [expr {abs([figure $output wake_us] - 4.1) < 1e-3}] [figure $output wake_samples] \
-        [figure $output wake_settled]
-} -result {0 1 100 1}
+        [figure $output wake_settled_samples]
+} -result {0 1 100 80}
 
-test pd-wake-slower {a three times slower return takes three times longer} -body {
-    set folder [fresh pd_wake_slow]
-    cases::pd_run $folder 3e-6
-    lassign [post pd_post.tcl $folder] code output
+test wake-slower {a three times slower return takes three times longer} -body {
+    set folder [fresh wake_slow]
+    cases::wake_run $folder 3e-6
+    lassign [post wake_post.tcl $folder] code output
     # 3 us ln(60) = 12.283 us, next track end 12.3 us
     list $code [expr {abs([figure $output wake_us] - 12.3) < 1e-3}]
 } -result {0 1}
 
-test pd-wake-ends-away {a run that ends 8 mV from rest gives its whole window, unsettled} -body {
-    set folder [fresh pd_wake_away]
-    cases::pd_run $folder 1e-6 8e-3
-    lassign [post pd_post.tcl $folder] code output
-    # the last track end is 29.9 us, 19.9 us after EN's rise at 10 us
-    list $code [expr {abs([figure $output wake_us] - 19.9) < 1e-3}] [figure $output wake_settled]
-} -result {0 1 0}
+test wake-ends-away {a run that ends 8 mV from rest is undecided and fails} -body {
+    set folder [fresh wake_away]
+    cases::wake_run $folder 1e-6 8e-3
+    lassign [post wake_post.tcl $folder] code output
+    list $code [string match "*not decided*" $output]
+} -result {1 1}
 
-test pd-wake-no-levels {a run folder without its levels fails} -body {
-    set folder [fresh pd_wake_missing]
-    cases::pd_run $folder 1e-6
-    file delete [file join $folder pd_levels.txt]
+test wake-settles-late {nine settled samples at the end are too few to decide} -body {
+    set folder [fresh wake_late]
+    # 4.445 us ln(60) = 18.199 us after EN's rise at 10 us, so the samples
+    # from 28.3 us to the last at 29.9 us, nine of them, lie within the band
+    cases::wake_run $folder 4.445e-6
+    lassign [post wake_post.tcl $folder] code output
+    list $code [string match "*not decided*" $output]
+} -result {1 1}
+
+test wake-no-levels {a run folder without its levels fails} -body {
+    set folder [fresh wake_missing]
+    cases::wake_run $folder 1e-6
+    file delete [file join $folder wake_levels.txt]
+    lindex [post wake_post.tcl $folder] 0
+} -result 1
+
+test wake-no-sample-column {a data file without the sampled node fails} -body {
+    set folder [fresh wake_column]
+    cases::wake_run $folder 1e-6
+    set channel [open [file join $folder wake.txt] r]
+    set text [read $channel]
+    close $channel
+    set channel [open [file join $folder wake.txt] w]
+    puts -nonewline $channel [string map {v(xadc.samp) v(other)} $text]
+    close $channel
+    lindex [post wake_post.tcl $folder] 0
+} -result 1
+
+# hold and bypass after a wake
+
+test pd-known {release and bypass times of each range from EN's rise} -body {
+    set folder [fresh pd_known]
+    cases::pd_run $folder 4.4e-6 5.2e-6 8e-6 9e-6
+    lassign [post pd_post.tcl $folder] code output
+    list $code [expr {abs([figure $output ready_a_us] - 1.4) < 0.02}] \
+        [expr {abs([figure $output ready_c_us] - 2.2) < 0.02}] \
+        [expr {abs([figure $output bypass_a_us] - 5.0) < 0.02}] \
+        [expr {abs([figure $output bypass_c_us] - 6.0) < 0.02}]
+} -result {0 1 1 1 1}
+
+test pd-worst-first {the later release and the shorter bypass in range A are reported} -body {
+    set folder [fresh pd_worst_first]
+    cases::pd_run $folder 5.2e-6 4.4e-6 8e-6 9e-6
+    lassign [post pd_post.tcl $folder] code output
+    list $code [expr {abs([figure $output ready_us] - 2.2) < 0.02}] \
+        [expr {abs([figure $output bypass_us] - 5.0) < 0.02}]
+} -result {0 1 1}
+
+test pd-worst-last {the later release and the shorter bypass in range C are reported} -body {
+    set folder [fresh pd_worst_last]
+    cases::pd_run $folder 4.4e-6 5.2e-6 9e-6 8e-6
+    lassign [post pd_post.tcl $folder] code output
+    list $code [expr {abs([figure $output ready_us] - 2.2) < 0.02}] \
+        [expr {abs([figure $output bypass_us] - 5.0) < 0.02}]
+} -result {0 1 1}
+
+test pd-bypass-to-end {a bypass still on at the end of the run counts to the end} -body {
+    set folder [fresh pd_bypass_on]
+    cases::pd_run $folder 4.4e-6 4.4e-6
+    lassign [post pd_post.tcl $folder] code output
+    # the runs end at 10 us, 7 us after EN's rise
+    list $code [expr {abs([figure $output bypass_us] - 7.0) < 0.02}]
+} -result {0 1}
+
+test pd-bypass-not-rearmed {a bypass that is low at EN's rise counts zero} -body {
+    set folder [fresh pd_bypass_low]
+    cases::pd_run $folder 4.4e-6 4.4e-6 8e-6 low
+    lassign [post pd_post.tcl $folder] code output
+    list $code [figure $output bypass_c_us] [figure $output bypass_us] \
+        [expr {abs([figure $output bypass_a_us] - 5.0) < 0.02}]
+} -result {0 0 0 1}
+
+test pd-never-released {a run whose shunt never falls fails} -body {
+    set folder [fresh pd_held]
+    cases::pd_run $folder 4.4e-6 ""
+    lassign [post pd_post.tcl $folder] code output
+    list $code [string match "*never falls*" $output]
+} -result {1 1}
+
+test pd-no-range-c {a run folder without range C's file fails} -body {
+    set folder [fresh pd_no_c]
+    cases::pd_run $folder 4.4e-6 4.4e-6
+    file delete [file join $folder pd_c.txt]
     lindex [post pd_post.tcl $folder] 0
 } -result 1
 
-test pd-wake-no-sample-column {a data file without the sampled node fails} -body {
-    set folder [fresh pd_wake_column]
-    cases::pd_run $folder 1e-6
-    set channel [open [file join $folder pd.txt] r]
-    set text [read $channel]
-    close $channel
-    set channel [open [file join $folder pd.txt] w]
-    puts -nonewline $channel [string map {v(xadc.samp) v(other)} $text]
+test pd-garbled-levels {a levels file without the supply fails} -body {
+    set folder [fresh pd_garbled]
+    cases::pd_run $folder 4.4e-6 4.4e-6
+    set channel [open [file join $folder pd_levels.txt] w]
+    puts $channel "en_rise 3e-6"
     close $channel
     lindex [post pd_post.tcl $folder] 0
 } -result 1

@@ -360,10 +360,10 @@ proc cases::train_run {folder pulses errors {offset 0} {invert 0}} {
     close $channel
 }
 
-# pd bench run: after EN rises at 10 us the sampled output falls from
+# Wake bench run: after EN rises at 10 us the sampled output falls from
 # rest + 0.3 V with tau; between track ends OUT carries a 20 mV kick that the
 # samples must not see. end_offset moves the level that the run ends at.
-proc cases::pd_run {folder tau {end_offset 0}} {
+proc cases::wake_run {folder tau {end_offset 0}} {
     set rest 0.31
     set rows {}
     for {set i 0} {$i <= 3000} {incr i} {
@@ -375,10 +375,37 @@ proc cases::pd_run {folder tau {end_offset 0}} {
         }
         set phase [expr {fmod($t, 200e-9)}]
         set out [expr {$phase > 140e-9 && $phase < 160e-9 ? $v + 0.02 : $v}]
-        lappend rows [list $t $out 0 1.2 $v]
+        lappend rows [list $t $out $v]
     }
-    write [file join $folder pd.txt] " time v(out) v(iin) v(en) v(xadc.samp)" $rows
-    set channel [open [file join $folder pd_levels.txt] w]
+    write [file join $folder wake.txt] " time v(out) v(xadc.samp)" $rows
+    set channel [open [file join $folder wake_levels.txt] w]
     puts $channel "rest $rest en_rise 10e-6 period 200e-9 track_end 100e-9"
+    close $channel
+}
+
+# pd bench run of one range: EN rises at 3 us; shunt falls at release (or
+# never, with ""), byp falls at bypass_end (or never, with "", or is low
+# throughout, with "low"), 1.2 V supply, 10 us long
+proc cases::pd_range {path release bypass_end} {
+    set rows {}
+    for {set i 0} {$i <= 1000} {incr i} {
+        set t [expr {$i * 10e-9}]
+        set en [expr {$t < 0.5e-6 || $t >= 3e-6 ? 1.2 : 0}]
+        set shunt [expr {$t >= 0.5e-6 && ($release eq "" || $t < $release) ? 1.2 : 0}]
+        if {$bypass_end eq "low"} {
+            set bypass 0
+        } else {
+            set bypass [expr {$t >= 0.5e-6 && ($bypass_end eq "" || $t < $bypass_end) ? 1.2 : 0}]
+        }
+        lappend rows [list $t 0.7 0.31 $en $shunt $bypass]
+    }
+    write $path " time v(out) v(iin) v(en) v(xdut.xcore.shunt) v(xdut.xcore.byp)" $rows
+}
+
+proc cases::pd_run {folder release_a release_c {bypass_a ""} {bypass_c ""}} {
+    pd_range [file join $folder pd_a.txt] $release_a $bypass_a
+    pd_range [file join $folder pd_c.txt] $release_c $bypass_c
+    set channel [open [file join $folder pd_levels.txt] w]
+    puts $channel "vdd 1.2 en_rise 3e-6"
     close $channel
 }
