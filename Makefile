@@ -4,6 +4,7 @@
 # make test       tcltest suite of the measurement scripts
 # make tran       netlists and the drawn core, then the whole-IP transient at tt
 # make review     block benches of the design review at every corner
+# make crossings  every row at the five crossings, outside CI (about N minutes on 8 cores)
 # make signoff    the drawn core, then signoff run on signoff/tia.toml (about 11 minutes on 8 cores)
 # make layout     the drawn core, build/layout/tia_opamp.gds and .mag
 # make rules      LU.b and wide-metal spacing measured on the drawn core
@@ -13,6 +14,7 @@
 # make ctl-sdf    benches/logic/tia_ctl.sdf, the logic bench's cell delays, from that synthesis
 # make flow       the control through the stock OpenROAD flow, with its timing at both corners
 # make model      the Verilog-A model, build/model/tia_amp.osdi
+# make model-compare  the model against the transistors on every figure, at every corner
 # make datasheet  every datasheet bench at every corner, into build/ds
 # make plots      the datasheet's plots from RUN (default build/ds)
 # make offset     output offset before trim over dc's mismatch samples
@@ -85,6 +87,13 @@ build/review/%.log: $(SIM_INPUTS)
 signoff: $(SIM_INPUTS)
 	signoff run signoff/tia.toml
 
+# Every row at every crossing; the sign-off's crossings keep only the cases
+# where a block failed. The log's last line is signoff's verdict.
+.PHONY: crossings
+crossings: netlists
+	@mkdir -p build
+	signoff run crossings/all.toml | tee build/crossings.log
+
 # signoff labels a row "on the schematic" while any block of the IP is, so this
 # reads the netlists of the last sign-off run: every run of the benches behind
 # bw_a, bw_b, pm_a, pm_b, settle_a and model_bw_a must hold tia_opamp as Magic extracted it.
@@ -137,6 +146,21 @@ $(MODEL_DIR)/tia_amp.osdi: model/tia_amp.va
 	@mkdir -p $(MODEL_DIR)
 	openvaf $< -o $@ || { rm -f $@; echo "error: openvaf failed on $<" >&2; exit 1; }
 	@test -s $@ || { echo "error: openvaf wrote no $@" >&2; exit 1; }
+
+# The model against the transistors on ranges B and C, range A's margin and
+# the settling, which the sign-off leaves out to keep to range A's bandwidth
+MODEL_COMPARE_RUNS := $(CORNERS:%=build/model-compare/%.log)
+
+.PHONY: model-compare
+model-compare: $(MODEL_COMPARE_RUNS)
+	@cat $(MODEL_COMPARE_RUNS)
+
+build/model-compare/%.log: $(MODEL_DIR)/tia_amp.osdi | $(SIM_INPUTS)
+	@mkdir -p build/model-compare
+	signoff sim signoff/tia.toml model_compare --corner $* -j 1 --out build/model-compare/$* > $@.tmp
+	@grep -q '^model_compare $*: bw_a_err_pct=' $@.tmp \
+	  || { cat $@.tmp >&2; echo "error: the model comparison at $* printed no figures" >&2; exit 1; }
+	@mv $@.tmp $@
 
 # Range control bench. Icarus can't read the kit's cell file as installed, so
 # the cells that tia_ctl uses are cut out of it into build/logic.

@@ -34,71 +34,45 @@ end
 let vsupply = v(VDD)
 set vsupply = "$&vsupply"
 
-* range A
-alter vrange0 dc = 0
-alter iph dc = 0
-ac dec 40 10k 1g
-let rel = db(v(OUT)) - db(v(OUT)[0])
-meas ac f3_a_zero when rel=-3 fall=1
-wrdata ac_a_zero.txt v(OUT)
-set f3_a_zero = "$&f3_a_zero"
-alter iph dc = 40u
-ac dec 40 10k 1g
-let rel = db(v(OUT)) - db(v(OUT)[0])
-meas ac f3_a_full when rel=-3 fall=1
-wrdata ac_a_full.txt v(OUT)
-set f3_a_full = "$&f3_a_full"
-
-* range B
-alter vrange0 dc = $vsupply
-alter iph dc = 0
-ac dec 40 10k 1g
-let rel = db(v(OUT)) - db(v(OUT)[0])
-meas ac f3_b_zero when rel=-3 fall=1
-wrdata ac_b_zero.txt v(OUT)
-set f3_b_zero = "$&f3_b_zero"
-alter iph dc = 4u
-ac dec 40 10k 1g
-let rel = db(v(OUT)) - db(v(OUT)[0])
-meas ac f3_b_full when rel=-3 fall=1
-wrdata ac_b_full.txt v(OUT)
-set f3_b_full = "$&f3_b_full"
-
-* range C
-alter vrange0 dc = 0
-alter vrange1 dc = $vsupply
-alter iph dc = 0
-ac dec 40 1k 1g
-let rel = db(v(OUT)) - db(v(OUT)[0])
-meas ac f3_c_zero when rel=-3 fall=1
-wrdata ac_c_zero.txt v(OUT)
-set f3_c_zero = "$&f3_c_zero"
-alter iph dc = 0.4u
-ac dec 40 1k 1g
-let rel = db(v(OUT)) - db(v(OUT)[0])
-meas ac f3_c_full when rel=-3 fall=1
-wrdata ac_c_full.txt v(OUT)
-set f3_c_full = "$&f3_c_full"
-
-let bw_a_zero_mhz = $f3_a_zero/1e6
-let bw_a_full_mhz = $f3_a_full/1e6
-let bw_b_zero_mhz = $f3_b_zero/1e6
-let bw_b_full_mhz = $f3_b_full/1e6
-let bw_a_mhz = bw_a_zero_mhz
-if bw_a_full_mhz lt bw_a_mhz
-  let bw_a_mhz = bw_a_full_mhz
+* Each range at zero and at full-scale input. The model bench asks for
+* range A alone by setting ac_ranges to 1 ahead of this section.
+if $?ac_ranges eq 0
+  set ac_ranges = 3
 end
-let bw_b_mhz = bw_b_zero_mhz
-if bw_b_full_mhz lt bw_b_mhz
-  let bw_b_mhz = bw_b_full_mhz
+set names = ( a b c )
+set range0_levels = ( 0 $vsupply 0 )
+set range1_levels = ( 0 0 $vsupply )
+set fulls = ( 40u 4u 0.4u )
+set starts = ( 10k 10k 1k )
+foreach index 1 2 3
+  if $index le $ac_ranges
+    set range = $names[$index]
+    alter vrange0 dc = $range0_levels[$index]
+    alter vrange1 dc = $range1_levels[$index]
+
+    alter iph dc = 0
+    ac dec 40 $starts[$index] 1g
+    let rel = db(v(OUT)) - db(v(OUT)[0])
+    meas ac f3_zero_{$range} when rel=-3 fall=1
+    wrdata ac_{$range}_zero.txt v(OUT)
+    let bw_zero = f3_zero_{$range}/1e6
+    set bw_zero = "$&bw_zero"
+
+    alter iph dc = $fulls[$index]
+    ac dec 40 $starts[$index] 1g
+    let rel = db(v(OUT)) - db(v(OUT)[0])
+    meas ac f3_full_{$range} when rel=-3 fall=1
+    wrdata ac_{$range}_full.txt v(OUT)
+    let bw_full = f3_full_{$range}/1e6
+    let bw_low = $bw_zero
+    if bw_full lt bw_low
+      let bw_low = bw_full
+    end
+    let bw_{$range}_zero_mhz = $bw_zero
+    let bw_{$range}_full_mhz = bw_full
+    let bw_{$range}_mhz = bw_low
+    print bw_{$range}_zero_mhz bw_{$range}_full_mhz bw_{$range}_mhz
+  end
 end
-let bw_c_zero_mhz = $f3_c_zero/1e6
-let bw_c_full_mhz = $f3_c_full/1e6
-let bw_c_mhz = bw_c_zero_mhz
-if bw_c_full_mhz lt bw_c_mhz
-  let bw_c_mhz = bw_c_full_mhz
-end
-print bw_a_zero_mhz bw_a_full_mhz bw_b_zero_mhz bw_b_full_mhz bw_c_zero_mhz bw_c_full_mhz
-print bw_a_mhz bw_b_mhz bw_c_mhz
 .endc
 .end

@@ -36,18 +36,26 @@ let op_supply_ma = -i(vsup)*1e3
 print op_supply_ma
 echo "level $&v_final supply_ma $&op_supply_ma" > startup_levels.txt
 
-* One run per ramp, every node from zero, each 40 us longer than its ramp.
-* The post script reads the ramps from the levels file.
+* One run per ramp, every node from zero, each 22 us longer than its ramp,
+* so the output has rested for at least 2 us of the run when the figure is
+* within the 20 us limit. The step limit grows with the ramp, because a slow
+* ramp moves nothing quickly. The post script reads the ramps from the levels
+* file.
 foreach ramp 1 10 30 50 100 300
   let ramp_s = $ramp*1e-6
   let t90 = 0.9*ramp_s
-  let stop = ramp_s + 40e-6
+  let stop = ramp_s + 22e-6
+  let step_max = ramp_s/2000
+  if step_max lt 20e-9
+    let step_max = 20e-9
+  end
   set ramp_s = "$&ramp_s"
   set t90 = "$&t90"
   set stop = "$&stop"
+  set step_max = "$&step_max"
   alter @vsup[pwl] = [ 0 0 $ramp_s $vsupply ]
   alter @ven[pwl] = [ 0 0 $ramp_s $vsupply ]
-  tran 10n $stop 0 20n uic
+  tran 10n $stop 0 $step_max uic
   wrdata startup_{$ramp}us.txt v(OUT)
   echo "t90_{$ramp}us $t90" >> startup_levels.txt
 end

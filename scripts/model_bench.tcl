@@ -23,8 +23,9 @@ set photodiode_r 10e6
 
 # A deck for this corner: the bench's title, signoff's header and cells, then
 # the bench with its includes made absolute. With a model file, tia_top is
-# the model's and the model is loaded.
-proc bench::deck {source folder {model ""}} {
+# the model's and the model is loaded. Control lines given go first in the
+# deck's control section.
+proc bench::deck {source folder {model ""} {control {}}} {
     variable osdi
     variable model_top
     variable transistor_top
@@ -51,6 +52,9 @@ proc bench::deck {source folder {model ""}} {
             set line ".include $path"
         }
         lappend text $line
+        if {[regexp -nocase {^\.control\s*$} $line]} {
+            lappend text {*}$control
+        }
     }
     file mkdir $folder
     set channel [open [file join $folder run.sp] w]
@@ -95,10 +99,10 @@ proc bench::post {script folder name args} {
     printed $output $name $script
 }
 
-proc bench::run {name source {model ""}} {
+proc bench::run {name source {model ""} {control {}}} {
     set folder [file join $::env(SIGNOFF_DIR) $name]
     file delete -force $folder
-    deck $source $folder $model
+    deck $source $folder $model $control
     list $folder [simulate $folder]
 }
 
@@ -139,6 +143,11 @@ proc bench::model_loop {table parameters} {
 }
 
 measure::main {
+    switch -- $argv {
+        "" { set compare 0 }
+        compare { set compare 1 }
+        default { error "model_bench: unknown arguments '$argv'; give none, or compare" }
+    }
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
         if {![info exists env($name)] || $env($name) eq ""} {
             error "$name is not set; the model bench runs under signoff"
@@ -182,51 +191,53 @@ measure::main {
     set card [file join $here tia_amp.params.spice]
     bench::model_card $card $parameters
 
-    # the model in the whole-IP benches
-    lassign [bench::run model_ac [file join $benches ac.sp] $card] - text
-    set bw_a_model [bench::printed $text bw_a_mhz "the model's ac"]
-    set bw_b_model [bench::printed $text bw_b_mhz "the model's ac"]
-    set bw_c_model [bench::printed $text bw_c_mhz "the model's ac"]
-    lassign [bench::run model_loop [file join $benches model model_loop.sp] $card] loop_folder -
-    set margins {}
-    foreach input {zero full} {
-        lappend margins [bench::model_loop [fit::table $loop_folder loop_a_$input.txt] $parameters]
+    # Range A's bandwidth, the model's row, on the model and on the transistors.
+    # With compare, every other figure of the comparison follows.
+    set only_a {{set ac_ranges = 1}}
+    if {$compare} {
+        set only_a {}
     }
-    set pm_a_model [dict get [measure::worst $margins pm min] pm]
-    lassign [bench::run model_settle [file join $benches settle.sp] $card] settle_folder -
-    set settle_a_model [bench::post settle_post.tcl $settle_folder ts_a_ns]
-    set settle_c_model [bench::post settle_post.tcl $settle_folder ts_c_ns c]
-
-    # the transistors in the same benches
-    lassign [bench::run ac [file join $benches ac.sp]] - text
+    lassign [bench::run model_ac [file join $benches ac.sp] $card $only_a] - model_text
+    lassign [bench::run ac [file join $benches ac.sp] "" $only_a] - text
+    set bw_a_model [bench::printed $model_text bw_a_mhz "the model's ac"]
     set bw_a [bench::printed $text bw_a_mhz "the transistors' ac"]
-    set bw_b [bench::printed $text bw_b_mhz "the transistors' ac"]
-    set bw_c [bench::printed $text bw_c_mhz "the transistors' ac"]
-    lassign [bench::run stb [file join $benches stb.sp]] stb_folder -
-    set pm_a [bench::post loop_post.tcl $stb_folder pm_a_deg pm_a=a_zero,a_full]
-    lassign [bench::run settle [file join $benches settle.sp]] settle_folder -
-    set settle_a [bench::post settle_post.tcl $settle_folder ts_a_ns]
-    set settle_c [bench::post settle_post.tcl $settle_folder ts_c_ns c]
 
     set error {{model reference} {expr {100.0 * abs($model - $reference) / $reference}}}
     measure::figure bw_a_err_pct [apply $error $bw_a_model $bw_a]
     measure::figure bw_a_model_mhz $bw_a_model
     measure::figure bw_a_mhz $bw_a
-    measure::figure bw_b_err_pct [apply $error $bw_b_model $bw_b]
-    measure::figure bw_b_model_mhz $bw_b_model
-    measure::figure bw_b_mhz $bw_b
-    measure::figure bw_c_err_pct [apply $error $bw_c_model $bw_c]
-    measure::figure bw_c_model_mhz $bw_c_model
-    measure::figure bw_c_mhz $bw_c
-    measure::figure pm_a_err_deg [expr {abs($pm_a_model - $pm_a)}]
-    measure::figure pm_a_model_deg $pm_a_model
-    measure::figure pm_a_deg $pm_a
-    measure::figure settle_a_err_pct [apply $error $settle_a_model $settle_a]
-    measure::figure settle_a_model_ns $settle_a_model
-    measure::figure settle_a_ns $settle_a
-    measure::figure settle_c_err_pct [apply $error $settle_c_model $settle_c]
-    measure::figure settle_c_model_ns $settle_c_model
-    measure::figure settle_c_ns $settle_c
+
+    if {$compare} {
+        foreach range {b c} {
+            set model [bench::printed $model_text bw_${range}_mhz "the model's ac"]
+            set reference [bench::printed $text bw_${range}_mhz "the transistors' ac"]
+            measure::figure bw_${range}_err_pct [apply $error $model $reference]
+            measure::figure bw_${range}_model_mhz $model
+            measure::figure bw_${range}_mhz $reference
+        }
+
+        lassign [bench::run model_loop [file join $benches model model_loop.sp] $card] loop_folder -
+        set margins {}
+        foreach input {zero full} {
+            lappend margins [bench::model_loop [fit::table $loop_folder loop_a_$input.txt] $parameters]
+        }
+        set pm_a_model [dict get [measure::worst $margins pm min] pm]
+        lassign [bench::run stb [file join $benches stb.sp]] stb_folder -
+        set pm_a [bench::post loop_post.tcl $stb_folder pm_a_deg pm_a=a_zero,a_full]
+        measure::figure pm_a_err_deg [expr {abs($pm_a_model - $pm_a)}]
+        measure::figure pm_a_model_deg $pm_a_model
+        measure::figure pm_a_deg $pm_a
+
+        lassign [bench::run model_settle [file join $benches settle.sp] $card] model_settle_folder -
+        lassign [bench::run settle [file join $benches settle.sp]] settle_folder -
+        foreach range {a c} {
+            set model [bench::post settle_post.tcl $model_settle_folder ts_${range}_ns $range]
+            set reference [bench::post settle_post.tcl $settle_folder ts_${range}_ns $range]
+            measure::figure settle_${range}_err_pct [apply $error $model $reference]
+            measure::figure settle_${range}_model_ns $model
+            measure::figure settle_${range}_ns $reference
+        }
+    }
 
     # fitted parameters, and how well the two-pole form holds around each crossover
     dict for {name value} $parameters {
