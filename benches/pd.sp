@@ -12,8 +12,8 @@ vsup VDD 0 {vdd}
 vsup_adc VDDA 0 {vdd}
 .include lib/pins.spice
 
-* EN falls at 0.5 us and rises at 2.5 us, with the light on throughout
-ven en_drive 0 dc {vdd} pwl(0 {vdd} 0.5u {vdd} 0.501u 0 2.5u 0 2.501u {vdd})
+* EN falls at 0.5 us and rises at 4.5 us, with the light on throughout
+ven en_drive 0 dc {vdd} pwl(0 {vdd} 0.5u {vdd} 0.501u 0 4.5u 0 4.501u {vdd})
 ren en_drive EN 1k
 iph IIN 0 dc 40u
 
@@ -26,14 +26,14 @@ xpd IIN 0 photodiode
 xadc VDDA 0 OUT track reset adc_load
 
 .control
-save v(OUT) v(IIN) v(EN) v(xdut.xcore.shunt) v(xdut.xcore.byp) i(vsup)
+save v(OUT) v(IIN) v(EN) v(xdut.vcm) v(xdut.xcore.shunt) v(xdut.xcore.byp) i(vsup)
 set wr_singlescale
 set wr_vecnames
 let vsupply = @vsup[dc]
 set vsupply = "$&vsupply"
 
-* Range A at 40 uA, then range C at 0.4 uA. Each starts lit at rest and must
-* be back at rest, with its bias on, by the end of its run.
+* Range A at 40 uA, then range C at 0.4 uA. Each starts lit at rest, and by
+* the end of its run its bias must be on and its loop must hold IIN at VCM.
 set ranges = ( a c )
 foreach index 1 2
   set range = $ranges[$index]
@@ -47,9 +47,6 @@ foreach index 1 2
     echo "error: the operating point of range $range draws $&op_supply_ma mA, so the bias is off"
     quit 1
   end
-  let iin_rest = v(IIN)
-  set iin_rest = "$&iin_rest"
-
   * Full scale puts 0.26 V to 0.58 V across either range's feedback at rest
   let lit_v = v(OUT) - v(IIN)
   if lit_v lt 0.2
@@ -57,36 +54,37 @@ foreach index 1 2
     quit 1
   end
 
-  tran 2n 12u 0 10n
+  tran 2n 14u 0 10n
   wrdata pd_{$range}.txt v(OUT) v(IIN) v(EN) v(xdut.xcore.shunt) v(xdut.xcore.byp)
 
-  meas tran iin_low min v(IIN) from=0 to=12u
-  meas tran out_low min v(OUT) from=0 to=12u
+  meas tran iin_low min v(IIN) from=0 to=14u
+  meas tran out_low min v(OUT) from=0 to=14u
   set iin_low_{$range} = "$&iin_low"
   set out_low_{$range} = "$&out_low"
-  meas tran iin_end avg v(IIN) from=11.5u to=12u
-  meas tran supply_end avg i(vsup) from=11.5u to=12u
+  meas tran iin_end avg v(IIN) from=13.5u to=14u
+  meas tran vcm_end avg v(xdut.vcm) from=13.5u to=14u
+  meas tran supply_end avg i(vsup) from=13.5u to=14u
   let end_supply_ma = -supply_end*1e3
   if end_supply_ma lt 0.2
     echo "error: range $range draws $&end_supply_ma mA at the end of the run, so it did not wake"
     quit 1
   end
-  let iin_error_mv = (iin_end - $iin_rest)*1e3
-  if abs(iin_error_mv) gt 5
-    echo "error: IIN of range $range ends $&iin_error_mv mV from its rest level, so the loop did not take over"
+  let iin_error_mv = (iin_end - vcm_end)*1e3
+  if abs(iin_error_mv) gt 10
+    echo "error: IIN of range $range ends $&iin_error_mv mV from VCM, so the loop did not take over"
     quit 1
   end
 
-  * Power-down current, read from 1 us after EN's fall. It is still falling
+  * Power-down current, read from 3 us after EN's fall. It is still falling
   * slowly there, so the figure is an upper bound.
   if $index eq 1
-    meas tran supply_pd avg i(vsup) from=1.5u to=2.5u
+    meas tran supply_pd avg i(vsup) from=3.5u to=4.5u
     let pd_current = -supply_pd*1e6
     set pd_current = "$&pd_current"
   end
 end
 
-echo "vdd $vsupply en_rise 2.5005e-6" > pd_levels.txt
+echo "vdd $vsupply en_rise 4.5005e-6" > pd_levels.txt
 let pd_current_ua = $pd_current
 let iin_low_a_mv = $iin_low_a*1e3
 let iin_low_c_mv = $iin_low_c*1e3

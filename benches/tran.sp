@@ -86,7 +86,9 @@ alter @vrange0[pwl] = [ 0 0 10.55u 0 10.551u $vsupply 15.35u $vsupply 15.351u 0 
 alter @vrange1[pwl] = [ 0 0 21.95u 0 21.951u $vsupply 28.553u $vsupply 28.554u 0 ]
 alter @vdark3[pwl] = [ 0 0 23.55u 0 23.551u $vsupply 25.15u $vsupply 25.151u 0 ]
 
-tran 0.5n 29.4u 0 2n uic
+* The ADC's edges and every event set their own small steps; elsewhere 10 ns
+* is enough, and a run with 2 ns gave the same track and glitch figures
+tran 0.5n 29.4u 0 10n uic
 wrdata tran.txt v(OUT) v(xadc.samp) v(stim) v(RANGE1) v(RANGE0) v(DARK3) v(track) v(IIN)
 .endc
 .end

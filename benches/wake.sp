@@ -43,9 +43,9 @@ set v_rest = "$&v_rest"
 
 * from power-down
 alter ven dc = 0
-tran 2n 12.2u 0 4n
+tran 2n 9.2u 0 10n
 wrdata wake.txt v(OUT) v(xadc.samp)
-meas tran supply_end avg i(vsup) from=11.7u to=12.2u
+meas tran supply_end avg i(vsup) from=8.7u to=9.2u
 let end_supply_ma = -supply_end*1e3
 if end_supply_ma lt 0.2
   echo "error: the IP draws $&end_supply_ma mA at the end of the run, so it did not wake"
