@@ -242,7 +242,7 @@ flow:
 
 # Datasheet runs, one folder each: build/ds/BENCH-CORNER. dc runs its 30
 # mismatch samples, which give the offset's mean and spread.
-DATASHEET_BENCHES := ac stb dc noise noise_spectrum settle power supply overload dark_over pd dac dac_noise dac_wake tran startup buf_stb
+DATASHEET_BENCHES := ac stb dc noise noise_spectrum settle power supply overload dark_over pd wake dac dac_noise dac_wake tran changes startup buf_stb
 DATASHEET_DIR := build/ds
 DATASHEET_RUNS := $(foreach bench,$(DATASHEET_BENCHES),$(foreach corner,$(CORNERS),$(DATASHEET_DIR)/$(bench)-$(corner).log))
 
@@ -311,7 +311,7 @@ area: netlists $(LAYOUT_DIR)/tia_opamp.gds
 # half an hour; make -j3 records runs the three side by side.
 RECORDS_DIR := build/records
 RECORDS := train ranges overload
-TRANSISTOR_BENCH_ranges := tran
+TRANSISTOR_BENCH_ranges := changes
 TRANSISTOR_BENCH_overload := overload
 
 .PHONY: records $(RECORDS:%=records-%)

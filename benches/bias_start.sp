@@ -5,10 +5,10 @@ bias_start: tia_bias from supply ramps of 1 us and 100 us, its supply sensitivit
 vdd_fast VDDF 0 pwl(0 0 1u {vdd})
 vdd_slow VDDS 0 pwl(0 0 100u {vdd})
 vdd_rest VDDR 0 {vdd}
-xfast VDDF 0 vbpf vreff 0 VDDF readyf tia_bias
-xslow VDDS 0 vbps vrefs 0 VDDS readys tia_bias
-xrest VDDR 0 vbpr vrefr 0 VDDR readyr tia_bias
-xkick VDDR 0 vbpk vrefk 0 VDDR readyk tia_bias
+xfast VDDF 0 vbpf vreff 0 VDDF ready_nf tia_bias
+xslow VDDS 0 vbps vrefs 0 VDDS ready_ns tia_bias
+xrest VDDR 0 vbpr vrefr 0 VDDR ready_nr tia_bias
+xkick VDDR 0 vbpk vrefk 0 VDDR ready_nk tia_bias
 
 * about 150 unit PMOS gates on vbp
 xcf vbpf VDDF cparasitic C=10p

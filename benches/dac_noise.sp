@@ -2,7 +2,7 @@ dac_noise: tia_dac current noise at full code into a node held at VCM, tia_bias 
 
 vsup VDD 0 {vdd}
 vsup_dac VDDD 0 {vdd}
-xbias VDD 0 vbp vref pd pd_n ready tia_bias
+xbias VDD 0 vbp vref pd pd_n ready_n tia_bias
 xdac VDDD 0 vbp iout d5 d4 d3 d2 d1 d0 d5_n d4_n d3_n d2_n d1_n d0_n pd byp tia_dac
 
 * gates of the other vbp consumers

@@ -2,7 +2,7 @@ dac_wake: tia_dac's full-code current after a supply ramp and after a wake from 
 .include ../spice/tia_ctl.spice
 
 vsup VDD 0 dc {vdd} pwl(0 0 1u {vdd})
-xbias VDD 0 vbp vref pd pd_n ready tia_bias
+xbias VDD 0 vbp vref pd pd_n ready_n tia_bias
 xvcm VDD 0 vbp vref vcm vcm pd byp tia_vcmbuf
 xdac VDD 0 vbp iout d5 d4 d3 d2 d1 d0 d5_n d4_n d3_n d2_n d1_n d0_n pd byp tia_dac
 
@@ -16,7 +16,7 @@ vmeas hold iout dc 0
 * EN as the control sees it: up with the supply, low from 30 us to 35 us.
 * pd, pd_n and the code lines come from the control's own cells at full code.
 ven en 0 dc {vdd} pwl(0 0 1u {vdd} 30u {vdd} 30.001u 0 35u 0 35.001u {vdd})
-xctl VDD 0 VDD VDD VDD VDD VDD VDD VDD VDD en ready sel_a sel_a_n sel_b sel_b_n sel_c sel_c_n
+xctl VDD 0 VDD VDD VDD VDD VDD VDD VDD VDD en ready_n sel_a sel_a_n sel_b sel_b_n sel_c sel_c_n
 + d5 d4 d3 d2 d1 d0 d5_n d4_n d3_n d2_n d1_n d0_n pd pd_n shunt shunt_n tia_ctl
 
 .control

@@ -1,4 +1,4 @@
-anklet-tia tran: whole IP from power-up, pulses, range changes and a DAC step, ADC clocked
+anklet-tia tran: whole IP from power-up, pulses in every range, ADC clocked
 .include ../spice/tia_top.spice
 .include lib/photodiode.spice
 .include lib/adc_load.spice
@@ -20,9 +20,7 @@ ren en_drive EN 1k
 * photocurrent, 10 uA per volt of stim; edges sit mid-way through a hold phase
 vstim stim 0 dc 0 pwl(0 0 8.15u 0 8.151u 4 8.55u 4 8.551u 0 8.95u 0 8.951u 4 9.35u 4
 + 9.351u 0 9.75u 0 9.751u 2 10.15u 2 10.151u 0 12.15u 0 12.151u 0.4
-+ 12.95u 0.4 12.951u 0 13.75u 0 13.751u 0.4 14.55u 0.4 14.551u 0
-+ 16.15u 0 16.151u 0.4 20.15u 0.4 20.151u 0 21.15u 0 21.151u 4 21.55u 4
-+ 21.551u 0 26.75u 0 26.751u 0.04)
++ 12.95u 0.4 12.951u 0 13.75u 0 13.751u 0.4 14.55u 0.4 14.551u 0 16.95u 0 16.951u 0.04)
 gph IIN 0 stim 0 10u
 
 * ADC at 5 MHz: track for 100 ns, hold for 100 ns
@@ -40,18 +38,18 @@ save v(OUT) v(xadc.samp) v(stim) v(RANGE1) v(RANGE0) v(DARK3) v(track) v(IIN) v(
 set wr_singlescale
 set wr_vecnames
 
-* levels of this corner: VCM and each range's transimpedance
-op
-let op_supply_ma = -i(vsup)*1e3
+* levels of this corner: VCM and each range's transimpedance; the first
+* point of range A's sweep is the operating point, where the bias must conduct
+let vsupply = @vsup[dc]
+set vsupply = "$&vsupply"
+dc vstim 0 4 4
+let op_supply_ma = -i(vsup)[0]*1e3
 if op_supply_ma lt 0.2
   echo "error: the operating point draws $&op_supply_ma mA, so the bias is off"
   quit 1
 end
-let vsupply = v(VDD)
-set vsupply = "$&vsupply"
-let vcm = v(xdut.vcm)
+let vcm = v(xdut.vcm)[0]
 set vcm = "$&vcm"
-dc vstim 0 4 4
 let za = (v(OUT)[1] - v(OUT)[0])/40u
 set za = "$&za"
 alter vrange0 dc = $vsupply
@@ -70,25 +68,17 @@ let zero_c = v(OUT)[0]
 set zc = "$&zc"
 set zero_c = "$&zero_c"
 
-* range C at rest with DAC code 8
-alter vdark3 dc = $vsupply
-op
-let dark_c = v(OUT)
-set dark_c = "$&dark_c"
-alter vdark3 dc = 0
 alter vrange1 dc = 0
-echo "vdd $vsupply vcm $vcm za $za zb $zb zc $zc zero_c $zero_c dark_c $dark_c" > tran_levels.txt
+echo "vdd $vsupply vcm $vcm za $za zb $zb zc $zc zero_c $zero_c" > tran_levels.txt
 
-* Range changes: A to B and back at rest, then again at range B's full
-* scale; A to C at rest, DAC code 8 and back, a full-scale step, and C to B
-* through the fourth code (RANGE1 falls 3 ns after RANGE0 rises)
-alter @vrange0[pwl] = [ 0 0 10.55u 0 10.551u $vsupply 15.35u $vsupply 15.351u 0 17.15u 0 17.151u $vsupply 19.15u $vsupply 19.151u 0 28.55u 0 28.551u $vsupply ]
-alter @vrange1[pwl] = [ 0 0 21.95u 0 21.951u $vsupply 28.553u $vsupply 28.554u 0 ]
-alter @vdark3[pwl] = [ 0 0 23.55u 0 23.551u $vsupply 25.15u $vsupply 25.151u 0 ]
+* Range changes: A to B at rest, then B to C at rest with both pins moving
+* at once, and a full-scale step in range C
+alter @vrange0[pwl] = [ 0 0 10.55u 0 10.551u $vsupply 15.35u $vsupply 15.351u 0 ]
+alter @vrange1[pwl] = [ 0 0 15.35u 0 15.351u $vsupply ]
 
 * The ADC's edges and every event set their own small steps; elsewhere 10 ns
 * is enough, and a run with 2 ns gave the same track and glitch figures
-tran 0.5n 29.4u 0 10n uic
+tran 0.5n 19.3u 0 10n uic
 wrdata tran.txt v(OUT) v(xadc.samp) v(stim) v(RANGE1) v(RANGE0) v(DARK3) v(track) v(IIN)
 .endc
 .end

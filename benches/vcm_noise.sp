@@ -1,7 +1,7 @@
 vcm_noise: tia_bias and tia_vcmbuf, output noise at vcm and rest point
 
 vdd_src VDD 0 {vdd}
-xbias VDD 0 vbp vref 0 VDD ready tia_bias
+xbias VDD 0 vbp vref 0 VDD ready_n tia_bias
 xbuf VDD 0 vbp vref vcm vcm 0 byp tia_vcmbuf
 
 * gates of the vbp consumers and the core + input

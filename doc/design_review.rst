@@ -476,3 +476,71 @@ Lesser findings while building range C, the DAC and power-down:
 - tia_dac's bypass MBY, an NMOS on byp across the gate line's filter
   resistor, hardly conducts at the line's voltage (about VDD - 0.6 V), so the
   bypass does little during wake (see finding 27).
+
+Findings on the built range C, DAC and power-down
+-------------------------------------------------
+
+A review of the landed netlists, logic, benches and notes, with single bench
+runs at the three corners, gave the findings below. The runs named here are
+on the commit that mends finding 28 and cuts the sign-off's time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by, and result
+   * - 28
+     - EN's rise opened the switches on IIN and OUT before the bias ran, so a
+       photodiode lit at 40 uA in range A drove IIN to -0.35 V at tt and
+       -0.42 V at slow_cold, and OUT below ground. The pd bench turned the
+       light off before EN rose and read IIN only while EN was low.
+     - substrate injection at every lit wake
+     - tia_bias gives a ready level from a timer that starts when its bias
+       conducts, and tia_ctl's new shunt output keeps both switches closed
+       after EN's rise until ready (see the notes on the lit wake and on the
+       ready timer's operating point). The pd bench keeps the light on
+       across EN's fall and rise in ranges A and C and reads IIN and OUT
+       over the whole run; pd_out is a new row, and so is vcm_bypass, the
+       filter bypass after a wake.
+     - sign-off: pd_iin -16.9, -14.1 and -21.5 mV, pd_out -3.2, -2.5 and
+       -3.6 mV at tt, slow_cold and fast_hot, with ready 2.5, 5.0 and 1.4 us
+       after EN's rise; wake 2.70, 5.10 and 1.50 us. The planted fault with a
+       tenth of the timer's capacitor is caught by pd_iin.
+   * - 29
+     - The DAC's step and full scale are judged without mismatch; 30 samples
+       put about half of the steps above 20 nA at fast_hot.
+     - would miss dac_lsb in production
+     - Not mended here; it belongs to the DAC's rework, with its settling
+       after a wake (finding 30).
+     - none yet; on the open list with the DAC's settling
+   * - 30
+     - The DAC's gate line does not settle within the wake.
+     - the DAC is unusable for tens of microseconds after a wake
+     - Not mended here; next in line.
+     - dac_wake, on the open list
+   * - 31
+     - The whole IP's operating point needs KLU and long iteration limits,
+       and range C's noise at slow_cold was not measured.
+     - a hidden convergence trap
+     - Not mended here. The ready timer first made it worse at slow_cold on
+       the schematic core and was turned round so that it reads ready in DC
+       (note on the ready timer's operating point).
+     - sign-off: noise_c at slow_cold now solves on the extracted core
+       (0.119 pA/rtHz); the default solver is still not enough for the other
+       benches
+   * - 32
+     - The sign-off had grown past 50 minutes, most of it pd, the model
+       bench and the bypass timer's fault, which reran pd at every corner.
+     - CI past its 30-minute aim
+     - pd runs without the ADC's clock and the wake has a bench of its own
+       that stops once it is decided; the model bench compares range A's
+       bandwidth only, the rest going to ``make model-compare``; the bypass
+       timer's fault is aimed at vcm_bypass in pd; start-up runs 22 us past
+       each ramp; dc solves one operating point fewer a sample; the
+       sign-off's crossings keep the cases where a block failed, and
+       ``make crossings`` runs every row there (see the run-time note).
+     - ``.ci/run`` on a clean clone, timed in the run-time note

@@ -3,7 +3,7 @@
 // turns off only after the asked-for enable has been read back high through two inverters
 // from its driven net. en low turns every enable and every DAC bit off and raises pd. shunt,
 // which holds IIN and OUT at VSS, rises with pd but falls only once the bias reports ready
-// after en rises. The whole path is built from kit cells so that synthesis keeps the loops
+// (ready_n low) after en rises. The whole path is built from kit cells so that synthesis keeps the loops
 // and the read-back delay.
 
 `timescale 1ns / 1ps
@@ -18,7 +18,7 @@ module tia_ctl (
     input  logic dark1,
     input  logic dark0,
     input  logic en,
-    input  logic ready,
+    input  logic ready_n,
     output logic sel_a,
     output logic sel_a_n,
     output logic sel_b,
@@ -48,7 +48,7 @@ module tia_ctl (
   logic ready_a_n, ready_b_n, ready_c_n, hold_a_n, hold_b_n, hold_c_n;
   logic enable_a, enable_b, enable_c, enable_a_n, enable_b_n, enable_c_n;
   logic sel_a_late, sel_a_late_n, sel_b_late, sel_b_late_n, sel_c_late, sel_c_late_n;
-  logic awake, awake_n;
+  logic awake;
 
   // Input buffers
   sg13g2_inv_1 u_range1_n (.Y(range1_n), .A(range1));
@@ -126,10 +126,12 @@ module tia_ctl (
   sg13g2_inv_4 u_pd (.Y(pd), .A(en_p));
   sg13g2_inv_4 u_pd_n (.Y(pd_n), .A(en_n));
 
-  // IIN and OUT switch drivers: held on after en rises until the bias is ready
-  sg13g2_nand2_1 u_awake_n (.Y(awake_n), .A(en_p), .B(ready));
-  sg13g2_inv_2 u_awake (.Y(awake), .A(awake_n));
+  // IIN and OUT switch drivers: held on after en rises until the bias is ready.
+  // ready_n is the bias's timer node itself, a slow ramp that is low in DC, and
+  // goes into one gate level with en_p, so that an operating point's stepping
+  // settles shunt as early as pd.
+  sg13g2_nor2_1 u_awake (.Y(awake), .A(en_n), .B(ready_n));
   sg13g2_inv_4 u_shunt (.Y(shunt), .A(awake));
-  sg13g2_inv_4 u_shunt_n (.Y(shunt_n), .A(awake_n));
+  sg13g2_inv_2 u_shunt_n (.Y(shunt_n), .A(shunt));
 
 endmodule

@@ -32,9 +32,25 @@ set least_samples 4
 set first_judged 8e-6
 set skew 10e-9
 
-# what the deck does: range changes in order, and the DAC up and down
-set changes_made {ab_rest ba_rest ab_full ba_full ac_rest cb_full}
-set dac_steps {up down}
+# What the deck does, from the arguments in order: range changes named by
+# the old and new range and the input (ab_rest, cb_full), and DAC steps in
+# range C (dac_up, dac_down)
+set changes_made {}
+set dac_steps {}
+foreach name $argv {
+    if {[regexp {^dac_(up|down)$} $name -> step]} {
+        lappend dac_steps $step
+    } elseif {[regexp {^[abc][abc]_(rest|full)$} $name]} {
+        lappend changes_made $name
+    } else {
+        puts stderr "error: tran_post: '$name' names no range change or DAC step"
+        exit 1
+    }
+}
+if {[llength $changes_made] == 0} {
+    puts stderr "error: tran_post: name the deck's range changes"
+    exit 1
+}
 
 proc last_change_before {changes t} {
     set found -1
@@ -64,7 +80,11 @@ proc edges {signal} {
 
 measure::main {
     set folder [measure::run_dir]
-    set keys {vdd vcm za zb zc zero_c dark_c}
+    # the level of a DAC code is only needed where the deck steps the DAC
+    set keys {vdd vcm za zb zc zero_c}
+    if {[llength $dac_steps] > 0} {
+        lappend keys dark_c
+    }
     set levels [measure::read_levels [file join $folder tran_levels.txt] $keys]
     foreach key $keys {
         set $key [dict get $levels $key]
@@ -79,8 +99,11 @@ measure::main {
             || $zc / $zb < 5 || $zc / $zb > 20} {
         error "tran_post: levels vcm $vcm V, za $za, zb $zb, zc $zc are not those of a working IP"
     }
-    if {abs($zero_c - $vcm) > 0.15 || $dark_c > $zero_c + 0.005 || $dark_c < $zero_c - 0.3} {
-        error "tran_post: range C rests at $zero_c V and at $dark_c V with DAC code $dark_code, not as a working IP with VCM at $vcm V"
+    if {abs($zero_c - $vcm) > 0.15} {
+        error "tran_post: range C rests at $zero_c V, not as a working IP with VCM at $vcm V"
+    }
+    if {[info exists dark_c] && ($dark_c > $zero_c + 0.005 || $dark_c < $zero_c - 0.3)} {
+        error "tran_post: range C rests at $dark_c V with DAC code $dark_code, not below its $zero_c V at code zero"
     }
 
     set table [measure::read_table [file join $folder tran.txt]]
@@ -150,7 +173,9 @@ measure::main {
     }
     measure::figure track_err_pct $worst
     measure::figure offset_c_mv [expr {($zero_c - $vcm) * 1e3}]
-    measure::figure dark_step_c_mv [expr {($dark_c - $zero_c) * 1e3}]
+    if {[info exists dark_c]} {
+        measure::figure dark_step_c_mv [expr {($dark_c - $zero_c) * 1e3}]
+    }
 
     # names of the changes
     set named {}

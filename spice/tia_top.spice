@@ -6,12 +6,12 @@
 * benches can open them: FBOUT is tia_fbnet's output terminal (the amplifier
 * drives OUT) and VCMFB is the follower's inverting input. tia_top closes both.
 .subckt tia_core VDD VSS IIN OUT FBOUT VCM VCMFB RANGE1 RANGE0 DARK5 DARK4 DARK3 DARK2 DARK1 DARK0 EN
-xbias VDD VSS vbp vref pd pd_n ready tia_bias
+xbias VDD VSS vbp vref pd pd_n ready_n tia_bias
 xvcm VDD VSS vbp vref VCM VCMFB pd byp tia_vcmbuf
 xamp VDD VSS vbp VCM IIN OUT sel_a sel_a_n tia_opamp
 xfb VDD VSS IIN FBOUT sel_a sel_a_n sel_b sel_b_n sel_c sel_c_n tia_fbnet
 xdac VDD VSS vbp IIN d5 d4 d3 d2 d1 d0 d5_n d4_n d3_n d2_n d1_n d0_n pd byp tia_dac
-xctl VDD VSS RANGE1 RANGE0 DARK5 DARK4 DARK3 DARK2 DARK1 DARK0 EN ready sel_a sel_a_n sel_b sel_b_n sel_c sel_c_n
+xctl VDD VSS RANGE1 RANGE0 DARK5 DARK4 DARK3 DARK2 DARK1 DARK0 EN ready_n sel_a sel_a_n sel_b sel_b_n sel_c sel_c_n
 + d5 d4 d3 d2 d1 d0 d5_n d4_n d3_n d2_n d1_n d0_n pd pd_n shunt shunt_n tia_ctl
 
 * Power-down switches, on shunt. They close with EN's fall and open only once
@@ -51,7 +51,7 @@ xcw_sel_c sel_c VSS cparasitic C=10f
 xcw_sel_c_n sel_c_n VSS cparasitic C=10f
 xcw_pd pd VSS cparasitic C=20f
 xcw_pd_n pd_n VSS cparasitic C=15f
-xcw_ready ready VSS cparasitic C=10f
+xcw_ready_n ready_n VSS cparasitic C=10f
 xcw_shunt shunt VSS cparasitic C=20f
 xcw_shunt_n shunt_n VSS cparasitic C=10f
 xcw_byp byp VSS cparasitic C=10f

@@ -420,10 +420,14 @@ test startup-garbled-data {a garbled row in a ramp's data fails} -body {
 
 # whole-IP transient
 
+# the changes and DAC steps that cases::tran_run makes, as the changes bench's
+# post line names them
+set changes_full {ab_rest ba_rest ab_full ba_full ac_rest cb_full dac_up dac_down}
+
 test tran-range-b-worse {planted track errors, range B's the larger} -body {
     set folder [fresh tran_b]
     cases::tran_run $folder 0.005 9.1005e-6 0.012 14.3005e-6
-    lassign [post tran_post.tcl $folder] code output
+    lassign [post tran_post.tcl $folder {*}$changes_full] code output
     list $code [format %.2f [figure $output track_err_a_pct]] [format %.2f [figure $output track_err_b_pct]] \
         [format %.2f [figure $output track_err_pct]]
 } -result {0 0.50 1.20 1.20}
@@ -431,14 +435,14 @@ test tran-range-b-worse {planted track errors, range B's the larger} -body {
 test tran-range-a-worse {planted track errors, range A's the larger} -body {
     set folder [fresh tran_a]
     cases::tran_run $folder 0.015 9.3005e-6 0.003 14.3005e-6
-    lassign [post tran_post.tcl $folder] code output
+    lassign [post tran_post.tcl $folder {*}$changes_full] code output
     list $code [format %.2f [figure $output track_err_pct]] [format %.2f [figure $output track_err_b_pct]]
 } -result {0 1.50 0.30}
 
 test tran-glitch {glitch, recovery and summing-node excursion of the change at rest} -body {
     set folder [fresh tran_glitch]
     cases::tran_run $folder 0 0 0 0
-    lassign [post tran_post.tcl $folder] code output
+    lassign [post tran_post.tcl $folder {*}$changes_full] code output
     # 50 mV decaying with 100 ns is 11 mV at the track end 151.5 ns after the
     # change and 1.5 mV at the next, 351.5 ns after it; the step from A to B
     # at full scale (40 ns) is 8.5 mV off at its first track end
@@ -472,7 +476,7 @@ test tran-glitch-full {a change at full scale counts only what leaves the span o
     set channel [open $path w]
     puts $channel [join $changed \n]
     close $channel
-    lassign [post tran_post.tcl $folder] code output
+    lassign [post tran_post.tcl $folder {*}$changes_full] code output
     list $code [format %.1f [figure $output glitch_ab_full_mv]] [format %.1f [figure $output glitch_ba_full_mv]]
 } -result {0 25.0 12.0}
 
@@ -480,7 +484,7 @@ test tran-unsettled-track {a track phase inside its hold time is not judged} -bo
     set folder [fresh tran_hold]
     # range B edge at 12.1505 us, track end 150 ns later
     cases::tran_run $folder 0 0 0.5 12.3005e-6
-    lassign [post tran_post.tcl $folder] code output
+    lassign [post tran_post.tcl $folder {*}$changes_full] code output
     list $code [expr {[figure $output track_err_b_pct] < 0.01}]
 } -result {0 1}
 
@@ -490,7 +494,7 @@ test tran-dead-levels {levels from a failed operating point fail} -body {
     set channel [open [file join $folder tran_levels.txt] w]
     puts $channel "vdd 1.2 vcm 0.0009 za 19482 zb 74586 zc 745860 zero_c 0.003 dark_c 0.003"
     close $channel
-    lassign [post tran_post.tcl $folder] code output
+    lassign [post tran_post.tcl $folder {*}$changes_full] code output
     list $code [string match "*not those of a working IP*" $output]
 } -result {1 1}
 
@@ -503,14 +507,14 @@ test tran-truncated {a run cut short fails} -body {
     set channel [open [file join $folder tran.txt] w]
     puts $channel [join $lines \n]
     close $channel
-    lindex [post tran_post.tcl $folder] 0
+    lindex [post tran_post.tcl $folder {*}$changes_full] 0
 } -result 1
 
 test tran-range-c-worse {planted track errors, range C's the larger} -body {
     set folder [fresh tran_c]
     # 1.55 us after the change from A to C at rest
     cases::tran_run $folder 0.005 9.1005e-6 0.003 14.3005e-6 0.014 23.5005e-6
-    lassign [post tran_post.tcl $folder] code output
+    lassign [post tran_post.tcl $folder {*}$changes_full] code output
     list $code [format %.2f [figure $output track_err_c_pct]] [format %.2f [figure $output track_err_b_pct]] \
         [format %.2f [figure $output track_err_pct]] [figure $output track_phases_c]
 } -result {0 1.40 0.30 1.40 4}
@@ -518,14 +522,14 @@ test tran-range-c-worse {planted track errors, range C's the larger} -body {
 test tran-range-c-lesser {planted track errors, range C's below range B's, judged at full scale} -body {
     set folder [fresh tran_c_lesser]
     cases::tran_run $folder 0.005 9.1005e-6 0.012 14.3005e-6 0.006 28.3005e-6
-    lassign [post tran_post.tcl $folder] code output
+    lassign [post tran_post.tcl $folder {*}$changes_full] code output
     list $code [format %.2f [figure $output track_err_c_pct]] [format %.2f [figure $output track_err_pct]]
 } -result {0 0.60 1.20}
 
 test tran-range-c-levels {range C is judged from its own rest level, and its offset and DAC step are printed} -body {
     set folder [fresh tran_c_levels]
     cases::tran_run $folder 0 0 0 0
-    lassign [post tran_post.tcl $folder] code output
+    lassign [post tran_post.tcl $folder {*}$changes_full] code output
     list $code [expr {[figure $output track_err_c_pct] < 0.1}] [format %.1f [figure $output offset_c_mv]] \
         [format %.1f [figure $output dark_step_c_mv]]
 } -result {0 1 30.0 -80.0}
@@ -535,7 +539,7 @@ test tran-dac-plateau {the DAC's plateau is read by its step's settling error, n
     # 1.55 us after DAC code 8 is set, where range C rests 80 mV lower, the
     # last sample in the step's window
     cases::tran_run $folder 0 0 0 0 0.014 25.1005e-6
-    lassign [post tran_post.tcl $folder] code output
+    lassign [post tran_post.tcl $folder {*}$changes_full] code output
     list $code [expr {[figure $output track_err_c_pct] < 0.1}] [format %.2f [figure $output settle_err_dac_up_pct]] \
         [expr {[figure $output settle_err_dac_down_pct] < 0.01}]
 } -result {0 1 1.40 1}
@@ -544,14 +548,14 @@ test tran-range-c-unsettled {a range C track phase inside its hold time is not j
     set folder [fresh tran_c_hold]
     # 1.35 us after the DAC is back at zero: past range B's hold, inside range C's
     cases::tran_run $folder 0 0 0 0 0.5 26.5005e-6
-    lassign [post tran_post.tcl $folder] code output
+    lassign [post tran_post.tcl $folder {*}$changes_full] code output
     list $code [expr {[figure $output track_err_c_pct] < 0.1}]
 } -result {0 1}
 
 test tran-range-c-recovery {recovery after the changes into and out of range C and the DAC steps} -body {
     set folder [fresh tran_c_recovery]
     cases::tran_run $folder 0 0 0 0
-    lassign [post tran_post.tcl $folder] code output
+    lassign [post tran_post.tcl $folder {*}$changes_full] code output
     # 30 mV from A's rest up to C's with 150 ns is 10.9 mV off at the track
     # end 151.5 ns after the change and 2.9 mV at the next; the DAC's 80 mV
     # is 7.7 mV off at 351.5 ns and 2.0 mV at 551.5 ns; 0.39 V from C's full
@@ -584,7 +588,7 @@ test tran-range-c-glitch {glitches of the change out of range C and of the DAC's
     set channel [open $path w]
     puts $channel [join $changed \n]
     close $channel
-    lassign [post tran_post.tcl $folder] code output
+    lassign [post tran_post.tcl $folder {*}$changes_full] code output
     list $code [format %.1f [figure $output glitch_cb_full_mv]] [format %.1f [figure $output glitch_dac_down_mv]] \
         [expr {[figure $output glitch_ac_rest_mv] < 0.1}] [expr {[figure $output glitch_dac_up_mv] < 0.1}]
 } -result {0 18.0 11.0 1 1}
@@ -592,7 +596,7 @@ test tran-range-c-glitch {glitches of the change out of range C and of the DAC's
 test tran-sampled-glitch {the glitch the ADC samples read, outside the span of the two levels} -body {
     set folder [fresh tran_sampled_glitch]
     cases::tran_run $folder 0 0 0 0
-    lassign [post tran_post.tcl $folder] code output
+    lassign [post tran_post.tcl $folder {*}$changes_full] code output
     # the 50 mV glitch of A to B at rest is 11.2 mV at its first track end,
     # 150 ns after it starts, less the 0.2 mV left at the last one in the
     # window; range C's rise from A's rest stays inside its span
@@ -606,7 +610,7 @@ test tran-no-zc {levels without range C's transimpedance fail} -body {
     set channel [open [file join $folder tran_levels.txt] w]
     puts $channel "vdd 1.2 vcm 0.3 za 1e4 zb 1e5 zero_c 0.33 dark_c 0.25"
     close $channel
-    lassign [post tran_post.tcl $folder] code output
+    lassign [post tran_post.tcl $folder {*}$changes_full] code output
     list $code [string match "*has no zc*" $output]
 } -result {1 1}
 
@@ -616,7 +620,7 @@ test tran-garbled-dark {a garbled DAC level fails} -body {
     set channel [open [file join $folder tran_levels.txt] w]
     puts $channel "vdd 1.2 vcm 0.3 za 1e4 zb 1e5 zc 1e6 zero_c 0.33 dark_c 0.2S"
     close $channel
-    lassign [post tran_post.tcl $folder] code output
+    lassign [post tran_post.tcl $folder {*}$changes_full] code output
     list $code [string match "*dark_c*is not a number*" $output]
 } -result {1 1}
 
@@ -632,7 +636,7 @@ test tran-no-dark-column {a run without the DAC pin fails} -body {
         puts $channel [join [lreplace $line 6 6] " "]
     }
     close $channel
-    lassign [post tran_post.tcl $folder] code output
+    lassign [post tran_post.tcl $folder {*}$changes_full] code output
     list $code [string match "*no column v(dark3)*" $output]
 } -result {1 1}
 
@@ -655,7 +659,7 @@ test tran-skew-apart {RANGE1 and RANGE0 too far apart read as two changes, one o
     set channel [open $path w]
     puts $channel [join $changed \n]
     close $channel
-    lassign [post tran_post.tcl $folder] code output
+    lassign [post tran_post.tcl $folder {*}$changes_full] code output
     list $code [string match "*the range stays c*" $output]
 } -result {1 1}
 
@@ -762,6 +766,34 @@ test train-missing-range {a run folder without range B's data fails} -body {
     file delete [file join $folder train_b.txt]
     lassign [post train_post.tcl $folder] code output
     list $code [string match "*no data file*train_b.txt*" $output]
+} -result {1 1}
+
+test tran-no-changes {a post line that names no range change fails} -body {
+    set folder [fresh tran_no_changes]
+    cases::tran_run $folder 0 0 0 0
+    lindex [post tran_post.tcl $folder] 0
+} -result 1
+
+test tran-unknown-change {a post line with a garbled change name fails} -body {
+    set folder [fresh tran_garbled_change]
+    cases::tran_run $folder 0 0 0 0
+    lassign [post tran_post.tcl $folder ab_rest ax_rest] code output
+    list $code [string match "*ax_rest*" $output]
+} -result {1 1}
+
+test tran-fewer-changes {a run with more changes than the post line names fails} -body {
+    set folder [fresh tran_fewer_changes]
+    cases::tran_run $folder 0 0 0 0
+    lassign [post tran_post.tcl $folder ab_rest ba_rest dac_up dac_down] code output
+    list $code [string match "*range changes*found*" $output]
+} -result {1 1}
+
+test tran-no-dac-level {without DAC steps the levels need no dark_c} -body {
+    set folder [fresh tran_no_dac]
+    cases::tran_run $folder 0 0 0 0
+    lassign [post tran_post.tcl $folder ab_rest ba_rest ab_full ba_full ac_rest cb_full] code output
+    # the run still steps the DAC, which the post line does not name
+    list $code [string match "*DAC steps found*" $output]
 } -result {1 1}
 
 cleanupTests

@@ -27,7 +27,7 @@ C {devices/opin.sym} 2200 -500 0 0 {name=p3 lab=vbp}
 C {devices/opin.sym} 2200 -440 0 0 {name=p4 lab=vref}
 C {devices/ipin.sym} -200 -440 0 0 {name=p5 lab=pd}
 C {devices/ipin.sym} -200 -380 0 0 {name=p6 lab=pd_n}
-C {devices/opin.sym} 2200 -380 0 0 {name=p7 lab=ready}
+C {devices/opin.sym} 2200 -380 0 0 {name=p7 lab=ready_n}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -400 0 0 {name=MP1 l=2u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {multiplier diode, node vbm} 140 -470 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 180 -400 0 0 {name=l1 sig_type=std_logic lab=vbm}
@@ -216,15 +216,15 @@ C {devices/lab_pin.sym} 2800 130 0 0 {name=l118 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2950 100 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} 2950 70 0 0 {name=l119 sig_type=std_logic lab=pd_n}
 C {devices/lab_pin.sym} 2950 130 0 0 {name=l120 sig_type=std_logic lab=VSS}
-T {Ready: in power-down MRR holds rt at VDD. Once the bias runs after EN's rise, MRP copies
-Iu/80 from vbp into MRD, and MRT empties CRT with it. ready rises when rt passes the first
-inverter's threshold, two to six microseconds after EN's rise, and the control keeps IIN and
-OUT on their switches to VSS until then. By that time the core's gate filters have settled
-far enough for the loop to take over a lit photodiode's current at once. The timer goes as
-C/Iu and the filters as R C, so both are slowest at slow_cold. rt falls in DC whatever the
-bias does, and gmin pulls it the same way, so ready is high through every stepping of the
-operating point and the switches stay open as they do at rest. CRT goes to VDD so that rt
-rises with the supply at power-up and the switches hold there too.} 3200 -1080 0 0 0.3 0.3 {}
+T {Ready: in power-down MRR holds ready_n at VDD. Once the bias runs after EN's rise, MRP copies
+Iu/80 from vbp into MRD, and MRT empties CRT with it. The control takes ready_n into a single
+gate, and lets IIN and OUT off their switches to VSS when it falls past that gate's threshold,
+two to six microseconds after EN's rise. By then the core's gate filters have settled far
+enough for the loop to take over a lit photodiode's current at once. The timer goes as C/Iu and
+the filters as R C, so both are slowest at slow_cold. ready_n is low in DC whatever the bias
+does, and gmin pulls it the same way, so the operating point's stepping never holds the
+switches on. CRT goes to VDD so that ready_n rises with the supply at power-up and the switches
+hold there too.} 3200 -1080 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -400 0 0 {name=MRP l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {timer current, Iu/80 from vbp} 3240 -430 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3180 -400 0 0 {name=l121 sig_type=std_logic lab=vbp}
@@ -240,56 +240,20 @@ C {devices/lab_pin.sym} 3220 100 0 0 {name=l128 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3400 100 0 0 {name=MRT l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {timer sink, as MRD} 3440 70 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3380 100 0 0 {name=l129 sig_type=std_logic lab=rm}
-C {devices/lab_pin.sym} 3420 70 0 0 {name=l130 sig_type=std_logic lab=rt}
+C {devices/lab_pin.sym} 3420 70 0 0 {name=l130 sig_type=std_logic lab=ready_n}
 C {devices/lab_pin.sym} 3420 130 0 0 {name=l131 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3420 100 0 0 {name=l132 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -400 0 0 {name=MRR l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {timer reset to VDD in power-down} 3440 -430 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3380 -400 0 0 {name=l133 sig_type=std_logic lab=pd_n}
-C {devices/lab_pin.sym} 3420 -370 0 0 {name=l134 sig_type=std_logic lab=rt}
+C {devices/lab_pin.sym} 3420 -370 0 0 {name=l134 sig_type=std_logic lab=ready_n}
 C {devices/lab_pin.sym} 3420 -430 0 0 {name=l135 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 3420 -400 0 0 {name=l136 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 3600 -250 0 0 {name=CRT model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 T {timer C, 0.49 pF to VDD} 3640 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3800 100 0 0 {name=C6 model=cparasitic C=10f spiceprefix=X}
+T {ready_n wire to the control} 3760 40 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3800 70 0 0 {name=l200 sig_type=std_logic lab=ready_n}
+C {devices/lab_pin.sym} 3800 130 0 0 {name=l201 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3600 -280 0 0 {name=l137 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 3600 -220 0 0 {name=l138 sig_type=std_logic lab=rt}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -400 0 0 {name=MRI1 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {long, to limit the crowbar on a slow ramp} 3840 -430 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 3780 -400 0 0 {name=l139 sig_type=std_logic lab=rt}
-C {devices/lab_pin.sym} 3820 -370 0 0 {name=l140 sig_type=std_logic lab=rdy}
-C {devices/lab_pin.sym} 3820 -430 0 0 {name=l141 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 3820 -400 0 0 {name=l142 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3800 100 0 0 {name=MRI2 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {long, as MRI1} 3840 70 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 3780 100 0 0 {name=l143 sig_type=std_logic lab=rt}
-C {devices/lab_pin.sym} 3820 70 0 0 {name=l144 sig_type=std_logic lab=rdy}
-C {devices/lab_pin.sym} 3820 130 0 0 {name=l145 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3820 100 0 0 {name=l146 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -400 0 0 {name=MRI3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {second inverter} 4040 -430 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 3980 -400 0 0 {name=l147 sig_type=std_logic lab=rdy}
-C {devices/lab_pin.sym} 4020 -370 0 0 {name=l148 sig_type=std_logic lab=rdy_n}
-C {devices/lab_pin.sym} 4020 -430 0 0 {name=l149 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 4020 -400 0 0 {name=l150 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 100 0 0 {name=MRI4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {second inverter} 4040 70 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 3980 100 0 0 {name=l151 sig_type=std_logic lab=rdy}
-C {devices/lab_pin.sym} 4020 70 0 0 {name=l152 sig_type=std_logic lab=rdy_n}
-C {devices/lab_pin.sym} 4020 130 0 0 {name=l153 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 4020 100 0 0 {name=l154 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -400 0 0 {name=MRB1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {output inverter} 4240 -430 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 4180 -400 0 0 {name=l155 sig_type=std_logic lab=rdy_n}
-C {devices/lab_pin.sym} 4220 -370 0 0 {name=l156 sig_type=std_logic lab=ready}
-C {devices/lab_pin.sym} 4220 -430 0 0 {name=l157 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 4220 -400 0 0 {name=l158 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 100 0 0 {name=MRB2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {output inverter} 4240 70 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 4180 100 0 0 {name=l159 sig_type=std_logic lab=rdy_n}
-C {devices/lab_pin.sym} 4220 70 0 0 {name=l160 sig_type=std_logic lab=ready}
-C {devices/lab_pin.sym} 4220 130 0 0 {name=l161 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 4220 100 0 0 {name=l162 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 4400 100 0 0 {name=C6 model=cparasitic C=10f spiceprefix=X}
-T {ready wire to the control} 4360 40 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 4400 70 0 0 {name=l163 sig_type=std_logic lab=ready}
-C {devices/lab_pin.sym} 4400 130 0 0 {name=l164 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3600 -220 0 0 {name=l138 sig_type=std_logic lab=ready_n}

@@ -45,7 +45,8 @@ module ctl_cosim (
 
   integer edge_log;
 
-  tia_ctl dut (.*);
+  // The bias gives ready_n, its timer node; the bench drives its complement
+  tia_ctl dut (.ready_n(~ready), .*);
 
   initial begin
     $sdf_annotate("tia_ctl.sdf", dut);

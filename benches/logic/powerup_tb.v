@@ -10,12 +10,12 @@ module powerup_tb;
   integer states;
   wire [21:0] held [0:15];
 
-  // One instance for each of range1, range0, en and ready, named by them in that order
+  // One instance for each of range1, range0, en and ready_n, named by them in that order
   genvar held_case;
   generate
     for (held_case = 0; held_case < 16; held_case = held_case + 1) begin : case_of
       tia_ctl dut (
-          .range1(held_case[3]), .range0(held_case[2]), .en(held_case[1]), .ready(held_case[0]),
+          .range1(held_case[3]), .range0(held_case[2]), .en(held_case[1]), .ready_n(held_case[0]),
           .dark5(CODE[5]), .dark4(CODE[4]), .dark3(CODE[3]), .dark2(CODE[2]), .dark1(CODE[1]), .dark0(CODE[0]),
           .sel_a(held[held_case][21]), .sel_a_n(held[held_case][20]),
           .sel_b(held[held_case][19]), .sel_b_n(held[held_case][18]),

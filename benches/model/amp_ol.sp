@@ -16,7 +16,7 @@ vtrack track 0 {vdd}
 vreset reset 0 0
 
 * bias and VCM from their own blocks
-xbias VDD 0 vbp vref pd pd_n ready tia_bias
+xbias VDD 0 vbp vref pd pd_n ready_n tia_bias
 xvcm VDD 0 vbp vref vcm vcm pd byp tia_vcmbuf
 
 * The servo holds out at inn for DC, so the amplifier rests at VCM as in the TIA, and

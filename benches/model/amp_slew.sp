@@ -15,7 +15,7 @@ vpd_n pd_n 0 {vdd}
 vtrack track 0 {vdd}
 vreset reset 0 0
 
-xbias VDD 0 vbp vref pd pd_n ready tia_bias
+xbias VDD 0 vbp vref pd pd_n ready_n tia_bias
 xvcm VDD 0 vbp vref vcm vcm pd byp tia_vcmbuf
 
 * Open loop: 0.2 V on the inverting input above VCM drives the output down to its

@@ -3,7 +3,7 @@ vsup VDD 0 {vdd}
 vpd pd 0 0
 vpd_n pd_n 0 {vdd}
 
-xbias VDD 0 vbp vref pd pd_n ready tia_bias
+xbias VDD 0 vbp vref pd pd_n ready_n tia_bias
 xvcm VDD 0 vbp vref vcm vcm pd byp tia_vcmbuf
 
 * every bit from one pair of sources; the output held at VCM as in the TIA

@@ -5,7 +5,7 @@ voff off 0 0
 vpd pd 0 0
 vpd_n pd_n 0 {vdd}
 
-xbias VDD 0 vbp vref pd pd_n ready tia_bias
+xbias VDD 0 vbp vref pd pd_n ready_n tia_bias
 xvcm VDD 0 vbp vref vcm vcm pd byp tia_vcmbuf
 
 * The copies are held and driven from a quiet copy of VCM: the follower holds

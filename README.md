@@ -17,22 +17,24 @@ anklet-tia is a three-range transimpedance amplifier on IHP SG13G2 for the optic
         to VSS  +-- tia_dac (6 bits) <-- vbp, byp
                             |
    tia_bias --vref--> tia_vcmbuf --vcm--+
-      | vbp                ^  byp
-      +--------------------+----> tia_opamp, tia_vcmbuf, tia_dac
-   RANGE1 RANGE0 DARK5..0 EN o--> tia_ctl --> sel_a/b/c and complements, d5..0 and complements, pd, pd_n
+      | vbp  | ready       ^  byp
+      +------|-------------+----> tia_opamp, tia_vcmbuf, tia_dac
+             v
+   RANGE1 RANGE0 DARK5..0 EN o--> tia_ctl --> sel_a/b/c and complements, d5..0 and complements,
+                                              pd, pd_n, shunt (the two pd switches), shunt_n
 ```
 
 | Block | Source | Ports |
 |---|---|---|
 | tia_top | `spice/tia_top.spice`, written by hand | VDD VSS IIN OUT RANGE1 RANGE0 DARK5 DARK4 DARK3 DARK2 DARK1 DARK0 EN |
-| tia_bias | `xschem/tia_bias.sch` | VDD VSS vbp vref pd pd_n |
+| tia_bias | `xschem/tia_bias.sch` | VDD VSS vbp vref pd pd_n ready |
 | tia_vcmbuf | `xschem/tia_vcmbuf.sch` | VDD VSS vbp vref vcm fb pd byp |
 | tia_opamp | `xschem/tia_opamp.sch`, typed out by `scripts/gen_tia_opamp.tcl`; drawn by `layout/tia_opamp.tcl` | VDD VSS vbp inp inn out sel_a sel_a_n |
 | tia_fbnet | `xschem/tia_fbnet.sch` | VDD VSS inn out sel_a sel_a_n sel_b sel_b_n sel_c sel_c_n |
 | tia_dac | `xschem/tia_dac.sch`, typed out by `scripts/dac_schematic.tcl` | VDD VSS vbp iout d5..d0 d5_n..d0_n pd byp |
-| tia_ctl | `rtl/tia_ctl.sv`, with its gate netlist `spice/tia_ctl.spice` typed out from Yosys's synthesis by `scripts/ctl_spice.tcl` | VDD VSS range1 range0 dark5..dark0 en sel_a sel_a_n sel_b sel_b_n sel_c sel_c_n d5..d0 d5_n..d0_n pd pd_n |
+| tia_ctl | `rtl/tia_ctl.sv`, with its gate netlist `spice/tia_ctl.spice` typed out from Yosys's synthesis by `scripts/ctl_spice.tcl` | VDD VSS range1 range0 dark5..dark0 en ready sel_a sel_a_n sel_b sel_b_n sel_c sel_c_n d5..d0 d5_n..d0_n pd pd_n shunt shunt_n |
 
-tia_vcmbuf has one port more than a plain follower: fb, its inverting input. tia_top ties fb to vcm, and the level below it, tia_core in the same file, brings both loops out so that the stability benches can open them. tia_top also holds the two power-down switches on IIN and OUT.
+tia_vcmbuf has one port more than a plain follower: fb, its inverting input. tia_top ties fb to vcm, and the level below it, tia_core in the same file, brings both loops out so that the stability benches can open them. tia_top also holds the two power-down switches on IIN and OUT, which follow tia_ctl's shunt.
 
 ## Pins
 
@@ -104,15 +106,15 @@ Figures of the same run that no row judges: VCM 0.310 V at tt (0.237 and 0.381 V
 
 ### The model
 
-`model/tia_amp.va` is a Verilog-A model of the whole IP between IIN and OUT, compiled with OpenVAF by `make model`. It holds a two-pole amplifier with its left-half-plane zero whose compensation follows sel_a, a slew limit of the tail current over Cc, soft output clamps at the levels the transistors reach, range A's Rf, Cf and gate lumped, the strings of ranges B and C as ten RC sections each with their capacitance to substrate spread along them, the enables behind smooth gates, the dark-current DAC as a step times the code on d5..d0, power-down, and white and 1/f input noise. Its ports are vdd, vss, iin, out, sel_a, sel_b, sel_c, pd and d5 to d0, and `benches/model/tia_top_model.spice` puts tia_ctl's gates in front of it with tia_top's own pins. The bench `model` fits it at each corner from block runs of the extracted core, the schematic feedback network and the DAC (`benches/model/`, `scripts/model_fit.tcl`), then runs it in the same ac and settle decks as the transistors. The amplifier is fitted around the loop crossover, where it sets the closed loop, because the core's higher poles are a complex pair that a real p2 and a zero can only follow over a narrow band. The power-down switch's resistance, the supply current in power-down and the wake's time constant are estimates, not fits, and the model's DAC has no settling of its own. The note "Verilog-A model of the IP" has the equations, the fitted parameters of every corner and the comparison. The model carries the long records of `make records`, which "Long records on the model" gives with the transistor runs beside them.
+`model/tia_amp.va` is a Verilog-A model of the whole IP between IIN and OUT, compiled with OpenVAF by `make model`. It holds a two-pole amplifier with its left-half-plane zero whose compensation follows sel_a, a slew limit of the tail current over Cc, soft output clamps at the levels the transistors reach, range A's Rf, Cf and gate lumped, the strings of ranges B and C as ten RC sections each with their capacitance to substrate spread along them, the enables behind smooth gates, the dark-current DAC as a step times the code on d5..d0, power-down, and white and 1/f input noise. Its ports are vdd, vss, iin, out, sel_a, sel_b, sel_c, pd and d5 to d0, and `benches/model/tia_top_model.spice` puts tia_ctl's gates in front of it with tia_top's own pins. The bench `model` fits it at each corner from block runs of the extracted core, the schematic feedback network and the DAC (`benches/model/`, `scripts/model_fit.tcl`), then runs it and the transistors in the same ac deck for range A, which is its row. `make model-compare` runs the rest of the comparison at each corner, ranges B and C, range A's margin and the settling, outside the sign-off. The amplifier is fitted around the loop crossover, where it sets the closed loop, because the core's higher poles are a complex pair that a real p2 and a zero can only follow over a narrow band. The power-down switch's resistance, the supply current in power-down and the wake's time constant are estimates, not fits, and the model's DAC has no settling of its own. The note "Verilog-A model of the IP" has the equations, the fitted parameters of every corner and the comparison. The model carries the long records of `make records`, which "Long records on the model" gives with the transistor runs beside them.
 
 ### The control logic
 
-tia_ctl (`rtl/tia_ctl.sv`) decodes RANGE1 and RANGE0 into three make-before-break enables, buffers DARK to the DAC's bits and EN to pd, and holds every range and bit off while EN is low. Its gate netlist `spice/tia_ctl.spice`, which every analog bench simulates, is typed out from Yosys's synthesis of the RTL by `scripts/ctl_spice.tcl`, and `make ctl-check`, which CI runs, fails if the committed netlist differs from what the RTL gives. The bench `logic` runs the RTL in Icarus inside ngspice through d_cosim, with the kit's cells cut out of its Verilog at build time and delays from its typical Liberty, against the model's enables. It makes 14 changes, among them every pair of ranges, three passes through a fourth code with skews of 0.3 to 1 ns between RANGE1 and RANGE0, EN rising and falling during a change, and two DAC codes, and checks that the loop never opens, the order of the read-backs, the rest states, the DAC bits, pd and the model's output level. The same bench holds every combination of RANGE1, RANGE0 and EN from time zero with every net unknown and counts unknown outputs. The bench `flow` takes tia_ctl through the kit's stock OpenROAD flow (`flow/config.mk`, `flow/constraint.sdc`, `make flow`) at the slow and fast Liberty corners with a 5% derate, every input bounded at 2 ns. The notes "Control logic bench", "Control logic through the OpenROAD flow" and "Make-before-break enables of three ranges" give the details.
+tia_ctl (`rtl/tia_ctl.sv`) decodes RANGE1 and RANGE0 into three make-before-break enables, buffers DARK to the DAC's bits and EN to pd, and holds every range and bit off while EN is low. shunt, which closes the switches on IIN and OUT, rises with pd but falls only once EN and the bias's ready are both high. Its gate netlist `spice/tia_ctl.spice`, which every analog bench simulates, is typed out from Yosys's synthesis of the RTL by `scripts/ctl_spice.tcl`, and `make ctl-check`, which CI runs, fails if the committed netlist differs from what the RTL gives. The bench `logic` runs the RTL in Icarus inside ngspice through d_cosim, with the kit's cells cut out of its Verilog at build time and delays from its typical Liberty (`benches/logic/tia_ctl.sdf`, written by OpenSTA through `make ctl-sdf`), against the model's enables. ready is a stimulus of its own there. It makes 16 changes, among them every pair of ranges, three passes through a fourth code with skews of 0.3 to 1 ns between RANGE1 and RANGE0, EN rising and falling during a change, and two DAC codes, two wakes with ready coming late, and checks that the loop never opens, the order of the read-backs, the rest states, the DAC bits, pd, that shunt lets go only after ready, and the model's output level. The same bench holds every combination of RANGE1, RANGE0, EN and ready from time zero with every net unknown and counts unknown outputs. The bench `flow` takes tia_ctl through the kit's stock OpenROAD flow (`flow/config.mk`, `flow/constraint.sdc`, `make flow`) at the slow and fast Liberty corners with a 5% derate, every input bounded at 2 ns. The notes "Control logic bench", "Control logic through the OpenROAD flow" and "Make-before-break enables of three ranges" give the details.
 
 ## Running it
 
-The project needs the IHP SG13G2 kit under `PDK_ROOT`, xschem, ngspice, Magic, tclsh, OpenVAF, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `FLOW_HOME`, a Python with KLayout's module (`PYTHON_EXE`, for the drawn core's GDS post-step and its picture) and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything still failing is on the open list.
+The project needs the IHP SG13G2 kit under `PDK_ROOT`, xschem, ngspice, Magic, tclsh, OpenVAF, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `FLOW_HOME` (and OpenSTA's `sta` for `make ctl-sdf`), a Python with KLayout's module (`PYTHON_EXE`, for the drawn core's GDS post-step and its picture) and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything still failing is on the open list.
 
 ```
 make && make tran     # netlists and the drawn core, then the whole-IP transient at tt with its figures
@@ -122,11 +124,14 @@ make rules            # LU.b and wide-metal spacing measured on the drawn core
 make model logic      # the Verilog-A model, and the kit cells of the control's bench
 make ctl-check        # spice/tia_ctl.spice against a fresh synthesis of rtl/tia_ctl.sv
 make flow             # the control through the stock OpenROAD flow
+make ctl-sdf          # the logic bench's cell delays, with OpenSTA's sta
+make crossings        # every row at the five crossings, outside CI
+make model-compare    # the model against the transistors on every figure, outside CI
 ```
 
 Every make target that simulates builds the netlists and the drawn core first. `make datasheet` runs every bench of the datasheet at every corner into `build/ds`, and `make offset`, `make area` and `make plots RUN=build/ds` take its figures and plots from there. The plots need matplotlib, which the machine lacks; we install it from PyPI into a virtual environment outside the repository (`python3 -m venv ~/.venvs/plot && ~/.venvs/plot/bin/pip install matplotlib`) and pass its python as `PLOT_PYTHON`.
 
-`make signoff` builds the core and runs the whole sign-off of the IP (about 40 minutes on 8 cores, most of it pd, tran, start-up and the model's fit on the extracted core), `make extracted` then reads its run folders, `make review` runs the block benches of the design review at every corner, `make records` runs the long records on the model, and `.ci/run` is what CI runs: every configuration in `signoff/`, the rule script, the netlist check and the tests.
+`make signoff` builds the core and runs the whole sign-off of the IP (SIGNOFF_MINUTES minutes on 8 cores, most of it dc's 90 mismatch samples, tran, the wake and start-up on the extracted core), `make extracted` then reads its run folders, `make review` runs the block benches of the design review at every corner, `make records` runs the long records on the model, and `.ci/run` is what CI runs: every configuration in `signoff/`, the rule script, the netlist check and the tests, in CI_MINUTES minutes on a clean clone (the run-time note).
 
 ## How the design works
 
@@ -142,7 +147,9 @@ Range C's resistor is a hundred of the same unit in series, kept as separate dev
 
 The dark-current DAC draws its current from vbp, so its step follows UT/R like every other current, and one step at OUT in range C is a resistor ratio times UT. Every current cell, the reference diode included, is one PMOS unit (w=0.2u, l=80u) in strong inversion, and bit k is 2^k units, so the bits are ratioed by count alone. The units' gate line is filtered by 1 MOhm of rhigh into their own gate capacitance and 6 pF, because a mirror passes its reference's relative noise at any ratio. An off bit is steered into a dump diode rather than switched off, so every unit stays saturated and the line's charge does not change with the code. The DAC's design note gives the details.
 
-EN low powers the IP down. The control then turns every range and DAC bit off and raises pd. tia_bias pulls its PMOS gates and vbp to VDD and its NMOS gates to VSS, and holds its start-up circuit off, so every current in the IP stops, and tia_opamp needs no switch of its own. tia_vcmbuf empties its timer capacitor, so EN's rise is a start-up with the VCM filter bypassed. In tia_top, OUT is pulled to VSS and IIN is held at VSS by two switches in series, which carry a lit photodiode's 40 uA with under 25 mV so that the diode never forward-biases. While the IP runs, the middle of that pair is held at VCM, so the switch adds no leakage noise to range C.
+EN low powers the IP down. The control then turns every range and DAC bit off and raises pd and shunt. tia_bias pulls its PMOS gates and vbp to VDD and its NMOS gates to VSS, and holds its start-up circuit off, so every current in the IP stops, and tia_opamp needs no switch of its own. tia_vcmbuf empties its timer capacitor, so EN's rise is a start-up with the VCM filter bypassed. In tia_top, shunt pulls OUT to VSS and holds IIN at VSS through two switches in series, which carry a lit photodiode's 40 uA with under 25 mV so that the diode never forward-biases. While the IP runs, the middle of that pair is held at VCM, so the switch adds no leakage noise to range C.
+
+EN's rise lowers pd at once, but shunt only once tia_bias reports ready. Its timer starts when the bias conducts and runs for a few microseconds (2.5 us at tt), by which time the core's gate filters have settled far enough for the loop to take a lit photodiode's current over from the switch. Released with EN, a photodiode lit at 40 uA pulled IIN 0.35 V below ground at tt before the loop could hold it. The timer counts down from VDD, so in DC it reads ready whatever the bias does, and the stepping of an operating point never sees the switches close (the notes "Lit wake" and "Ready timer and the operating point at slow_cold").
 
 The Miller compensation switches with the range. Cc_B with its nulling resistor Rz_B is always in place, and Cc_X with Rz_X joins it in range A through a 1 um switch on M6's gate side, sized so that its resistance at slow_cold is about a quarter of Rz_X and its charge on M6's gate is small; Cc_X's free plate is held at a replica of M6's gate voltage while it is out. The control is make-before-break: an enable turns on at once and the old one turns off only after the asked-for one has been read back from its driven net, so the loop is never open during a change, also when a skew between RANGE1 and RANGE0 passes a third range for a moment, and Cc_X is in place whenever range A's feedback is.
 
