@@ -84,3 +84,9 @@ With range C, the DAC and power-down in place, `signoff run signoff/crossings.to
 | amp_headroom (mV) | at least 50 | 55.3 | 77.4 | 56.6 | 65.2 | 54.3 |
 
 The whole IP's operating point at ss_bcs needed KLU and longer iteration limits in every bench (see "Operating point at ss with bcs passives"). The DAC's own headroom probes run in headroom_dac, which `make review` runs at the locked corners only.
+
+## What CI keeps
+
+Every row at every crossing took 529 s of CI in the run of 3bf84fb, so CI now keeps, in `signoff/crossings.toml`, only the cases where a block stopped working when the crossings were first run, and `make crossings` runs every row at every crossing from `crossings/all.toml` outside CI. Both share the corners, cells and benches of `crossings/setup.toml`. The kept rows are the core amplifier's headroom at slow_hot, fast_hot_low and ff_wcs, the multiplier's Vds at fast_hot_low and ff_wcs, start-up at slow_hot and ff_wcs, and, at ss_bcs where the whole IP's operating point once failed, range A's bandwidth and the lowest IIN of the pd bench.
+
+In the CI run of the commit that makes this split (`signoff run signoff/crossings.toml`, 132 s), the headroom is at least 54.3 mV (ff_wcs), MN1 and MN2 keep 6.50 and 5.87 kT/q (ff_wcs), and the slowest start-up takes 2.28 us (slow_hot). The two ss_bcs rows give no value: the ac deck's operating point of range C at full scale and the pd deck's first operating point fail in every stepping there since the ready timer went in. They are on the open list (see the note on the ready timer's operating point), and the run ends SIGNOFF OPEN.
