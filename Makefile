@@ -5,7 +5,7 @@
 # make tran       netlists and the drawn core, then the whole-IP transient at tt
 # make review     block benches of the design review at every corner
 # make crossings  every row at the five crossings, outside CI (about N minutes on 8 cores)
-# make signoff    the drawn core, then signoff run on signoff/tia.toml (about 11 minutes on 8 cores)
+# make signoff    the drawn core, then signoff run on signoff/tia.toml (about 21 minutes on 8 cores)
 # make layout     the drawn core, build/layout/tia_opamp.gds and .mag
 # make rules      LU.b and wide-metal spacing measured on the drawn core
 # make extracted  after make signoff: the rows' benches simulated the extracted core

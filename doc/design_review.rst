@@ -418,18 +418,21 @@ Findings while building range C, the DAC and power-down
        5 mV.
      - the figure measured another thing
      - wake is read on the 2 pF at the end of each track phase, as track
-       is; a run that ends unsettled gives its window as a lower bound (see
-       the note on the wake).
-     - sign-off: wake 1.40, 2.40 and
-       1.00 us; the planted fault of the bypass timer's reset
-       is caught by wake.
+       is. It now has a bench of its own that fails when the samples have
+       not stayed in the band for the last 2 us of its run (see the note on
+       the wake).
+     - sign-off (CI run of 27a7a65): wake 2.30, 4.70 and 1.30 us, with the
+       hold of finding 28; the planted fault of the bypass timer's reset is
+       caught by vcm_bypass.
    * - 26
      - The whole IP's operating point failed at ss with bcs passives, 1.08 V
        and -40 C after the control grew to three ranges.
      - a crossing could not run
      - The control's outputs start range A and awake by nodesets (see the
        note on the operating point at ss with bcs passives).
-     - crossings: every bench solves at ss_bcs.
+     - crossings: every bench solved at ss_bcs until the ready timer went
+       in; now ac's range C at full scale and pd fail there (finding 31, on
+       the open list).
    * - 27
      - The DAC's gate line was still settling 28 us after power-up at
        slow_cold, so a code step early after power-up or a wake fell short
@@ -443,8 +446,10 @@ Findings while building range C, the DAC and power-down
      - dac_wake (``signoff sim signoff/tia.toml dac_wake --schematic``): the
        full-code current is 11.8, 55.4 and 2.29 LSB off 29 us after power-up
        at tt, slow_cold and fast_hot, and 0.96, 4.16 and 0.08 LSB off 40 us
-       after a wake. sign-off, tran: a step from code 0 to 8 in range C at
-       23.55 us is 6.9, 11.1 and 2.3% of full scale short (tt, slow_cold, fast_hot) of its level 1.55 us later.
+       after a wake. changes (the datasheet's range-change bench, formerly
+       part of tran): a step from code 0 to 8 in range C at 23.55 us is 6.9,
+       11.1 and 2.3% of full scale short (tt, slow_cold, fast_hot) of its
+       level 1.55 us later, in the sign-off of the commit that added it.
 
 The DAC departs from the plan in one more way. An off bit is steered into a
 dump diode instead of being switched off, so every unit stays saturated and
@@ -506,10 +511,12 @@ on the commit that mends finding 28 and cuts the sign-off's time.
        across EN's fall and rise in ranges A and C and reads IIN and OUT
        over the whole run; pd_out is a new row, and so is vcm_bypass, the
        filter bypass after a wake.
-     - sign-off: pd_iin -16.9, -14.1 and -21.5 mV, pd_out -3.2, -2.5 and
-       -3.6 mV at tt, slow_cold and fast_hot, with ready 2.5, 5.0 and 1.4 us
-       after EN's rise; wake 2.70, 5.10 and 1.50 us. The planted fault with a
-       tenth of the timer's capacitor is caught by pd_iin.
+     - sign-off (CI run of 27a7a65): pd_iin -16.9, -14.1 and -19.7 mV,
+       pd_out -3.25, -2.56 and -3.59 mV at tt, slow_cold and fast_hot, with
+       the switches released 2.20, 4.55 and 1.22 us after EN's rise; wake
+       2.30, 4.70 and 1.30 us. The planted fault with a tenth of the timer's
+       capacitor gives -149 mV at tt and -323 mV at slow_cold and is caught
+       by pd_iin.
    * - 29
      - The DAC's step and full scale are judged without mismatch; 30 samples
        put about half of the steps above 20 nA at fast_hot.
@@ -526,12 +533,14 @@ on the commit that mends finding 28 and cuts the sign-off's time.
      - The whole IP's operating point needs KLU and long iteration limits,
        and range C's noise at slow_cold was not measured.
      - a hidden convergence trap
-     - Not mended here. The ready timer first made it worse at slow_cold on
-       the schematic core and was turned round so that it reads ready in DC
-       (note on the ready timer's operating point).
-     - sign-off: noise_c at slow_cold now solves on the extracted core
-       (0.119 pA/rtHz); the default solver is still not enough for the other
-       benches
+     - Not mended here. The ready timer first made it worse at slow_cold and
+       at ss_bcs and was reworked so that it reads ready in DC and settles
+       in the stepping with pd (note on the ready timer's operating point);
+       the node that makes the whole IP's operating point marginal was not
+       found.
+     - sign-off: noise_c at slow_cold solved in one run and fails in the
+       CI run of 27a7a65; crossings: ac's range C at full scale and pd fail
+       their operating points at ss_bcs. All three are on the open list
    * - 32
      - The sign-off had grown past 50 minutes, most of it pd, the model
        bench and the bypass timer's fault, which reran pd at every corner.
@@ -543,4 +552,5 @@ on the commit that mends finding 28 and cuts the sign-off's time.
        each ramp; dc solves one operating point fewer a sample; the
        sign-off's crossings keep the cases where a block failed, and
        ``make crossings`` runs every row there (see the run-time note).
-     - ``.ci/run`` on a clean clone, timed in the run-time note
+     - ``.ci/run`` on a clean clone: 25 min 2 s for 27a7a65 (run-time
+       note)

@@ -17,7 +17,7 @@ anklet-tia is a three-range transimpedance amplifier on IHP SG13G2 for the optic
         to VSS  +-- tia_dac (6 bits) <-- vbp, byp
                             |
    tia_bias --vref--> tia_vcmbuf --vcm--+
-      | vbp  | ready       ^  byp
+      | vbp  | ready_n     ^  byp
       +------|-------------+----> tia_opamp, tia_vcmbuf, tia_dac
              v
    RANGE1 RANGE0 DARK5..0 EN o--> tia_ctl --> sel_a/b/c and complements, d5..0 and complements,
@@ -27,12 +27,12 @@ anklet-tia is a three-range transimpedance amplifier on IHP SG13G2 for the optic
 | Block | Source | Ports |
 |---|---|---|
 | tia_top | `spice/tia_top.spice`, written by hand | VDD VSS IIN OUT RANGE1 RANGE0 DARK5 DARK4 DARK3 DARK2 DARK1 DARK0 EN |
-| tia_bias | `xschem/tia_bias.sch` | VDD VSS vbp vref pd pd_n ready |
+| tia_bias | `xschem/tia_bias.sch` | VDD VSS vbp vref pd pd_n ready_n |
 | tia_vcmbuf | `xschem/tia_vcmbuf.sch` | VDD VSS vbp vref vcm fb pd byp |
 | tia_opamp | `xschem/tia_opamp.sch`, typed out by `scripts/gen_tia_opamp.tcl`; drawn by `layout/tia_opamp.tcl` | VDD VSS vbp inp inn out sel_a sel_a_n |
 | tia_fbnet | `xschem/tia_fbnet.sch` | VDD VSS inn out sel_a sel_a_n sel_b sel_b_n sel_c sel_c_n |
 | tia_dac | `xschem/tia_dac.sch`, typed out by `scripts/dac_schematic.tcl` | VDD VSS vbp iout d5..d0 d5_n..d0_n pd byp |
-| tia_ctl | `rtl/tia_ctl.sv`, with its gate netlist `spice/tia_ctl.spice` typed out from Yosys's synthesis by `scripts/ctl_spice.tcl` | VDD VSS range1 range0 dark5..dark0 en ready sel_a sel_a_n sel_b sel_b_n sel_c sel_c_n d5..d0 d5_n..d0_n pd pd_n shunt shunt_n |
+| tia_ctl | `rtl/tia_ctl.sv`, with its gate netlist `spice/tia_ctl.spice` typed out from Yosys's synthesis by `scripts/ctl_spice.tcl` | VDD VSS range1 range0 dark5..dark0 en ready_n sel_a sel_a_n sel_b sel_b_n sel_c sel_c_n d5..d0 d5_n..d0_n pd pd_n shunt shunt_n |
 
 tia_vcmbuf has one port more than a plain follower: fb, its inverting input. tia_top ties fb to vcm, and the level below it, tia_core in the same file, brings both loops out so that the stability benches can open them. tia_top also holds the two power-down switches on IIN and OUT, which follow tia_ctl's shunt.
 
@@ -51,7 +51,7 @@ The digital inputs are static CMOS levels of VDD. Every bench drives them throug
 
 ## Results
 
-Every figure below is from one `signoff run signoff/tia.toml` on this commit, with the kit's corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). It ends with SIGNOFF OPEN, with the one open item below. The source column says what each row simulates. *Extracted* means the whole IP with the core amplifier tia_opamp as Magic extracts it from its layout, and tia_bias, tia_vcmbuf, tia_fbnet, tia_dac and the control's kit cells as schematic transistors; ratio, ratio_cb, noise_b and noise_c run on the same netlist as the other rows. *Block* means tia_dac with tia_bias and tia_vcmbuf on schematic transistors. The locked rows run with the DAC at zero and EN high. The ratio rows are the worst of 30 mismatch samples at each corner, and dac_dnl the worst of 30 at tt.
+Every figure below is from one `signoff run signoff/tia.toml` in the CI run of 27a7a65 on a clean clone, whose circuits, benches and configurations this commit keeps; the run-time note names the run. It uses the kit's corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). The source column says what each row simulates. *Extracted* means the whole IP with the core amplifier tia_opamp as Magic extracts it from its layout, and tia_bias, tia_vcmbuf, tia_fbnet, tia_dac and the control's kit cells as schematic transistors; ratio, ratio_cb, noise_b and noise_c run on the same netlist as the other rows. *Block* means tia_dac with tia_bias and tia_vcmbuf on schematic transistors. The locked rows run with the DAC at zero and EN high. The ratio rows are the worst of 30 mismatch samples at each corner, and dac_dnl the worst of 30 at tt.
 
 | Row | Limit | Source | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -59,40 +59,42 @@ Every figure below is from one `signoff run signoff/tia.toml` on this commit, wi
 | bw_b, range B -3 dB bandwidth (MHz) | at least 5 | extracted | 15.7 | 9.49 | 26.9 |
 | pm_a, range A loop phase margin (deg) | at least 55 | extracted | 79.4 | 89.0 | 66.2 |
 | pm_b, range B loop phase margin (deg) | at least 55 | extracted | 79.7 | 88.9 | 68.6 |
-| ratio, Z_B / Z_A, worst of 30 samples | 9.7 to 10.3 | extracted | 9.8084 | 9.8068 | 9.8091 |
+| ratio, Z_B / Z_A, worst of 30 samples | 9.7 to 10.3 | extracted | 10.145 | 10.144 | 10.145 |
 | noise_b, range B input noise at 1 MHz (pA/rtHz) | at most 1 | extracted | 0.51 | 0.40 | 0.66 |
 | settle_a, range A 1% settling of 0.4 V (ns) | at most 70 | extracted | 27.2 | 42.1 | 24.6 |
 | power (mW) | at most 2.8 at tt | extracted | 2.12 | | |
 | za_typ, range A transimpedance (kOhm) | 9.7 to 10.3 at tt | extracted | 9.99 | | |
-| track, plateau error on the ADC's 2 pF (% of full scale) | at most 2 | extracted | 0.944 | 0.929 | 1.01 |
+| track, plateau error on the ADC's 2 pF (% of full scale) | at most 2 | extracted | 0.944 | 0.933 | 1.01 |
 | pm_buf, VCM follower loop phase margin (deg) | at least 55 | extracted | 74.6 | 78.4 | 70.9 |
-| startup, time to rest, slowest of six supply ramps (us) | at most 20 | extracted | 1.27 | 2.22 | 0.377 |
-| model_bw_a, model against transistors on bw_a (%) | at most 10 | model, fitted at the corner, against extracted | 0.894 | 0.887 | 0.0668 |
-| logic_bench, failures of the control's bench | 0 | RTL in Icarus with the model | 0 of 115 checks | | |
+| startup, time to rest, slowest of six supply ramps (us) | at most 20 | extracted | 2.10 | 4.63 | 0.62 |
+| model_bw_a, model against transistors on bw_a (%) | at most 10 | model, fitted at the corner, against extracted | 0.892 | 0.888 | 0.0673 |
+| logic_bench, failures of the control's bench | 0 | RTL in Icarus with the model | 0 of 177 checks | | |
 | logic_unknown, outputs unknown after power-up | 0 | RTL in Icarus | 0 | | |
 | flow_violations, routing and antenna | 0 | OpenROAD flow | 0 | | |
-| flow_slack_slow, worst slack at the slow Liberty corner (ns) | at least 0 | OpenROAD flow, 5% derate | 0.175 | | |
+| flow_slack_slow, worst slack at the slow Liberty corner (ns) | at least 0 | OpenROAD flow, 5% derate | 0.130 | | |
 | flow_slack_fast, worst slack at the fast Liberty corner (ns) | at least 0 | OpenROAD flow, 5% derate | 0.126 | | |
 | bw_c, range C -3 dB bandwidth (MHz) | at least 1 | extracted | 1.79 | 1.12 | 2.97 |
 | pm_c, range C loop phase margin (deg) | at least 55 | extracted | 101 | 104 | 95.4 |
-| ratio_cb, Z_C / Z_B, worst of 30 samples | 9.7 to 10.3 | extracted | 10.091 | 10.117 | 10.073 |
+| ratio_cb, Z_C / Z_B, worst of 30 samples | 9.7 to 10.3 | extracted | 10.091 | 10.113 | 10.074 |
 | noise_c, range C input noise at 100 kHz, DAC at zero (pA/rtHz) | at most 0.25 | extracted | 0.162 | not measured (open) | 0.227 |
 | settle_c, range C 1% settling of 0.4 V (ns) | at most 2000 | extracted | 1046 | 1530 | 667.8 |
 | dac_fs, DAC full-scale current (nA) | at least 300 | block | 627.3 | 328.5 | 1143 |
-| dac_lsb, largest DAC step (nA) | at most 20 | block | 10.06 | 5.308 | 18.18 |
-| dac_dnl, worst DNL, 30 samples (LSB) | at most 0.5 at tt | block | 0.276 | | |
+| dac_lsb, largest DAC step (nA) | at most 20 | block | 10.06 | 5.309 | 18.18 |
+| dac_dnl, worst DNL, 30 samples (LSB) | at most 0.5 at tt | block | 0.260 | | |
 | dac_noise, DAC noise at full code and 100 kHz over its shot noise | at most 1.0 | block | 0.701 | 0.750 | 0.661 |
-| pd_current, supply current with EN low (uA) | at most 1 at tt | extracted | 0.619 | | |
-| wake, EN rising to the ADC's samples within 5 mV (us) | at most 20 | extracted | 1.40 | 2.40 | 1.00 |
-| pd_iin, lowest IIN with 40 uA of light and EN low (mV) | at least -50 | extracted | -16.9 | -14.1 | -19.7 |
+| pd_current, supply current with EN low (uA) | at most 1 at tt | extracted | 0.597 | | |
+| wake, EN rising after a long power-down to the ADC's samples within 5 mV (us) | at most 20 | extracted | 2.30 | 4.70 | 1.30 |
+| pd_iin, lowest IIN, light on across EN's fall and rise in ranges A and C (mV) | at least -50 | extracted | -16.9 | -14.1 | -19.7 |
+| pd_out, lowest OUT over the same runs (mV) | at least -50 | extracted | -3.25 | -2.56 | -3.59 |
+| vcm_bypass, VCM filter bypassed after EN's rise (us) | at least 5 | extracted | 9.50 | 9.50 | 9.50 |
 | bw_a_stretch (MHz), printed only | at least 30 | extracted | 46.0 | 29.0 | 75.3 |
 | bw_b_stretch (MHz), printed only | at least 8 | extracted | 15.7 | 9.49 | 26.9 |
 | bw_c_stretch (MHz), printed only | at least 2 | extracted | 1.79 | 1.12 | 2.97 |
 | dac_noise_stretch, printed only | at most 0.5 | block | 0.701 | 0.750 | 0.661 |
 
-Every row of the specification is met at every corner, and so is every row of our own except range C's noise at slow_cold, where ngspice's default solver, which .noise needs, finds no operating point on the extracted core. It is on the open list; on the schematic core the bench gave 0.119 pA/rtHz there. The stretch rows bw_a_stretch (29.0 MHz at slow_cold), bw_c_stretch (1.79 and 1.12 MHz at tt and slow_cold) and dac_noise_stretch (0.66 to 0.75) miss and gate nothing. The five planted faults of this configuration are caught. signoff prints the transistor rows as "met on the schematic" and notes that tia_bias, tia_vcmbuf, tia_fbnet, tia_dac and the kit cells have no layout, which is so. `make extracted`, which CI runs after the sign-off, checks that every run of ac, stb, settle and model held the extracted core. `signoff/pending` lists every open item with its reason.
+Every row of the specification is met at every corner, and so is every row of our own except range C's noise at slow_cold, where ngspice's default solver, which .noise needs, finds no operating point of the whole IP on the extracted core; in one earlier sign-off run with the ready timer's first wiring it solved and gave 0.119 pA/rtHz. It is on the open list, so the configuration ends SIGNOFF OPEN. vcm_bypass reads 9.50 us because byp is still high at the end of the pd bench's run, so it is a lower bound. The stretch rows bw_a_stretch (29.0 MHz at slow_cold), bw_c_stretch (1.79 and 1.12 MHz at tt and slow_cold) and dac_noise_stretch (0.66 to 0.75) miss and gate nothing. The six planted faults of this configuration are caught. signoff prints the transistor rows as "met on the schematic" and notes that tia_bias, tia_vcmbuf, tia_fbnet, tia_dac and the kit cells have no layout, which is so. `make extracted`, which CI runs after the sign-off, checks that every run of ac, stb, settle and model held the extracted core. `signoff/pending` lists every open item with its reason.
 
-Figures of the same run that no row judges: VCM 0.310 V at tt (0.237 and 0.381 V at slow_cold and fast_hot, dc, first mismatch sample); pm_a with the kit's analog pad (0.26 pF) added to the photodiode 76.5, 86.9 and 63.6 degrees; range C's offset before the DAC cancels it, 37.1, 41.4 and 29.0 mV (dc, first mismatch sample), mostly the photodiode shunt's VCM / 10 MOhm; the supply current with EN low 0.33 uA at slow_cold and 3.43 uA at fast_hot, against 0.62 uA at tt; the worst range-change glitch on OUT, counted outside the span between the old and new levels, 97.2, 131 and 79.6 mV (tran), with the ADC samples back within 1% of full scale at the first track end after each change (150 ns) except after the change into range C, where they take 950, 1350 and 550 ns; a DAC step from code 0 to 8 in range C, set 23.55 us after the supply starts, is 6.9, 11.1 and 2.3% of full scale short of its level 1.55 us later, because the DAC's gate line is still settling (on the open list). The model's other errors at tt, slow_cold and fast_hot: bw_b 0.96, 0.54 and 1.76%; bw_c 0.96, 1.32 and 0.60%; pm_a 1.2, 0.7 and 1.1 degrees; settle_a 0.4, 1.5 and 31.3% (the 1% band's edge in a ringing waveform, see the model's note).
+Figures of the same run that no row judges: VCM 0.310 V at tt (0.237 and 0.381 V at slow_cold and fast_hot, dc, first mismatch sample); pm_a with the kit's analog pad (0.26 pF) added to the photodiode 76.5, 86.9 and 63.6 degrees; range C's offset before the DAC cancels it, 37.0, 41.7 and 29.3 mV (dc, first mismatch sample), mostly the photodiode shunt's VCM / 10 MOhm; the supply current with EN low 0.32 uA at slow_cold and 3.41 uA at fast_hot, against 0.60 uA at tt; the hold of IIN and OUT after EN's rise until the bias is ready, 2.20, 4.55 and 1.22 us (pd). The model's errors on the other figures and the range changes are no longer part of the sign-off; `make model-compare` and the datasheet bench changes give them (see the model's note and the datasheet).
 
 ### The drawn core
 
@@ -102,7 +104,7 @@ Figures of the same run that no row judges: VCM 0.310 V at tt (0.237 and 0.381 V
 
 ### Crossings
 
-`signoff run signoff/crossings.toml` runs the blocks at five corners that the specification's ranges allow besides the locked three (ss at 1.08 V and 85 C, ff at 1.32 V and -40 C, ff at 1.08 V and 85 C, ss with bcs passives and ff with wcs passives), on schematic transistors. It passes. Its worst figures are pm_a 68.0 degrees and pm_a with the kit's pad 65.3 degrees (ff, 1.08 V, 85 C), bw_c 1.47 MHz (ss, 1.08 V, 85 C), settle_c 1185 ns (same), 54.3 mV of Vds - Vdsat for the core amplifier's tightest device (ff with wcs passives), a start-up of 1.69 us and a wake of 1.80 us. At ss with bcs passives the whole IP's operating point needs KLU (the note "Operating point at ss with bcs passives"). The note "Crossings of the supply, temperature and process ranges" holds the first crossing figures with their commands.
+`signoff run signoff/crossings.toml` runs the blocks on schematic transistors at five corners that the specification's ranges allow besides the locked three (ss at 1.08 V and 85 C, ff at 1.32 V and -40 C, ff at 1.08 V and 85 C, ss with bcs passives and ff with wcs passives), and CI keeps there only the cases where a block stopped working when the crossings were first run. In the same CI run the core amplifier's tightest device keeps 54.3 mV of Vds - Vdsat (ff with wcs passives), the multiplier's pair 6.50 and 5.87 kT/q of Vds (same), and the slowest start-up takes 2.28 us (ss, 1.08 V, 85 C). At ss with bcs passives the operating points of range C at full scale in the ac deck and of the pd deck fail in every stepping since the ready timer went in, so those two rows are on the open list and the configuration ends SIGNOFF OPEN. `make crossings` runs every row at every crossing from `crossings/all.toml` outside CI. The note "Crossings of the supply, temperature and process ranges" holds the figures of both, with their commands.
 
 ### The model
 
@@ -110,7 +112,7 @@ Figures of the same run that no row judges: VCM 0.310 V at tt (0.237 and 0.381 V
 
 ### The control logic
 
-tia_ctl (`rtl/tia_ctl.sv`) decodes RANGE1 and RANGE0 into three make-before-break enables, buffers DARK to the DAC's bits and EN to pd, and holds every range and bit off while EN is low. shunt, which closes the switches on IIN and OUT, rises with pd but falls only once EN and the bias's ready are both high. Its gate netlist `spice/tia_ctl.spice`, which every analog bench simulates, is typed out from Yosys's synthesis of the RTL by `scripts/ctl_spice.tcl`, and `make ctl-check`, which CI runs, fails if the committed netlist differs from what the RTL gives. The bench `logic` runs the RTL in Icarus inside ngspice through d_cosim, with the kit's cells cut out of its Verilog at build time and delays from its typical Liberty (`benches/logic/tia_ctl.sdf`, written by OpenSTA through `make ctl-sdf`), against the model's enables. ready is a stimulus of its own there. It makes 16 changes, among them every pair of ranges, three passes through a fourth code with skews of 0.3 to 1 ns between RANGE1 and RANGE0, EN rising and falling during a change, and two DAC codes, two wakes with ready coming late, and checks that the loop never opens, the order of the read-backs, the rest states, the DAC bits, pd, that shunt lets go only after ready, and the model's output level. The same bench holds every combination of RANGE1, RANGE0, EN and ready from time zero with every net unknown and counts unknown outputs. The bench `flow` takes tia_ctl through the kit's stock OpenROAD flow (`flow/config.mk`, `flow/constraint.sdc`, `make flow`) at the slow and fast Liberty corners with a 5% derate, every input bounded at 2 ns. The notes "Control logic bench", "Control logic through the OpenROAD flow" and "Make-before-break enables of three ranges" give the details.
+tia_ctl (`rtl/tia_ctl.sv`) decodes RANGE1 and RANGE0 into three make-before-break enables, buffers DARK to the DAC's bits and EN to pd, and holds every range and bit off while EN is low. shunt, which closes the switches on IIN and OUT, rises with pd but falls only once EN is high and the bias's ready_n has fallen. Its gate netlist `spice/tia_ctl.spice`, which every analog bench simulates, is typed out from Yosys's synthesis of the RTL by `scripts/ctl_spice.tcl`, and `make ctl-check`, which CI runs, fails if the committed netlist differs from what the RTL gives. The bench `logic` runs the RTL in Icarus inside ngspice through d_cosim, with the kit's cells cut out of its Verilog at build time and delays from its typical Liberty (`benches/logic/tia_ctl.sdf`, written by OpenSTA through `make ctl-sdf`), against the model's enables. The bias's ready level is a stimulus of its own there. It makes 16 changes, among them every pair of ranges, three passes through a fourth code with skews of 0.3 to 1 ns between RANGE1 and RANGE0, EN rising and falling during a change, and two DAC codes, two wakes with ready coming late, and checks that the loop never opens, the order of the read-backs, the rest states, the DAC bits, pd, that shunt lets go only after the bias is ready, and the model's output level. The same bench holds every combination of RANGE1, RANGE0, EN and ready_n from time zero with every net unknown and counts unknown outputs. The bench `flow` takes tia_ctl through the kit's stock OpenROAD flow (`flow/config.mk`, `flow/constraint.sdc`, `make flow`) at the slow and fast Liberty corners with a 5% derate, every input bounded at 2 ns. The notes "Control logic bench", "Control logic through the OpenROAD flow" and "Make-before-break enables of three ranges" give the details.
 
 ## Running it
 
@@ -131,7 +133,7 @@ make model-compare    # the model against the transistors on every figure, outsi
 
 Every make target that simulates builds the netlists and the drawn core first. `make datasheet` runs every bench of the datasheet at every corner into `build/ds`, and `make offset`, `make area` and `make plots RUN=build/ds` take its figures and plots from there. The plots need matplotlib, which the machine lacks; we install it from PyPI into a virtual environment outside the repository (`python3 -m venv ~/.venvs/plot && ~/.venvs/plot/bin/pip install matplotlib`) and pass its python as `PLOT_PYTHON`.
 
-`make signoff` builds the core and runs the whole sign-off of the IP (SIGNOFF_MINUTES minutes on 8 cores, most of it dc's 90 mismatch samples, tran, the wake and start-up on the extracted core), `make extracted` then reads its run folders, `make review` runs the block benches of the design review at every corner, `make records` runs the long records on the model, and `.ci/run` is what CI runs: every configuration in `signoff/`, the rule script, the netlist check and the tests, in CI_MINUTES minutes on a clean clone (the run-time note).
+`make signoff` builds the core and runs the whole sign-off of the IP (about 21 minutes on 8 cores, 17 of them its rows and 4 its planted faults, most of it dc's 90 mismatch samples, tran, the wake and start-up on the extracted core), `make extracted` then reads its run folders, `make review` runs the block benches of the design review at every corner, `make records` runs the long records on the model, and `.ci/run` is what CI runs: every configuration in `signoff/`, the rule script, the netlist check and the tests, in about 25 minutes on a clean clone (the run-time note).
 
 ## How the design works
 
@@ -149,7 +151,7 @@ The dark-current DAC draws its current from vbp, so its step follows UT/R like e
 
 EN low powers the IP down. The control then turns every range and DAC bit off and raises pd and shunt. tia_bias pulls its PMOS gates and vbp to VDD and its NMOS gates to VSS, and holds its start-up circuit off, so every current in the IP stops, and tia_opamp needs no switch of its own. tia_vcmbuf empties its timer capacitor, so EN's rise is a start-up with the VCM filter bypassed. In tia_top, shunt pulls OUT to VSS and holds IIN at VSS through two switches in series, which carry a lit photodiode's 40 uA with under 25 mV so that the diode never forward-biases. While the IP runs, the middle of that pair is held at VCM, so the switch adds no leakage noise to range C.
 
-EN's rise lowers pd at once, but shunt only once tia_bias reports ready. Its timer starts when the bias conducts and runs for a few microseconds (2.5 us at tt), by which time the core's gate filters have settled far enough for the loop to take a lit photodiode's current over from the switch. Released with EN, a photodiode lit at 40 uA pulled IIN 0.35 V below ground at tt before the loop could hold it. The timer counts down from VDD, so in DC it reads ready whatever the bias does, and the stepping of an operating point never sees the switches close (the notes "Lit wake" and "Ready timer and the operating point at slow_cold").
+EN's rise lowers pd at once, but shunt only once tia_bias reports ready. Its timer starts when the bias conducts and runs for a few microseconds (2.2 us after EN's rise at tt, 4.5 us at slow_cold), by which time the core's gate filters have settled far enough for the loop to take a lit photodiode's current over from the switch. Released with EN, a photodiode lit at 40 uA pulled IIN 0.35 V below ground at tt before the loop could hold it. The timer's node is the port ready_n itself and counts down from VDD, so in DC it reads ready whatever the bias does, and it goes into a single gate beside EN, so the stepping of an operating point settles shunt as early as pd (the notes "Lit wake" and "Ready timer and the operating point at slow_cold and ss_bcs").
 
 The Miller compensation switches with the range. Cc_B with its nulling resistor Rz_B is always in place, and Cc_X with Rz_X joins it in range A through a 1 um switch on M6's gate side, sized so that its resistance at slow_cold is about a quarter of Rz_X and its charge on M6's gate is small; Cc_X's free plate is held at a replica of M6's gate voltage while it is out. The control is make-before-break: an enable turns on at once and the old one turns off only after the asked-for one has been read back from its driven net, so the loop is never open during a change, also when a skew between RANGE1 and RANGE0 passes a third range for a moment, and Cc_X is in place whenever range A's feedback is.
 

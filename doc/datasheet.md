@@ -66,13 +66,19 @@ With no light in range C, code 63 for 5 us and then code 0 (dark_over bench, sch
 
 ### Power-down
 
-EN low turns every range and DAC bit off, stops every current in the IP and holds IIN and OUT at VSS, so a lit photodiode never forward biases. EN's rise is a start-up: the bias starts and the VCM filter is bypassed as at power-up. The pd bench lowers EN while a photodiode draws 40 uA, then raises it with the ADC clocked at 5 MHz and reads the wake on the 2 pF at the end of each track phase.
+EN low turns every range and DAC bit off, stops every current in the IP and holds IIN and OUT at VSS, so a lit photodiode never forward biases. EN's rise is a start-up: the bias starts and the VCM filter is bypassed as at power-up. The switches on IIN and OUT open only once the bias has run for a few microseconds, because until the core's output stage is up nothing else holds IIN against the photocurrent. While they hold, the amplifier drives OUT toward VDD against its switch, so a sample taken in the first microseconds after EN's rise reads full scale.
 
-| pd bench | tt | slow_cold | fast_hot |
+The pd bench keeps a photodiode lit across EN's fall and rise, at 40 uA in range A and at 0.4 uA in range C, with the ADC's 2 pF on OUT. The wake bench raises EN after a long power-down with no light and the ADC clocked at 5 MHz, and reads the wake on the 2 pF at the end of each track phase. Both figures are from `signoff run signoff/tia.toml` (see "Specification").
+
+| | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Supply current with EN low | 0.619 uA | 0.331 uA | 3.43 uA |
-| Lowest IIN with 40 uA of light and EN low | -16.9 mV | -14.1 mV | -19.7 mV |
-| Wake, EN rising until the samples rest within 5 mV | 1.40 us | 2.40 us | 1.00 us |
+| Supply current with EN low, 3 us after EN's fall (pd) | 0.597 uA | 0.318 uA | 3.41 uA |
+| Switches on IIN and OUT released after EN's rise (pd) | 2.20 us | 4.55 us | 1.22 us |
+| Lowest IIN, light on across EN's fall and rise (pd) | -16.9 mV | -14.1 mV | -19.7 mV |
+| Lowest OUT, same runs (pd) | -3.25 mV | -2.56 mV | -3.59 mV |
+| Wake, EN rising until the samples rest within 5 mV (wake) | 2.30 us | 4.70 us | 1.30 us |
+
+The supply current is still falling slowly 3 us after EN's fall, so these figures are upper bounds.
 
 ### Range changes
 
@@ -93,11 +99,11 @@ After the changes between ranges A and B, and after C to B, the first track phas
 
 ### Start-up
 
-The bias generator starts by itself from a rising supply, and the VCM buffer bypasses its filter for the first 18 us (fast_hot) to 72 us (slow_cold) so that VCM follows the bias at once. EN's rise after power-down is the same start-up. The startup bench ramps VDD from zero in 1, 10, 30, 50, 100 and 300 us with EN tied to VDD and the ADC clock held, and takes the time from VDD reaching 90% until OUT stays within 5 mV of its level at the operating point.
+The bias generator starts by itself from a rising supply, and the VCM buffer bypasses its filter for the first 18 us (fast_hot) to 72 us (slow_cold) so that VCM follows the bias at once. EN's rise after power-down is the same start-up. At power-up, as after EN's rise, IIN and OUT stay on their switches to VSS until the bias has run for a few microseconds (see "Power-down"). The startup bench ramps VDD from zero in 1, 10, 30, 50, 100 and 300 us with EN tied to VDD and the ADC clock held, and takes the time from VDD reaching 90% until OUT stays within 5 mV of its level at the operating point.
 
 | | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Time to rest, slowest ramp | 1.27 us | 2.22 us | 0.377 us |
+| Time to rest, slowest ramp | 2.10 us | 4.63 us | 0.621 us |
 
 While the bypass is closed, VCM sees the bias generator's noise without the filter. A measurement that needs the low-frequency noise figures below should wait until the bypass has opened, which is 72 us after power-up or a wake at the latest.
 
@@ -107,7 +113,7 @@ While the bypass is closed, VCM sees the bias generator's noise without the filt
 
 ## Specification
 
-Each row holds at every corner unless it names one. "Extracted core" means the run described at the top; "block" means tia_dac with tia_bias and tia_vcmbuf on schematic transistors. The figures are from `signoff run signoff/tia.toml` on this commit, which ends with SIGNOFF OPEN, with noise_c at slow_cold on the open list.
+Each row holds at every corner unless it names one. "Extracted core" means the run described at the top; "block" means tia_dac with tia_bias and tia_vcmbuf on schematic transistors. The figures are from `signoff run signoff/tia.toml` in the CI run of 27a7a65 on a clean clone, whose circuits and benches this commit keeps. The configuration ends with SIGNOFF OPEN, with noise_c at slow_cold on the open list.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
@@ -115,38 +121,40 @@ Each row holds at every corner unless it names one. "Extracted core" means the r
 | bw_b, range B -3 dB bandwidth | at least 5 MHz | 15.7 | 9.49 | 26.9 | ac | extracted core |
 | pm_a, range A loop phase margin | at least 55 deg | 79.4 | 89.0 | 66.2 | stb | extracted core |
 | pm_b, range B loop phase margin | at least 55 deg | 79.7 | 88.9 | 68.6 | stb | extracted core |
-| ratio, Z_B / Z_A, worst of 30 mismatch samples | 9.7 to 10.3 | 9.8084 | 9.8068 | 9.8091 | dc | extracted core |
+| ratio, Z_B / Z_A, worst of 30 mismatch samples | 9.7 to 10.3 | 10.145 | 10.144 | 10.145 | dc | extracted core |
 | noise_b, range B input noise at 1 MHz | at most 1 pA/rtHz | 0.51 | 0.40 | 0.66 | noise | extracted core |
 | settle_a, range A 1% settling of 0.4 V | at most 70 ns | 27.2 | 42.1 | 24.6 | settle | extracted core |
 | power, at rest | at most 2.8 mW at tt | 2.12 | | | power | extracted core |
 | za_typ, range A transimpedance | 9.7 to 10.3 kOhm at tt | 9.99 | | | dc | extracted core |
-| track, plateau error on the ADC's 2 pF | at most 2% of full scale | 0.944 | 0.929 | 1.01 | tran | extracted core |
+| track, plateau error on the ADC's 2 pF | at most 2% of full scale | 0.944 | 0.933 | 1.01 | tran | extracted core |
 | pm_buf, VCM buffer loop phase margin | at least 55 deg | 74.6 | 78.4 | 70.9 | buf_stb | extracted core |
-| startup, time to rest | at most 20 us | 1.27 | 2.22 | 0.377 | startup | extracted core |
+| startup, time to rest | at most 20 us | 2.10 | 4.63 | 0.621 | startup | extracted core |
 | model_bw_a, model against transistors on bw_a | at most 10% | 0.89 | 0.89 | 0.067 | model | Verilog-A model, fitted at the corner, against the extracted core |
-| logic_bench, failures of the control's bench | 0 at tt | 0 of 115 checks | | | logic | RTL with kit cells, beside the model |
+| logic_bench, failures of the control's bench | 0 at tt | 0 of 177 checks | | | logic | RTL with kit cells, beside the model |
 | logic_unknown, outputs unknown after power-up | 0 at tt | 0 | | | logic | RTL with kit cells |
 | flow_violations, routing and antenna violations | 0 at tt | 0 | | | flow | routed layout of tia_ctl |
-| flow_slack_slow, worst slack at the slow Liberty corner | at least 0 ns | 0.175 | | | flow | routed layout of tia_ctl, 5% derate |
+| flow_slack_slow, worst slack at the slow Liberty corner | at least 0 ns | 0.130 | | | flow | routed layout of tia_ctl, 5% derate |
 | flow_slack_fast, worst slack at the fast Liberty corner | at least 0 ns | 0.126 | | | flow | routed layout of tia_ctl, 5% derate |
 | bw_c, range C -3 dB bandwidth | at least 1 MHz | 1.79 | 1.12 | 2.97 | ac | extracted core |
 | pm_c, range C loop phase margin | at least 55 deg | 101 | 104 | 95.4 | stb | extracted core |
-| ratio_cb, Z_C / Z_B, worst of 30 mismatch samples | 9.7 to 10.3 | 10.091 | 10.117 | 10.073 | dc | extracted core |
+| ratio_cb, Z_C / Z_B, worst of 30 mismatch samples | 9.7 to 10.3 | 10.091 | 10.113 | 10.074 | dc | extracted core |
 | noise_c, range C input noise at 100 kHz, DAC at zero | at most 0.25 pA/rtHz | 0.162 | not measured (open) | 0.227 | noise_c | extracted core |
 | settle_c, range C 1% settling of 0.4 V | at most 2 us | 1046 ns | 1530 ns | 667.8 ns | settle | extracted core |
 | dac_fs, DAC full scale | at least 300 nA | 627.3 | 328.5 | 1143 | dac | block |
-| dac_lsb, largest DAC step | at most 20 nA | 10.06 | 5.308 | 18.18 | dac | block |
-| dac_dnl, worst DNL of 30 mismatch samples | at most 0.5 LSB at tt | 0.276 | | | dac | block |
+| dac_lsb, largest DAC step | at most 20 nA | 10.06 | 5.309 | 18.18 | dac | block |
+| dac_dnl, worst DNL of 30 mismatch samples | at most 0.5 LSB at tt | 0.260 | | | dac | block |
 | dac_noise, DAC noise at full code and 100 kHz over its shot noise | at most 1.0 | 0.701 | 0.750 | 0.661 | dac_noise | block |
-| pd_current, supply current with EN low | at most 1 uA at tt | 0.619 | | | pd | extracted core |
-| wake, EN rising until the ADC's samples rest within 5 mV | at most 20 us | 1.40 | 2.40 | 1.00 | pd | extracted core |
-| pd_iin, lowest IIN with 40 uA of light and EN low | at least -50 mV | -16.9 | -14.1 | -19.7 | pd | extracted core |
+| pd_current, supply current with EN low | at most 1 uA at tt | 0.597 | | | pd | extracted core |
+| wake, EN rising after a long power-down until the ADC's samples rest within 5 mV | at most 20 us | 2.30 | 4.70 | 1.30 | wake | extracted core |
+| pd_iin, lowest IIN with the light on across EN's fall and rise, ranges A and C | at least -50 mV | -16.9 | -14.1 | -19.7 | pd | extracted core |
+| pd_out, lowest OUT over the same runs | at least -50 mV | -3.25 | -2.56 | -3.59 | pd | extracted core |
+| vcm_bypass, VCM filter bypassed after EN's rise (to the end of the run) | at least 5 us | 9.50 | 9.50 | 9.50 | pd | extracted core |
 | bw_a_stretch, stretch goal | at least 30 MHz | 46.0 | 29.0 | 75.3 | ac | extracted core |
 | bw_b_stretch, stretch goal | at least 8 MHz | 15.7 | 9.49 | 26.9 | ac | extracted core |
 | bw_c_stretch, stretch goal | at least 2 MHz | 1.79 | 1.12 | 2.97 | ac | extracted core |
 | dac_noise_stretch, stretch goal | at most 0.5 | 0.701 | 0.750 | 0.661 | dac_noise | block |
 
-Every row is met at every corner, except noise_c at slow_cold, which is not measured there: ngspice's default solver, which .noise needs, finds no operating point of range C on the extracted core at slow_cold. It is on the open list, and the same bench on the schematic core gave 0.119 pA/rtHz. The stretch rows bw_a_stretch (slow_cold), bw_c_stretch (tt and slow_cold) and dac_noise_stretch (every corner) miss and gate nothing.
+Every row is met at every corner, except noise_c at slow_cold, which is not measured there: ngspice's default solver, which .noise needs, finds no operating point of range C on the extracted core at slow_cold. It is on the open list. One earlier sign-off run, with the ready timer's first wiring, solved it and gave 0.119 pA/rtHz. The stretch rows bw_a_stretch (slow_cold), bw_c_stretch (tt and slow_cold) and dac_noise_stretch (every corner) miss and gate nothing.
 
 ## Transimpedance, offset and power
 
@@ -272,7 +280,7 @@ It carries no charge from the Cc_X switch, so it misses most of the range-change
 
 ## Control timing
 
-tia_ctl is 50 kit cells with no clock, typed out from Yosys's synthesis of `rtl/tia_ctl.sv`. Routed by the stock OpenROAD flow, every path from RANGE1, RANGE0, DARK and EN meets a 2 ns bound at the slow Liberty corner (1.08 V, 125 C) and the fast one, with a 5% derate; the tightest slow path is 1.82 ns (EN through range B's hold, driver and read-back to sel_a). The worst slack of the flow's rows, 0.175 ns slow and 0.126 ns fast, is the minimum-delay check. A RANGE or EN edge may come at any time, and a skew between RANGE1 and RANGE0 passes a third range for a moment without opening the loop.
+tia_ctl is 54 kit cells with no clock, typed out from Yosys's synthesis of `rtl/tia_ctl.sv`. Routed by the stock OpenROAD flow, every path from RANGE1, RANGE0, DARK and EN meets a 2 ns bound at the slow Liberty corner (1.08 V, 125 C) and the fast one, with a 5% derate; the tightest slow path is 1.885 ns (EN through range C's hold, driver and read-back to sel_a). The worst slack of the flow's rows, 0.130 ns slow and 0.126 ns fast, is the minimum-delay check. A RANGE or EN edge may come at any time, and a skew between RANGE1 and RANGE0 passes a third range for a moment without opening the loop.
 
 ## Area
 

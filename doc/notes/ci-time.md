@@ -56,3 +56,19 @@ The whole `.ci/run` on a fresh clone of 509de42, with an empty HOME, took 13 min
 Range C adds a sweep to every run of dc and a 8 us transient to settle, tran runs 29.4 us of simulated time (22.4 before), and the new benches pd (30 us with the ADC clocked, on the extracted core), noise_c, dac, dac_noise and their planted faults join the sign-off. Every bench of the whole IP now solves its operating points with KLU and longer iteration limits. With the extracted core, pd takes about 10 to 13 minutes a corner and the model bench about 12 minutes a corner with eight runs sharing the cores.
 
 In the first CI run of this work on a fresh clone (of d428151, with range C's noise still in the noise bench, a run stopped after the tia sign-off's rows), `signoff run signoff/crossings.toml` took 461 s for its rows and `signoff run signoff/tia.toml` 1666 s for its rows and about 680 s for its planted faults, most of it the timer fault, which reruns pd at every corner. In the CI run of 3bf84fb on a fresh clone with an empty HOME, the crossings took 529 s for their rows (SIGNOFF PASS) and the tia sign-off 1522 s for its rows (29 of 30 met, noise_c at slow_cold open); its planted faults were still running 35 minutes after the tia sign-off started, so the whole run takes well over 50 minutes. This is past the 30-minute aim. The longest items are pd and the model bench at each corner and the timer fault's three pd runs; making pd shorter (a shorter window in power-down) and sharing the model bench's transistor runs with the sign-off's own are the next steps.
+
+## Back under 30 minutes
+
+The CI run of 3bf84fb took well over 50 minutes. These changes brought it back, each measured in one of the CI runs below:
+
+- pd runs without the ADC's clock, two lit runs of 14 us with a step limit of 10 ns, at about 100 s a corner on the extracted core. The wake has its own bench, from a long power-down, that runs 9 us past EN's rise and fails when the wake is not decided by then, instead of running past the 20 us limit.
+- The bypass timer's planted fault is caught by vcm_bypass in pd, not by the wake.
+- The model bench compares range A's bandwidth only, which its row needs, and runs the transistors' ac for range A alone; the rest of the comparison is `make model-compare`. It went from about 12 minutes to about 1 minute a corner.
+- tran runs the power-up, the pulses of every range and two range changes in 19.3 us instead of 29.4 us; the full schedule of range changes and the DAC step is the datasheet bench changes. tran and the wake take a step limit of 10 ns instead of 2 ns and 4 ns, which left tran's track and glitch figures the same within 0.01% of full scale and 0.01 mV (a copy of the tt deck).
+- Start-up runs 22 us past each ramp instead of 40 us, with a step limit that grows with the ramp (ramp / 2000, at least 20 ns).
+- dc takes its operating point from the first point of range A's sweep instead of a separate op.
+- CI's crossings keep the cases where a block failed; `make crossings` runs every row.
+
+The benches are listed longest first in `signoff/tia.toml`, but signoff starts the runs in the order of the rows that read them, the locked rows first, so tran and the pd benches start late. In the CI run of c08c90c on a clean clone with an empty HOME (`.ci/run`), the sign-off's rows took 943 s on 6975 s of run time, 2499 s of it dc's 91 runs, 997 s tran, 607 s start-up, 515 s stb and 458 s the wake; its six planted faults took 282 s, and the crossings 132 s. The whole run took 23 min 36 s and ended with the tia configuration failing on noise_c at slow_cold, which that commit had taken off the open list; the next commit put it back.
+
+The CI run of 27a7a65, the same circuits and benches with that open item back, on a clean clone with an empty HOME, took 25 min 2 s of wall time (141 min of CPU), and every configuration ended SIGNOFF OPEN with the extracted check passing: the build, tests, rule script and `make -j8 review` about 1 min, `signoff run signoff/crossings.toml` 165 s (SIGNOFF OPEN, the two ss_bcs rows), `signoff run signoff/tia.toml` 998 s for its rows and 267 s for its six planted faults (SIGNOFF OPEN, noise_c at slow_cold), and `signoff run signoff/tia_opamp.toml` about 30 s (SIGNOFF OPEN, as before). Its figures are those of the run of c08c90c. About 5 minutes are left against the 30-minute aim, most of the rows' time still in dc's 90 mismatch samples on the extracted core, so the next issues, which draw every block and extract the whole IP, will need the same care again.

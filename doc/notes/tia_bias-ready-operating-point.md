@@ -22,6 +22,8 @@
 
 The crossings run (`signoff run signoff/crossings.toml` in CI) then failed ac's and pd's first operating point at ss_bcs. Three inverters still stood between the timer node and the control, and gmin pulls the middle one low as it pulls every node, so during the stepping ready came up after pd and the switches closed on a running core for a while. A copy of the failing deck solved with the switches on pd instead of shunt, and with the inverters taken out and the timer node going straight into a NOR gate with en_n in tia_ctl. That is the design now: the node is the port ready_n, and the NOR gate sits at the same depth as en_p, so shunt settles in the stepping as early as pd does.
 
+The netlist as built from the schematic and the synthesised control still fails two operating points at ss_bcs (`signoff sim crossings/all.toml ac pd --corner ss_bcs`): ac's for range C at full scale, after ranges A and B and range C at rest have solved, and pd's first. A copy of the ac deck with rshunt at 1 GOhm in place of 10 GOhm solved, and copies with gmin at 1e-11 or 1e-10, with noopiter, or with itl1 at 100 did not. The same copy that solved by hand differs from the built one only in the order of the control's cells and a 10 fF wire load on ready_n, so we read this as the whole IP's operating point being marginal, not as a fault of the timer. We did not find the node that makes it so. Both rows are on the open list, as is range C's noise at slow_cold, which fails its operating point the same way and had solved in one sign-off run with the inverters in place.
+
 The first version of this polarity drew the timer current from a copy of MN7 on ng, 2u/1u in weak inversion. At slow_cold it had not released 9.5 us after EN's rise (`signoff sim signoff/tia.toml pd --corner slow_cold`, extracted core), against 2.5 us at tt, because a small device in weak inversion strays far from its width ratio when cold. MRT now mirrors a strong-inversion PMOS copy on vbp, which follows Iu as the other currents of the IP do.
 
-The wake bench starts its transient from the operating point with EN low, where MRR holds rt at VDD through a closed switch, so that state is as well defined.
+The wake bench starts its transient from the operating point with EN low, where MRR holds the timer node at VDD through a closed switch, so that state is as well defined.
