@@ -4,7 +4,7 @@
 # make test       tcltest suite of the measurement scripts
 # make tran       netlists and the drawn core, then the whole-IP transient at tt
 # make review     block benches of the design review at every corner
-# make crossings  every row at the five crossings, outside CI (about N minutes on 8 cores)
+# make crossings  every row at the five crossings, outside CI (about 12 minutes on 8 cores)
 # make signoff    the drawn core, then signoff run on signoff/tia.toml (about 21 minutes on 8 cores)
 # make layout     the drawn core, build/layout/tia_opamp.gds and .mag
 # make rules      LU.b and wide-metal spacing measured on the drawn core

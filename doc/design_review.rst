@@ -431,8 +431,9 @@ Findings while building range C, the DAC and power-down
      - The control's outputs start range A and awake by nodesets (see the
        note on the operating point at ss with bcs passives).
      - crossings: every bench solved at ss_bcs until the ready timer went
-       in; now ac's range C at full scale and pd fail there (finding 31, on
-       the open list).
+       in. Now ``make crossings`` finds the operating points of ac's range C
+       at full scale, stb, buf_stb, pd and headroom failing there; CI keeps
+       bw_a and pd_iin at ss_bcs, both on the open list (finding 31).
    * - 27
      - The DAC's gate line was still settling 28 us after power-up at
        slow_cold, so a code step early after power-up or a wake fell short
@@ -539,8 +540,10 @@ on the commit that mends finding 28 and cuts the sign-off's time.
        the node that makes the whole IP's operating point marginal was not
        found.
      - sign-off: noise_c at slow_cold solved in one run and fails in the
-       CI run of 27a7a65; crossings: ac's range C at full scale and pd fail
-       their operating points at ss_bcs. All three are on the open list
+       CI run of 27a7a65; crossings: at ss_bcs the operating points of ac's
+       range C at full scale, stb, buf_stb, pd and headroom fail (``make
+       crossings``). noise_c and the two rows that CI keeps at ss_bcs are on
+       the open list
    * - 32
      - The sign-off had grown past 50 minutes, most of it pd, the model
        bench and the bypass timer's fault, which reran pd at every corner.

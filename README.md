@@ -104,7 +104,7 @@ Figures of the same run that no row judges: VCM 0.310 V at tt (0.237 and 0.381 V
 
 ### Crossings
 
-`signoff run signoff/crossings.toml` runs the blocks on schematic transistors at five corners that the specification's ranges allow besides the locked three (ss at 1.08 V and 85 C, ff at 1.32 V and -40 C, ff at 1.08 V and 85 C, ss with bcs passives and ff with wcs passives), and CI keeps there only the cases where a block stopped working when the crossings were first run. In the same CI run the core amplifier's tightest device keeps 54.3 mV of Vds - Vdsat (ff with wcs passives), the multiplier's pair 6.50 and 5.87 kT/q of Vds (same), and the slowest start-up takes 2.28 us (ss, 1.08 V, 85 C). At ss with bcs passives the operating points of range C at full scale in the ac deck and of the pd deck fail in every stepping since the ready timer went in, so those two rows are on the open list and the configuration ends SIGNOFF OPEN. `make crossings` runs every row at every crossing from `crossings/all.toml` outside CI. The note "Crossings of the supply, temperature and process ranges" holds the figures of both, with their commands.
+`signoff run signoff/crossings.toml` runs the blocks on schematic transistors at five corners that the specification's ranges allow besides the locked three (ss at 1.08 V and 85 C, ff at 1.32 V and -40 C, ff at 1.08 V and 85 C, ss with bcs passives and ff with wcs passives), and CI keeps there only the cases where a block stopped working when the crossings were first run. In the same CI run the core amplifier's tightest device keeps 54.3 mV of Vds - Vdsat (ff with wcs passives), the multiplier's pair 6.50 and 5.87 kT/q of Vds (same), and the slowest start-up takes 2.28 us (ss, 1.08 V, 85 C). At ss with bcs passives the operating points of range C at full scale in the ac deck and of the pd deck fail in every stepping since the ready timer went in, so those two rows are on the open list and the configuration ends SIGNOFF OPEN. `make crossings` runs every row at every crossing from `crossings/all.toml` outside CI: every row holds at the other four crossings, and at ss with bcs passives stb, buf_stb, pd and the headroom bench fail their operating points too, while settle, the DAC, start-up and the wake solve (SIGNOFF FAIL there, recorded in the crossings note). The note "Crossings of the supply, temperature and process ranges" holds the figures of both, with their commands.
 
 ### The model
 

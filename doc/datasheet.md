@@ -84,16 +84,18 @@ The supply current is still falling slowly 3 us after EN's fall, so these figure
 
 RANGE1 and RANGE0 can change while the IP runs. The control turns the asked-for range's feedback gate on at once and turns the old one off only after it has read the new enable back from its driven net, so the loop is never open. A skew between RANGE1 and RANGE0 asks for a third range for a moment (01 to 10 through 00 or 11), and that range's gate turns on and off in the same way, so the loop stays closed then too. The Miller capacitor Cc_X follows range A's enable. Its free plate is held at a replica of M6's gate voltage while it is out, so it joins the loop already charged.
 
-A change shows on OUT as a short glitch outside the span between the old and the new level, most of it from the charge of Cc_X's switch. The tran bench makes six range changes with the ADC clocked at 5 MHz: A to B and back at rest and at range B's full scale, A to C at rest, and C to B at range C's full scale through the fourth code (RANGE1 falls 3 ns after RANGE0 rises, so 11 is passed). It also steps the DAC from code 0 to 8 and back in range C at rest. The table gives the largest excursion of OUT past the span, the time until the ADC's samples are back within 1% of full scale, and the largest excursion of IIN from VCM (`signoff run signoff/tia.toml`, bench tran).
+A change shows on OUT as a short glitch outside the span between the old and the new level, most of it from the charge of Cc_X's switch. The datasheet bench changes makes six range changes with the ADC clocked at 5 MHz: A to B and back at rest and at range B's full scale, A to C at rest, and C to B at range C's full scale through the fourth code (RANGE1 falls 3 ns after RANGE0 rises, so 11 is passed). It also steps the DAC from code 0 to 8 and back in range C at rest. The table gives the largest excursion of OUT past the span, the time until the ADC's samples are back within 1% of full scale, and the largest excursion of IIN from VCM (`signoff sim signoff/tia.toml changes --corner CORNER -j 1` on the circuits of 27a7a65, extracted core; no row reads it, so the sign-off does not run it).
 
 | Change | Glitch on OUT, tt | slow_cold | fast_hot | Samples back within 1%, tt | slow_cold | fast_hot | IIN excursion, tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|---|---|---|
-| A to B at rest | 61.0 mV | 49.3 mV | 76.4 mV | 150 ns | 150 ns | 150 ns | 8.2 mV | 6.9 mV | 9.4 mV |
-| B to A at rest | 61.2 mV | 34.6 mV | 79.6 mV | 150 ns | 150 ns | 150 ns | 11.5 mV | 11.7 mV | 12.3 mV |
+| A to B at rest | 60.9 mV | 49.4 mV | 76.4 mV | 150 ns | 150 ns | 150 ns | 8.2 mV | 6.9 mV | 9.4 mV |
+| B to A at rest | 61.2 mV | 34.8 mV | 79.6 mV | 150 ns | 150 ns | 150 ns | 11.5 mV | 11.7 mV | 12.3 mV |
 | A to B at 4 uA | 29.1 mV | 36.2 mV | 27.9 mV | 150 ns | 150 ns | 150 ns | 6.5 mV | 7.2 mV | 8.4 mV |
 | B to A at 4 uA | 45.6 mV | 53.9 mV | 38.2 mV | 150 ns | 150 ns | 150 ns | 51.5 mV | 74.4 mV | 36.9 mV |
-| A to C at rest | 68.5 mV | 131 mV | 29.3 mV | 950 ns | 1350 ns | 550 ns | 7.5 mV | 10.6 mV | 6.5 mV |
+| A to C at rest | 65.1 mV | 128 mV | 29.3 mV | 950 ns | 1350 ns | 550 ns | 7.5 mV | 10.6 mV | 6.5 mV |
 | C to B at 0.4 uA, through 11 | 97.2 mV | 127 mV | 75.3 mV | 150 ns | 150 ns | 150 ns | 24.6 mV | 37.2 mV | 15.4 mV |
+
+The sign-off's tran bench keeps two of these changes, A to B and B to C at rest, between the pulses of every range that the track row reads.
 
 After the changes between ranges A and B, and after C to B, the first track phase that ends after the change (150 ns later, as the changes sit in a hold phase) already holds the new level within 1% of full scale. After a change into range C the samples take longer, as range C's own settling does, so the first samples after it should be dropped. A DAC step early after power-up falls short of its level, because the DAC's gate line is still settling (see "Dark-current DAC" and the open list).
 

@@ -90,3 +90,29 @@ The whole IP's operating point at ss_bcs needed KLU and longer iteration limits 
 Every row at every crossing took 529 s of CI in the run of 3bf84fb, so CI now keeps, in `signoff/crossings.toml`, only the cases where a block stopped working when the crossings were first run, and `make crossings` runs every row at every crossing from `crossings/all.toml` outside CI. Both share the corners, cells and benches of `crossings/setup.toml`. The kept rows are the core amplifier's headroom at slow_hot, fast_hot_low and ff_wcs, the multiplier's Vds at fast_hot_low and ff_wcs, start-up at slow_hot and ff_wcs, and, at ss_bcs where the whole IP's operating point once failed, range A's bandwidth and the lowest IIN of the pd bench.
 
 In the CI run of the commit that makes this split (`signoff run signoff/crossings.toml`, 132 s), the headroom is at least 54.3 mV (ff_wcs), MN1 and MN2 keep 6.50 and 5.87 kT/q (ff_wcs), and the slowest start-up takes 2.28 us (slow_hot). The two ss_bcs rows give no value: the ac deck's operating point of range C at full scale and the pd deck's first operating point fail in every stepping there since the ready timer went in. They are on the open list (see the note on the ready timer's operating point), and the run ends SIGNOFF OPEN.
+
+`make crossings` (`signoff run crossings/all.toml`, 730 s for its rows) on the circuits of 27a7a65 gave these figures, all on the schematic. Every row holds at slow_hot, fast_cold, fast_hot_low and ff_wcs. At ss_bcs the first operating point of stb, buf_stb, pd and headroom fails in every stepping, and so does ac's for range C at full scale (its ranges A and B and range C at rest gave the bandwidths below before that), so every row those benches feed gives no value there and the run ends SIGNOFF FAIL. settle, dac, start-up and the wake solve at ss_bcs. Before the ready timer went in, every bench solved there.
+
+| Row | Limit | slow_hot | fast_cold | fast_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|
+| pm_a (deg) | at least 55 | 87.0 | 74.6 | 68.0 | no value | 87.5 |
+| pm_b (deg) | at least 55 | 83.3 | 76.6 | 68.3 | no value | 86.5 |
+| pm_a_pad (deg) | at least 55 | 83.9 | 71.3 | 65.3 | no value | 84.4 |
+| pm_c (deg) | at least 55 | 100.8 | 100.8 | 94.7 | no value | 103.8 |
+| bw_a (MHz) | at least 20 | 37.7 | 56.9 | 73.7 | 55.8, run void | 38.3 |
+| bw_b (MHz) | at least 5 | 12.8 | 20.1 | 26.9 | 20.0, run void | 12.7 |
+| bw_c (MHz) | at least 1 | 1.47 | 2.25 | 2.94 | 2.23 at rest, run void | 1.49 |
+| settle_a (ns) | at most 70 | 32.4 | 29.7 | 24.9 | 29.4 | 31.7 |
+| settle_c (ns) | at most 2000 | 1185 | 876 | 680 | 888 | 1170 |
+| pm_buf (deg) | at least 55 | 75.6 | 73.5 | 71.3 | no value | 75.0 |
+| startup (us) | at most 20 | 2.28 | 1.73 | 0.54 | 2.61 | 1.24 |
+| dac_fs (nA) | at least 300 | 624 | 634 | 1070 | 512 | 676 |
+| dac_lsb (nA) | at most 20 | 10.05 | 10.06 | 17.12 | 8.21 | 10.87 |
+| wake (us) | at most 20 | 2.50 | 2.10 | 1.30 | 2.70 | 2.10 |
+| pd_iin (mV) | at least -50 | -24.4 | -12.1 | -22.5 | no value | -21.6 |
+| pd_out (mV) | at least -50 | -4.25 | -3.01 | -2.94 | no value | -2.39 |
+| vcm_bypass (us), to the end of the run | at least 5 | 9.50 | 9.50 | 9.50 | no value | 9.50 |
+| amp_headroom (mV) | at least 50 | 55.3 | 77.4 | 56.6 | no value | 54.3 |
+| bias_mn1 (kT/q) | at least 5 | 9.27 | 13.8 | 7.38 | no value | 6.50 |
+| bias_mn2 (kT/q) | at least 5 | 8.36 | 13.2 | 6.74 | no value | 5.87 |
+

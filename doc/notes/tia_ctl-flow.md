@@ -32,18 +32,18 @@ Cells marked do-not-touch are skipped by the power grid's global connections (OD
 
 ## Results
 
-`signoff sim signoff/tia.toml flow -j 1` printed these figures, and the last two rows are from the same run's `build/flow/sta.txt`. The bench's whole run took 50 s with the flow on two threads (NUM_CORES=2).
+The figures are from the flow bench in the CI run of 27a7a65 (`signoff run signoff/tia.toml`), and the last two rows are from the same run's `build/flow/sta.txt`. Run alone by `signoff sim signoff/tia.toml flow -j 1`, the bench took 50 s with the flow on two threads (NUM_CORES=2).
 
 | Figure | Value |
 |---|---|
 | drc_violations | 0 |
 | antenna_violations | 0 |
 | violations | 0 |
-| slack_slow_ns | 0.115 (maximum delay, range C's sequence) |
+| slack_slow_ns | 0.130 (maximum delay, range B's sequence) |
 | slack_fast_ns | 0.126 (minimum delay, DARK5 to d5_n) |
-| worst minimum-delay slack, slow | 0.229 |
-| worst maximum-delay slack, fast | 1.153 |
+| worst minimum-delay slack, slow | 0.228 |
+| worst maximum-delay slack, fast | 1.160 |
 
-OpenSTA's report_checks on the routed design, set up as `scripts/flow_sta.tcl` does with range C's ready gate kept, shows the slowest path at the slow corner. It runs from EN through hold_c, range C's driver and read-back, ready_c and hold_a to sel_a, 1.885 ns against the 2 ns bound. EN reaches shunt in 0.81 ns and shunt_n in 0.62 ns there.
+With the shunt driven from a NAND of en_p and ready, OpenSTA's report_checks on the routed design, set up as `scripts/flow_sta.tcl` does with range C's ready gate kept, showed the slowest path at the slow corner running from EN through hold_c, range C's driver and read-back, ready_c and hold_a to sel_a, 1.885 ns against the 2 ns bound (slack 0.115 ns). With the NOR of en_n and ready_n that the control now has, the flow's own timing (build/flow/sta.txt in the CI run of 27a7a65) gives the worst maximum-delay slack at the slow corner in range B's sequence, 0.130 ns, and 0.153 ns in range C's; report_checks was not run again on this netlist.
 
 The flow's `make lvs` fails as installed and was not run.

@@ -1,6 +1,6 @@
 # Control logic bench
 
-The bench `logic` runs tia_ctl's RTL in Icarus inside ngspice through d_cosim, with the Verilog-A amplifier model on its outputs. RANGE1, RANGE0, EN, READY and DARK5 to DARK0 are voltages with 0.2 ns edges, turned into logic by adc_bridges at half supply. READY stands for the bias block's level, which rises 1.4 to 5 us after EN and falls within nanoseconds of EN's fall, so it is a stimulus of its own here. sel_a, sel_b, sel_c, shunt and d5 to d0 come back as voltages through dac_bridges and drive the model. The model's pd pin both stops its amplifier and pulls IIN and OUT to VSS, which in tia_top is the job of the switches on shunt, so it is driven from shunt and the output levels show when the shunt lets go. A photocurrent of 0.8 uA plus the 31 nA that the photodiode's 10 MOhm shunt resistance draws at VCM gives 0.320 V in range A, 0.395 V in range B and 1.143 V in range C, and DAC code 42 lowers these by 0.41 uA through the range's resistor.
+The bench `logic` runs tia_ctl's RTL in Icarus inside ngspice through d_cosim, with the Verilog-A amplifier model on its outputs. RANGE1, RANGE0, EN, READY and DARK5 to DARK0 are voltages with 0.2 ns edges, turned into logic by adc_bridges at half supply. READY stands for the bias block's readiness, which comes 1.2 to 4.6 us after EN and goes within nanoseconds of EN's fall, so it is a stimulus of its own here. tia_ctl takes it as ready_n, the bias timer's node itself, and the bench's wrapper feeds the complement of READY to that port. sel_a, sel_b, sel_c, shunt and d5 to d0 come back as voltages through dac_bridges and drive the model. The model's pd pin both stops its amplifier and pulls IIN and OUT to VSS, which in tia_top is the job of the switches on shunt, so it is driven from shunt and the output levels show when the shunt lets go. A photocurrent of 0.8 uA plus the 31 nA that the photodiode's 10 MOhm shunt resistance draws at VCM gives 0.320 V in range A, 0.395 V in range B and 1.143 V in range C, and DAC code 42 lowers these by 0.41 uA through the range's resistor.
 
 The kit's cell Verilog has zero specify delays, so the bench annotates each instance with a delay from `benches/logic/tia_ctl.sdf`. `make ctl-sdf` generates it with `scripts/ctl_sdf.tcl`, which runs OpenSTA's write_sdf (`sta`) on the synthesised netlist with the typical Liberty at the loads of the flow's constraints (0.12 pF on sel_a, 0.3 pF on pd and pd_n, 0.1 pF on shunt). `scripts/ctl_sdf_post.tcl` keeps the larger of each arc's early and late delay and rounds it to 10 ps. OpenSTA gives no delay on the arcs where it breaks a loop (the B inputs of the hold gates, hold_b's D input and ready_a's B input), so each of those takes the slowest rise and the slowest fall of its own cell's other arcs. `make logic` cuts the eight cells that tia_ctl uses out of the kit file into `build/logic/kit_cells.v`, because Icarus stops on other cells of that file.
 
