@@ -103,7 +103,7 @@ A first version fitted from fc/2 to 2 fc without weights. It left the model 0.6 
 
 ## Against the transistors
 
-The sign-off's bench model fits the model and compares it with the transistors on range A's bandwidth alone, which is its row: it runs `benches/ac.sp` for range A on both. Every other comparison below comes from the bench model_compare, which no row reads and `make model-compare` runs at each corner (`signoff sim signoff/tia.toml model_compare --corner CORNER`), so that the sign-off does not simulate the transistors' stb and settle a second time. The figures below are from `signoff sim signoff/tia.toml model --corner CORNER` for each corner on the commit before that split, when model ran every comparison, on the extracted tia_opamp. The model runs in the same decks as the transistors: `benches/ac.sp` and `benches/settle.sp` with tia_top replaced by `benches/model/tia_top_model.spice`. The model's loop cannot be opened at a port, so its range A margin is taken from its closed-loop response, as the gain across its ports times Yf/(Yf + Yin) with the fitted branch and input capacitance. The transistors' margin is stb's pm_a.
+The sign-off's bench model fits the model and compares it with the transistors on range A's bandwidth alone, which is its row: it runs `benches/ac.sp` for range A on both. Every other comparison below comes from the bench model_compare, which no row reads and `make model-compare` runs at each corner (`signoff sim signoff/tia.toml model_compare --corner CORNER`), so that the sign-off does not simulate the transistors' stb and settle a second time. On the circuits of 27a7a65, `make model-compare` at tt gave bw_a 0.89%, bw_b 0.95%, bw_c 0.95% (model 1.773 MHz, transistors 1.790 MHz), pm_a 1.17 degrees, settle_a 0.41% and settle_c 2.4%, against the tt column below; slow_cold and fast_hot were not run again. The figures below are from `signoff sim signoff/tia.toml model --corner CORNER` for each corner on the commit before that split, when model ran every comparison, on the extracted tia_opamp. The model runs in the same decks as the transistors: `benches/ac.sp` and `benches/settle.sp` with tia_top replaced by `benches/model/tia_top_model.spice`. The model's loop cannot be opened at a port, so its range A margin is taken from its closed-loop response, as the gain across its ports times Yf/(Yf + Yin) with the fitted branch and input capacitance. The transistors' margin is stb's pm_a.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
